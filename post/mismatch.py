@@ -1,0 +1,50 @@
+"""Quadrant offset and conversion-gain mismatch of one mismatch sample."""
+
+import sys
+
+from post.measures import MeasureError, print_figure, read_run_log
+
+QUADRANTS = (1, 2, 3, 4)
+
+
+def offset_mv(readings):
+    """Dark output of Q1 minus the mean of Q2 to Q4, signed, in mV."""
+    others = [readings[f"dark_q{q}"] for q in QUADRANTS[1:]]
+    return 1e3 * (readings["dark_q1"] - sum(others) / len(others))
+
+
+def gains(readings):
+    """Signal of the lit frame minus the dark frame, each as reference slot minus quadrant slot."""
+    result = []
+    for quadrant in QUADRANTS:
+        dark = readings["dark_ref"] - readings[f"dark_q{quadrant}"]
+        light = readings["light_ref"] - readings[f"light_q{quadrant}"]
+        result.append(light - dark)
+    if min(result) <= 0:
+        raise ValueError(f"a quadrant shows no signal: {result}")
+    return result
+
+
+def gain_mismatch_pct(readings):
+    """100 (G1 / mean(G2, G3, G4) - 1), signed."""
+    first, *others = gains(readings)
+    return 100.0 * (first / (sum(others) / len(others)) - 1.0)
+
+
+def measure_names():
+    return [f"{frame}_{slot}" for frame in ("dark", "light") for slot in ("q1", "q2", "q3", "q4", "ref")]
+
+
+def main():
+    try:
+        readings = read_run_log(measure_names())
+        print_figure("offset_mv", offset_mv(readings))
+        print_figure("gain_mismatch_pct", gain_mismatch_pct(readings))
+    except (MeasureError, ValueError) as error:
+        print(f"mismatch post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

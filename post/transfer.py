@@ -1,0 +1,96 @@
+"""Linearity and linear swing from the transfer bench."""
+
+import sys
+
+import numpy as np
+
+from post.measures import MeasureError, print_figure, read_run_log
+
+QUADRANTS = (1, 2, 3, 4)
+LEVELS = (0.0, 0.25, 0.5, 0.75, 0.9, 1.0, 1.1, 1.2)   # of full scale, frames 1 to 8
+LIMIT_PCT = 3.0
+
+
+def deviation_pct(levels, signal):
+    """Largest deviation from the least-squares line, in % of the span from the first to the last point."""
+    levels = np.asarray(levels, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if len(levels) != len(signal) or len(levels) < 2:
+        raise ValueError("need matching levels and signals, at least two")
+    span = signal[-1] - signal[0]
+    if span <= 0:
+        raise ValueError(f"signal does not grow with light (span {span:g})")
+    slope, intercept = np.polyfit(levels, signal, 1)
+    return 100.0 * np.max(np.abs(signal - (slope * levels + intercept))) / span
+
+
+def inl_pct(levels, signal, top=1.0):
+    """Deviation over the frames up to the given level of full scale."""
+    count = sum(1 for level in levels if level <= top + 1e-9)
+    return deviation_pct(levels[:count], signal[:count])
+
+
+def swing(levels, signal, limit=LIMIT_PCT):
+    """Span from dark at which the deviation over the frames up to each level reaches the limit.
+
+    The crossing is interpolated between frames. Where the limit is never reached, the span of
+    the last frame is returned with False, so the caller can say that it is a lower bound.
+    """
+    previous_span, previous_deviation = None, None
+    for count in range(3, len(levels) + 1):
+        deviation = deviation_pct(levels[:count], signal[:count])
+        span = signal[count - 1] - signal[0]
+        if deviation >= limit:
+            if previous_span is None:
+                return span * limit / deviation, True
+            share = (limit - previous_deviation) / (deviation - previous_deviation)
+            return previous_span + share * (span - previous_span), True
+        previous_span, previous_deviation = span, deviation
+    return previous_span, False
+
+
+def quadrant_signals(readings):
+    """Reference slot minus quadrant slot for every frame, dark frame subtracted, in volts."""
+    signals = {}
+    for quadrant in QUADRANTS:
+        raw = [readings[f"level{frame}_ref"] - readings[f"level{frame}_q{quadrant}"]
+               for frame in range(1, len(LEVELS) + 1)]
+        signals[quadrant] = [value - raw[0] for value in raw]
+    return signals
+
+
+def measure_names():
+    return [f"level{frame}_{slot}" for frame in range(1, len(LEVELS) + 1)
+            for slot in ("q1", "q2", "q3", "q4", "ref")]
+
+
+def worst(signals, levels=LEVELS):
+    """Largest deviation and smallest swing over the quadrants, with whether the swing is a crossing."""
+    worst_inl, worst_swing, crossed = 0.0, None, True
+    for signal in signals.values():
+        worst_inl = max(worst_inl, inl_pct(levels, signal))
+        span, reached = swing(levels, signal)
+        if worst_swing is None or span < worst_swing:
+            worst_swing, crossed = span, reached
+    return worst_inl, worst_swing, crossed
+
+
+def main():
+    try:
+        signals = quadrant_signals(read_run_log(measure_names()))
+        for quadrant, signal in signals.items():
+            span, reached = swing(LEVELS, signal)
+            print(f"Q{quadrant}: span at full scale {1e3 * signal[5]:.1f} mV, deviation "
+                  f"{inl_pct(LEVELS, signal):.3f} %, swing {1e3 * span:.1f} mV"
+                  + ("" if reached else " (3 % not reached by 1.2 of full scale, a lower bound)"))
+        linearity, span, _ = worst(signals)
+        print_figure("inl_pct", linearity)
+        print_figure("swing_mv", 1e3 * span, digits=2)
+    except (MeasureError, ValueError) as error:
+        print(f"transfer post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
