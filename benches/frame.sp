@@ -1,4 +1,4 @@
-warpquad frame: dark, full scale, dim spot, bright spot twice, enable off and on, bright spot
+warpquad frame: dark, supply step, full scale, dim spot, bright spot twice, enable off and on, bright spot
 .include $ROOT/blocks/warpquad.spice
 .include $ROOT/benches/chain.inc
 
@@ -6,6 +6,16 @@ warpquad frame: dark, full scale, dim spot, bright spot twice, enable off and on
 * en is high from the start and rst_n releases at 100 ns, so the primed frame starts at 226 ns
 * and run frame k starts at 7626 ns + (k-1) x 7.4 us. en drops during frame 6 after its read
 * slots and rises again at 50.2 us, so a second primed frame runs before frame G1.
+
+* SIMULATOR
+* The default gmin of 1e-12 S across each pnp junction leaks 2.6 pA a cell, twice the junction's
+* own leakage at 85 C, and would dominate the dark drift.
+.option gmin=1e-15
+
+* SUPPLY STEP
+* 50 mV after the dark frame has been read, towards the middle of the supply range, so every
+* spot is taken at another supply than the dark frame
+.param supply_step={vdd > 1.7 ? -0.05 : 0.05} supply_step_time=16626n
 
 * ENABLE
 ven en_src 0 pwl 0 {vdd} 46226n {vdd} 46228n 0 50200n 0 50202n {vdd}

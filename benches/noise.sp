@@ -1,14 +1,20 @@
 warpquad noise: column and buffer noise spectra for the double-sampling estimate
-* ngspice has no periodic noise analysis, so this is an estimate. The chain is frozen at one
-* operating point (pixel in reset, clamp and sample closed, bus precharged to vclamp). The post
-* script passes the column spectrum through the coupling ratio and the double sampling, the pin
-* spectrum through the difference of the reference and quadrant samples, and adds the kT/C of
-* every switch that opens.
+* ngspice has no periodic noise analysis, so this is an estimate. The chain is frozen with the
+* pixel in reset and clamp, sample and read closed, first with the bus precharged to vclamp (the
+* reference slot) and then without (a quadrant slot). The post script passes the column spectrum
+* through the coupling ratio and the double sampling, the mean of the two pin spectra through the
+* difference of the reference and quadrant samples, and adds the kT/C of every switch that opens.
 
 * SUPPLY AND BIAS
 vsupply VDD 0 {vdd}
 vground VSS 0 0
 ibench VDD ibias 5u
+
+* NOISE INPUT
+* .noise needs an input source with an AC value. It drives a lone resistor, so the output
+* spectrum is the chain's own.
+vnoise_input noise_input 0 dc 0 ac 1
+rnoise_input noise_input 0 1k
 
 * CONTROLS
 * Pixel held at its reset level (rstb low) so that pd has an operating point
@@ -16,7 +22,7 @@ vrstb rstb VSS 0
 vgateb gateb VSS 0
 vclamp_on clamp VSS {vdd}
 vsample_on sample VSS {vdd}
-vread_off read VSS 0
+vread_on read VSS {vdd}
 vpre_on pre VSS {vdd}
 
 * CHAIN
@@ -31,12 +37,18 @@ ccol1 col1 VSS 20f
 cbus bus VSS 15f
 cpin out VSS 2p
 
+.op
+
 .control
-noise v(col1) vsupply dec 20 1 1g
+noise v(col1) vnoise_input dec 20 1 1g
 setplot noise1
 wrdata column_noise onoise_spectrum
-noise v(out) vsupply dec 20 1 1g
+noise v(out) vnoise_input dec 20 1 1g
 setplot noise3
-wrdata buffer_noise onoise_spectrum
+wrdata reference_noise onoise_spectrum
+alter vpre_on dc=0
+noise v(out) vnoise_input dec 20 1 1g
+setplot noise5
+wrdata read_noise onoise_spectrum
 .endc
 .end

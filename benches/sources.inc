@@ -1,5 +1,8 @@
 * SUPPLY AND BIAS
-vsupply vdd_src 0 {vdd}
+* A bench that moves the supply sets supply_step and supply_step_time after this include,
+* because the last .param of a name holds for the whole deck.
+.param supply_step=0 supply_step_time=1
+vsupply vdd_src 0 pwl 0 {vdd} {supply_step_time} {vdd} {supply_step_time+500n} {vdd+supply_step}
 rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
@@ -19,4 +22,4 @@ cenable en VSS 1p
 
 * FULL-SCALE PHOTOCURRENT
 * Fills the linear swing in 5 us at 1.62 V, slow, 85 C
-.param ifs=40n
+.param ifs=41.4n

@@ -51,12 +51,19 @@ def sampled_ktc_rms(temperature_c):
     return math.sqrt((SHARING * clamp) ** 2 + (SHARING * hold) ** 2 + bus ** 2)
 
 
-def estimate_uv(column, buffer, temperature_c):
-    """Total output noise in uV rms from the column spectrum and the buffer spectrum at the pin."""
+def mean_spectrum(first, second):
+    """Root of the mean power of two spectra taken at the same frequencies."""
+    if len(first[0]) != len(second[0]) or np.any(np.abs(first[0] / second[0] - 1) > 1e-6):
+        raise MeasureError("the two pin spectra have different frequencies")
+    return first[0], np.sqrt(0.5 * (first[1] ** 2 + second[1] ** 2))
+
+
+def estimate_uv(column, reference, read, temperature_c):
+    """Total output noise in uV rms from the column spectrum and the pin spectra of both slots."""
     column_rms = COUPLING_RATIO * SHARING * double_sampled_rms(*column, INTEGRATION_S)
-    buffer_rms = double_sampled_rms(*buffer, READ_TO_REFERENCE_S)
+    buffer_rms = double_sampled_rms(*mean_spectrum(reference, read), READ_TO_REFERENCE_S)
     ktc_rms = sampled_ktc_rms(temperature_c)
-    parts = {"column": column_rms, "buffer": buffer_rms, "kTC": ktc_rms}
+    parts = {"column": column_rms, "buffer and reference": buffer_rms, "kTC": ktc_rms}
     return 1e6 * math.sqrt(sum(value ** 2 for value in parts.values())), parts
 
 
@@ -74,8 +81,9 @@ def main():
         if temperature is None:
             raise MeasureError("SIGNOFF_TEMP is not set")
         column = read_spectrum(find_data(folder, "column_noise"))
-        buffer = read_spectrum(find_data(folder, "buffer_noise"))
-        total, parts = estimate_uv(column, buffer, float(temperature))
+        reference = read_spectrum(find_data(folder, "reference_noise"))
+        read = read_spectrum(find_data(folder, "read_noise"))
+        total, parts = estimate_uv(column, reference, read, float(temperature))
         print("estimate from .noise and sampled kT/C, uV rms: "
               + ", ".join(f"{name} {1e6 * value:.1f}" for name, value in parts.items()))
         print_figure("noise_uv", total, digits=2)

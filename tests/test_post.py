@@ -234,3 +234,22 @@ def test_spectrum_garbled_or_missing_fails(tmp_path):
     falling.write_text("\n".join(f"{100 - i} 1e-8" for i in range(20)))
     with pytest.raises(MeasureError):
         noise.read_spectrum(falling)
+
+
+def test_mean_spectrum_and_estimate_add_in_power():
+    frequency = np.logspace(0, 9, 2000)
+    quiet = (frequency, np.full_like(frequency, 3e-8))
+    loud = (frequency, np.full_like(frequency, 4e-8))
+    mean = noise.mean_spectrum(quiet, loud)[1]
+    assert mean[0] == pytest.approx(math.sqrt((9e-16 + 16e-16) / 2))
+    silent = (frequency, np.zeros_like(frequency))
+    total, parts = noise.estimate_uv(silent, loud, loud, 27)
+    expected = math.hypot(noise.double_sampled_rms(*loud, 1.2e-6), noise.sampled_ktc_rms(27))
+    assert total == pytest.approx(1e6 * expected)
+
+
+def test_mean_spectrum_of_unlike_grids_fails():
+    first = (np.logspace(0, 9, 100), np.ones(100))
+    second = (np.logspace(0, 8, 100), np.ones(100))
+    with pytest.raises(MeasureError):
+        noise.mean_spectrum(first, second)

@@ -1,0 +1,81 @@
+.subckt bias VDD VSS ibias vbn vcn vbp vclamp
+
+* MASTER SINK
+* A replica of the column sink takes the bench current. The lower gate is tied to the
+* cascode drain, so the lower device sits at the same drain voltage as in the columns.
+xmaster_low master_mid ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; column unit
+xmaster_cas ibias vcn master_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; column unit
+
+* VBN FILTER
+xrvbn ibias vbn VSS sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kOhm, no DC current
+xcvbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, corner near 1.6 MHz
+
+* VBP BRANCH
+* No cascode here because vbp falls to 0.3 V at 1.62 V and -20 C.
+xvbp_sink vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; column unit, 5 uA
+xvbp_diode vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; buffer source unit
+
+* VCN BRANCH
+* The triode device under the half-width cascode replica holds the lower sink's drain
+* near 0.18 V, which gives the most sink current at the bottom of the column swing.
+xvcn_source vcn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, 2.5 uA
+xvcn_diode vcn vcn vcn_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode replica at half current
+xvcn_triode vcn_mid vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swept 0.8 to 3 um
+xcvcn vcn VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF against column kicks
+
+* VCLAMP DIVIDER
+* Ten bottom and seventeen top units of one resistor give 0.370 VDD at about 5 uA.
+xrdiv1 VSS div1 VSS sky130_fd_pr__res_high_po_0p35 l=13 ; 13 kOhm unit
+xrdiv2 div1 div2 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv3 div2 div3 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv4 div3 div4 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv5 div4 div5 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv6 div5 div6 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv7 div6 div7 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv8 div7 div8 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv9 div8 div9 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv10 div9 vdiv VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv11 vdiv div11 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv12 div11 div12 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv13 div12 div13 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv14 div13 div14 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv15 div14 div15 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv16 div15 div16 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv17 div16 div17 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv18 div17 div18 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv19 div18 div19 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv20 div19 div20 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv21 div20 div21 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv22 div21 div22 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv23 div22 div23 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv24 div23 div24 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv25 div24 div25 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv26 div25 div26 VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrdiv27 div26 VDD VSS sky130_fd_pr__res_high_po_0p35 l=13
+xcdiv1 vdiv VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 2 pF in all, filters divider noise
+xcdiv2 vdiv VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* VCLAMP BUFFER
+xota VDD VSS vbp vdiv vclamp vclamp vref_ota
+
+.ends bias
+
+.subckt vref_ota VDD VSS vbias inp inn out
+
+* TAIL
+xtail1 tail vbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two buffer units, 10 uA
+xtail2 tail vbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* INPUT PAIR
+* Low-threshold devices with the well on the tail keep the tail in saturation with the input at 0.6 V and VDD at 1.62 V.
+xinp fold inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; gm/ID 14 at 0.25 uA/um in the tables, gm near 70 uS
+xinn out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* MIRROR LOAD
+xload_d fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for output resistance
+xload_o out fold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DECOUPLING
+xcdec out VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF, sets the dominant pole
+
+.ends vref_ota
