@@ -2,7 +2,7 @@
 
 import sys
 
-from post.measures import MeasureError, print_figure, read_run_log, supply_voltage
+from post.measures import MeasureError, print_figure, read_run_log, run_post, supply_voltage
 
 QUADRANTS = (1, 2, 3, 4)
 SPOTS = ("dim", "bright1", "bright2", "restart")
@@ -56,23 +56,22 @@ def measure_names():
     return names + list(SYNC_CHECKS)
 
 
+def report():
+    readings = read_run_log(measure_names())
+    check_sync(readings, supply_voltage())
+    dark = signals(readings, "dark")
+    for spot in SPOTS:
+        light = [value - offset for value, offset in zip(signals(readings, spot), dark)]
+        x, y = position(light)
+        print(f"{spot} spot, signals in mV: "
+              + " ".join(f"Q{q} {1e3 * s:.2f}" for q, s in zip(QUADRANTS, light))
+              + f", position x {x:.4f} y {y:.4f}")
+    print_figure("position_error_pct", position_error_pct(readings))
+    print_figure("dark_shift_mv", dark_shift_mv(readings))
+
+
 def main():
-    try:
-        readings = read_run_log(measure_names())
-        check_sync(readings, supply_voltage())
-        dark = signals(readings, "dark")
-        for spot in SPOTS:
-            light = [value - offset for value, offset in zip(signals(readings, spot), dark)]
-            x, y = position(light)
-            print(f"{spot} spot, signals in mV: "
-                  + " ".join(f"Q{q} {1e3 * s:.2f}" for q, s in zip(QUADRANTS, light))
-                  + f", position x {x:.4f} y {y:.4f}")
-        print_figure("position_error_pct", position_error_pct(readings))
-        print_figure("dark_shift_mv", dark_shift_mv(readings))
-    except (MeasureError, ValueError) as error:
-        print(f"frame post: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("frame", report)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
@@ -60,3 +61,13 @@ def supply_voltage():
 
 def print_figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}")
+
+
+def run_post(name, body):
+    """Run a post script's body and turn a missing or garbled input into a failed exit."""
+    try:
+        body()
+    except (MeasureError, ValueError) as error:
+        print(f"{name} post: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -2,7 +2,7 @@
 
 import sys
 
-from post.measures import MeasureError, print_figure, read_run_log
+from post.measures import print_figure, read_run_log, run_post
 
 QUADRANTS = (1, 2, 3, 4)
 
@@ -35,15 +35,14 @@ def measure_names():
     return [f"{frame}_{slot}" for frame in ("dark", "light") for slot in ("q1", "q2", "q3", "q4", "ref")]
 
 
+def report():
+    readings = read_run_log(measure_names())
+    print_figure("offset_mv", offset_mv(readings))
+    print_figure("gain_mismatch_pct", gain_mismatch_pct(readings))
+
+
 def main():
-    try:
-        readings = read_run_log(measure_names())
-        print_figure("offset_mv", offset_mv(readings))
-        print_figure("gain_mismatch_pct", gain_mismatch_pct(readings))
-    except (MeasureError, ValueError) as error:
-        print(f"mismatch post: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("mismatch", report)
 
 
 if __name__ == "__main__":

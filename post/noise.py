@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from post.measures import MeasureError, print_figure, run_folder
+from post.measures import MeasureError, print_figure, run_folder, run_post
 
 BOLTZMANN = 1.380649e-23
 INTEGRATION_S = 5.0e-6      # t_R to t_S
@@ -74,23 +74,22 @@ def find_data(folder, stem):
     raise MeasureError(f"{stem} was not written in {folder}")
 
 
+def report():
+    folder = run_folder()
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    column = read_spectrum(find_data(folder, "column_noise"))
+    reference = read_spectrum(find_data(folder, "reference_noise"))
+    read = read_spectrum(find_data(folder, "read_noise"))
+    total, parts = estimate_uv(column, reference, read, float(temperature))
+    print("estimate from .noise and sampled kT/C, uV rms: "
+          + ", ".join(f"{name} {1e6 * value:.1f}" for name, value in parts.items()))
+    print_figure("noise_uv", total, digits=2)
+
+
 def main():
-    try:
-        folder = run_folder()
-        temperature = os.environ.get("SIGNOFF_TEMP")
-        if temperature is None:
-            raise MeasureError("SIGNOFF_TEMP is not set")
-        column = read_spectrum(find_data(folder, "column_noise"))
-        reference = read_spectrum(find_data(folder, "reference_noise"))
-        read = read_spectrum(find_data(folder, "read_noise"))
-        total, parts = estimate_uv(column, reference, read, float(temperature))
-        print("estimate from .noise and sampled kT/C, uV rms: "
-              + ", ".join(f"{name} {1e6 * value:.1f}" for name, value in parts.items()))
-        print_figure("noise_uv", total, digits=2)
-    except MeasureError as error:
-        print(f"noise post: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("noise", report)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from post.measures import MeasureError, print_figure, read_run_log
+from post.measures import print_figure, read_run_log, run_post
 
 QUADRANTS = (1, 2, 3, 4)
 LEVELS = (0.0, 0.25, 0.5, 0.75, 0.9, 1.0, 1.1, 1.2)   # of full scale, frames 1 to 8
@@ -75,21 +75,20 @@ def worst(signals, levels=LEVELS):
     return worst_inl, worst_swing, crossed
 
 
+def report():
+    signals = quadrant_signals(read_run_log(measure_names()))
+    for quadrant, signal in signals.items():
+        span, reached = swing(LEVELS, signal)
+        print(f"Q{quadrant}: span at full scale {1e3 * signal[5]:.1f} mV, deviation "
+              f"{inl_pct(LEVELS, signal):.3f} %, swing {1e3 * span:.1f} mV"
+              + ("" if reached else " (3 % not reached by 1.2 of full scale, a lower bound)"))
+    linearity, span, _ = worst(signals)
+    print_figure("inl_pct", linearity)
+    print_figure("swing_mv", 1e3 * span, digits=2)
+
+
 def main():
-    try:
-        signals = quadrant_signals(read_run_log(measure_names()))
-        for quadrant, signal in signals.items():
-            span, reached = swing(LEVELS, signal)
-            print(f"Q{quadrant}: span at full scale {1e3 * signal[5]:.1f} mV, deviation "
-                  f"{inl_pct(LEVELS, signal):.3f} %, swing {1e3 * span:.1f} mV"
-                  + ("" if reached else " (3 % not reached by 1.2 of full scale, a lower bound)"))
-        linearity, span, _ = worst(signals)
-        print_figure("inl_pct", linearity)
-        print_figure("swing_mv", 1e3 * span, digits=2)
-    except (MeasureError, ValueError) as error:
-        print(f"transfer post: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("transfer", report)
 
 
 if __name__ == "__main__":

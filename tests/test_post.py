@@ -253,3 +253,27 @@ def test_mean_spectrum_of_unlike_grids_fails():
     second = (np.logspace(0, 8, 100), np.ones(100))
     with pytest.raises(MeasureError):
         noise.mean_spectrum(first, second)
+
+
+# SCRIPT ENTRY POINTS
+
+
+def test_mismatch_main_prints_figures(tmp_path, monkeypatch, capsys):
+    readings = mismatch_readings((0.010, 0.013, 0.013, 0.013), (0.303, 0.3, 0.29, 0.31))
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.9e}\n" for name, value in readings.items()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert mismatch.main() == 0
+    printed = capsys.readouterr().out
+    assert "offset_mv = 3.0000" in printed and "gain_mismatch_pct = 1.0000" in printed
+
+
+def test_mismatch_main_fails_on_garbled_log(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("dark_q1 = 0.6\nError: measure dark_q2 failed!\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert mismatch.main() == 1
+
+
+def test_noise_main_fails_without_temperature(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert noise.main() == 1

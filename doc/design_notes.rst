@@ -1,0 +1,75 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures
+come from schematic runs at the corner named.
+
+Sequencer and benches
+---------------------
+
+- The sequencer counted on both clock edges in d_cosim. The adc_bridge had two thresholds, and
+  between them it hands Icarus an unknown state, so a rising clock reaches Verilog as 0 to x and
+  x to 1, which are two posedges. Both thresholds are now 0.5 VDD.
+- d_cosim takes the first element of a port list as the most significant bit of the vector.
+  With the list in the wrong order, en acted as the clock. The lists in the chain include are
+  written most significant bit first.
+- One frame cost about 30 CPU seconds at tt with a kit buffer as the clock receiver. Every clock
+  edge through the buffer took many Newton iterations. The clock now drives the sequencer from the
+  pad (100 ohm source, 1 pF), and a frame costs about 18 CPU seconds at ss_cold.
+- The noise deck first had no AC value on its input source, so .noise aborted. A separate input
+  source with ac 1 drives a lone resistor.
+
+Pixel and columns
+-----------------
+
+- The column top at ss_cold came out at 0.93 V with the lvt follower at W/L 10/1, and full scale
+  left the column only 45 mV (ss_cold) and 30 mV (ss_hot) above the sink's 98% current point.
+  The follower is now W/L 20/1, which leaves about 60 mV at both ends.
+- The dark column drifted 3.4 mV over 5 us at ss_hot. ngspice puts gmin (1e-12 S) across each
+  pnp junction, which leaks 2.6 pA a cell against 1.1 pA of real leakage at 85 C. The frame
+  bench sets gmin to 1e-15.
+- The first model tests passed with a 6% capacitance error, because pytest.approx adds an
+  absolute tolerance of 1e-12 that swallows femtofarads. Every comparison now sets its absolute
+  tolerance.
+- The quadrant capacitance rises from 337 fF to 391 fF as pd falls from 1.0 V to 0.5 V, because
+  the column enters the sink's triode region and the follower gate loses its bootstrap. This is
+  below the swing, so the model is compared with ngspice from 0.9 V up.
+
+Clamp and bias
+--------------
+
+- Minimum-length nfet_01v8_lvt switches had only 0.20 V of overdrive at vclamp at ss_cold. Every
+  transmission gate is now at L = 0.35 um, which gives 0.29 to 0.30 V.
+- The vbp branch could not carry a cascode because vbp falls to 0.35 V at ss_cold. Its sink is a
+  single column-unit device at vbn.
+- A lone diode for vcn did not track the corners. A half-width cascode replica on a triode device
+  holds the lower sink's drain at 0.17 to 0.21 V.
+- The vclamp OTA with an L = 1 um pair crossed at 94 kHz. The pair is now W = 20 um, L = 0.5 um,
+  which moves the crossing to 200 to 280 kHz with 125 to 131 degrees of phase margin. Its DC
+  loop gain of 21 to 26 dB leaves vclamp 5 to 11 mV above 0.37 VDD, which every quadrant shares.
+- A scratch testbench with a free-running precharge of six cycles drifted into the read slots,
+  because 148 is not a multiple of six. Benches take every control from the sequencer.
+
+Output buffer
+-------------
+
+- The loop gain at the top of the range was 61 dB with an lvt mirror (gm/gds about 90). The
+  mirror and the drive are nfet_01v8 at 0.5 uA/um (gm/gds 167), giving 67 to 69 dB.
+- At out = 0.15 V the pair went into triode at tt and the hot corners. Halving the pair width
+  raised its gate-source drop by about 60 mV. ss_cold now holds 50 dB there, but tt, ss_hot and
+  ff_hot keep only 35, 33 and 23 dB (open below).
+- The drive carried m=8, so its copies shared one mismatch draw. It is eight instances.
+
+Open
+----
+
+- Frame memory of the clamp: after two full-scale quadrants, the next dark frame reads 1.3 mV
+  high in those quadrants (tt). Each read shares the hold capacitor with the precharged bus, and
+  Cr recovers through 50 kOhm with a time constant of 0.85 us in the 1.1 us before t_R.
+- The sink's 1% knee is 0.37 to 0.43 V, above the 0.36 V of the budget, because the W = 2 um,
+  L = 4 um lower device saturates near 0.25 V.
+- The bias block takes about 27 uA from VDD besides the bench current, against about 20 uA in the
+  budget.
+- The buffer's loop gain at out = 0.15 V is 23 to 35 dB at tt and the hot corners, below the
+  66 dB of the budget. The lowest real output is 0.2 to 0.29 V, where the follower error is at
+  most 1.6 mV.

@@ -1,0 +1,99 @@
+# warpquad
+
+warpquad is a 2x2 near-infrared quadrant-detector readout for SKY130, hard IP for an 850 nm
+optical-link transceiver. It locates the laser spot during lens alignment and monitors optical
+power. Each quadrant integrates its photocurrent for 5 us on the n-well to substrate junction of
+64 pnp_05v5 cells, a switched-capacitor clamp takes the correlated double sample, and the four
+levels leave in fixed order on one analog pin that drives 2 pF. The main figure is the
+quadrant-to-quadrant conversion-gain mismatch after double sampling, sigma at most 1% at 1.62 V
+over corners and mismatch.
+
+```
+                 quadrant q (x4)                                                   shared
+ I_ph -> [pd: 64 pnp cells] -> [lvt follower] -> col_q -> [Cc] -> X_q -[sample]- H_q -[read_q]-+-> bus -> [buffer] -> out (2 pF)
+          [reset pfet to VDD]   [gate pfet in drain]  [cascoded sink]  |                [Ch]    |
+                                                              [clamp]- vcr_q -[50k]- vclamp  [pre]- vclamp
+ ibias (5 uA) -> [bias: sink and buffer bias, 0.37 VDD divider, vclamp OTA and decoupling]
+ clk, rst_n, en -> [sequencer] -> rstb, gateb, clamp, sample, pre, read[4:1], sync
+```
+
+The pixel is the three-transistor structure with a reverse-biased bipolar junction as
+photodiode. A pfet_01v8 resets pd to the full supply, so no threshold is lost at 1.62 V, and an
+nfet_01v8_lvt follower saves gate-source drop against a standard device. The pixel's gate is a
+pfet in the follower's drain, so it costs no column headroom. Each quadrant keeps its own
+reference capacitor Cr behind a poly resistor, so the charge drawn through one clamp changes
+only that quadrant's gain and never another quadrant's reference.
+
+## Frame
+
+One frame is 148 cycles of a 20 MHz clock (7.4 us). The signals of frame n are read out in the
+first 30 cycles of frame n+1.
+
+| Cycle | Event |
+|---|---|
+| 0 to 23 | read slots Q1 to Q4, each one cycle of pre and five of read_q; sync marks the Q1 slot of a valid frame |
+| 24 to 29 | reference slot, pre on, so the pin shows vclamp through the buffer |
+| 24 | clamp and sample on, pixels still in reset |
+| 44 | rstb high, integration starts |
+| 46 | clamp off, reference sampled (t_R) |
+| 146 | sample off, signal held on Ch (t_S) |
+
+The signal of a quadrant is the reference slot minus its own slot, so the zero level never has to
+come from a dark frame. After reset or a rising en the sequencer runs one primed frame with the
+pixels in reset and clamp and sample closed, and sync stays low in the frame after it. The spot
+position is x = (S1+S4-S2-S3)/S and y = (S1+S2-S3-S4)/S, with S the sum of the four signals, and
+S is the power monitor. Q1 is upper right, Q2 upper left, Q3 lower left, Q4 lower right.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| ibias | input | 5 uA from the bench into the bias block |
+| clk, rst_n, en | input | sequencer clock (20 MHz), asynchronous reset, enable |
+| pd1 to pd4 | analog | quadrant photodiodes (photocurrent to VSS) |
+| out | analog output | quadrant levels in read order, into 2 pF |
+| sync | output | high in the Q1 slot of a valid frame |
+
+## Results
+
+Every figure below comes from a schematic simulation (transistors, estimated wire loads), made
+with `signoff sim signoff/warpquad.toml BENCH --corner CORNER` on 2026-12-23. Nothing is drawn
+or extracted yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
+85 C) and ff_hot (1.98 V, 85 C).
+
+RESULTS_TABLE
+
+The mismatch rows (40 fixed-seed samples at tt and ss_cold, 1.62 V) are judged only by
+`signoff run`; the last CI run gives them in signoff/pending where they are not met.
+
+## Building and testing
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang,
+Python 3 with NumPy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off
+tool that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the sequencer for d_cosim and the kit-cell netlist, then runs one frame at tt and prints the four quadrant signals and the spot position |
+| `make test` | runs the pytest tests, then `signoff run signoff/warpquad.toml` whole |
+| `make gmid` | regenerates the gm/ID tables in design/gmid/ from ngspice sweeps |
+| `.ci/run` | installs what CI needs, builds from source, runs `make test` and prints signoff/pending |
+
+CPU_AND_CI
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| blocks/ | one SPICE subcircuit a file: pixel_array, column_sinks, detector_core, cds_clamp, output_buffer, bias and the analog top warpquad |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| flow/ | synthesis of the sequencer to sky130_fd_sc_hd and the netlist conversion for ngspice |
+| benches/ | ngspice testbenches and their shared sources, sequencer and control drivers |
+| post/ | measurement scripts that turn bench output into figures |
+| model/ | the pixel's analytic DC and noise model |
+| design/gmid/ | the gm/ID sweep and the tables it wrote |
+| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| doc/ | design review and design notes |
+| tests/ | pytest tests of the post scripts and the model |
