@@ -4,9 +4,12 @@ warpquad power: whole chain with the synthesised sequencer at transistor level
 .include $ROOT/build/sequencer_cells.spice
 
 * SEQUENCER, KIT CELLS
-* d_cosim draws no supply current, so the synthesised netlist runs here in its place.
+* d_cosim draws no supply current, so the synthesised netlist runs here in its place. The flops
+* need the sharp clock of an on-chip receiver: straight from the pad's 2 ns edge, a hold race
+* once stepped the counter from 46 to 59.
 ven en_src 0 {vdd}
-xsequencer clk rst_n en q_rstb q_gateb q_clamp q_sample q_pre q_read1 q_read2 q_read3 q_read4 q_sync
+xclock_receiver clk VSS VSS VDD VDD clk_core sky130_fd_sc_hd__clkbuf_4
+xsequencer clk_core rst_n en q_rstb q_gateb q_clamp q_sample q_pre q_read1 q_read2 q_read3 q_read4 q_sync
 + VDD VSS sequencer
 
 .include $ROOT/benches/drivers.inc
@@ -26,8 +29,10 @@ cpin out VSS 2p
 .tran 5n 15.1u 0 25n
 
 * AVERAGE OVER THE FIRST RUN FRAME
-* The bench current is drawn from VDD, so it is part of the supply current.
+* The bench current is drawn from VDD, so it is part of the supply current. sync must rise at
+* the start of frame 2 (15026 ns); a sequencer that miscounts leaves sync_rise unmeasured, and
+* power_mw, which uses it, voids the run.
 .meas tran supply_current avg i(vsupply) from=7626n to=15026n
-.meas tran power_mw param='-supply_current*vdd*1e3'
-.meas tran sync_second find v(sync) at=15050n
+.meas tran sync_rise when v(sync)=0.9 rise=1 from=14976n to=15076n
+.meas tran power_mw param='-supply_current*vdd*1e3 + 0*sync_rise'
 .end

@@ -18,6 +18,11 @@ Sequencer and benches
   pad (100 ohm source, 1 pF), and a frame costs about 18 CPU seconds at ss_cold.
 - The noise deck first had no AC value on its input source, so .noise aborted. A separate input
   source with ac 1 drives a lone resistor.
+- In the power bench the synthesised sequencer at transistor level stepped its counter from 46 to
+  59 in the first run frame, so sync came 12 cycles early. Its flops took the clock straight from
+  the pad (2 ns edge), and a short feedback path raced the slow edge. A kit clkbuf_4 now receives
+  the clock, as on chip, and the bench voids its power figure unless sync rises at the start of
+  frame 2.
 
 Pixel and columns
 -----------------
@@ -59,6 +64,16 @@ Output buffer
   raised its gate-source drop by about 60 mV. ss_cold now holds 50 dB there, but tt, ss_hot and
   ff_hot keep only 35, 33 and 23 dB (open below).
 - The drive carried m=8, so its copies shared one mismatch draw. It is eight instances.
+- The noise estimate was 499 uV at ff_hot against the 500 uV limit. A per-device .noise summary
+  showed the nfet_01v8 mirror load (gm/ID near 20) at about 170 uV a device against 75 uV for
+  each pair device, and the vbp branch adding about 90 uV through the eight source units. The pair
+  moved to W/L 16/1 (gm/ID 13 to 15 at the same gate-source drop), the load and drive to
+  nfet_01v8_lvt with a poly source resistor on each load device, the Miller capacitor to 0.8 pF,
+  and a 200 kOhm and 2 pF filter sits on vbp inside the buffer. The estimate is now 280 to
+  348 uV.
+- With an lvt load and the standard nfet_01v8 drive kept, the two thresholds did not track over
+  the corners and the follower error reached 75 mV at 0.15 V at ff_hot. The drive is the same lvt
+  device as the load.
 
 Open
 ----
@@ -70,6 +85,6 @@ Open
   L = 4 um lower device saturates near 0.25 V.
 - The bias block takes about 27 uA from VDD besides the bench current, against about 20 uA in the
   budget.
-- The buffer's loop gain at out = 0.15 V is 23 to 35 dB at tt and the hot corners, below the
-  66 dB of the budget. The lowest real output is 0.2 to 0.29 V, where the follower error is at
-  most 1.6 mV.
+- The buffer's loop gain at out = 0.15 V is 28 to 52 dB at tt and the hot corners, below the
+  66 dB of the budget (61 dB at ss_cold). The lowest real output is 0.2 to 0.29 V, where the
+  follower error is at most 1.3 mV from its mid-range value.
