@@ -63,17 +63,21 @@ xota VDD VSS vbp vdiv vclamp vclamp vref_ota
 .subckt vref_ota VDD VSS vbias inp inn out
 
 * TAIL
-xtail1 tail vbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two buffer units, 10 uA
+xtail1 tail vbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four buffer units, 20 uA
 xtail2 tail vbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail3 tail vbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail4 tail vbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
 * Low-threshold devices with the well on the tail keep the tail in saturation with the input at 0.6 V and VDD at 1.62 V.
-xinp fold inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; gm/ID 14 at 0.25 uA/um in the tables, gm near 70 uS
-xinn out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The follower's output resistance of 1/gm sets how fast vclamp sheds the charge that the four
+* clamps return at cycle 24, because all 88 pF of reference and decoupling hang on it.
+xinp fold inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; gm/ID 14 at 0.25 uA/um in the tables, gm near 140 uS
+xinn out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * MIRROR LOAD
-xload_d fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for output resistance
-xload_o out fold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_d fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long for output resistance, 10 uA
+xload_o out fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DECOUPLING
 xcdec out VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF, sets the dominant pole

@@ -35,7 +35,9 @@ xcc6 x col sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch h VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; one unit
 
 * REFERENCE CAPACITOR AND FEED
-xrfeed vclamp vcr VSS sky130_fd_pr__res_high_po_0p35 l=50 ; 50 kOhm at 27 C
+* The clamp hands back the charge drawn between release and t_R when it closes at cycle 24,
+* so vcr must settle again within the 1.1 us before t_R. 15 kOhm into 17 pF gives 0.26 us.
+xrfeed vclamp vcr VSS sky130_fd_pr__res_high_po_0p35 l=15 ; 15.9 kOhm at 27 C
 xcr1 vcr VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; ten units, 10 pF
 xcr2 vcr VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcr3 vcr VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

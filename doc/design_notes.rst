@@ -75,12 +75,21 @@ Output buffer
   the corners and the follower error reached 75 mV at 0.15 V at ff_hot. The drive is the same lvt
   device as the load.
 
+- After a full-scale frame the dim spot read 1.5 to 1.8 mV low in every quadrant (tt), and its
+  position 1.46% off. At cycle 24 each clamp returns about 50 fC, mostly the charge Cc drew while
+  the column fell between release and t_R of the frame before. Each vcr jumped 3 mV and settled
+  through 50 kOhm into 17 pF (0.85 us), leaving 1.1 mV at t_R, and the four charges lifted the
+  shared vclamp by 2 mV, of which the follower (1/gm near 14 kOhm against 88 pF, 1.3 us) still
+  held 1 mV at t_R. A smaller feed alone moved the dim spot's y only from 0.4143 to 0.4055,
+  because the common vclamp bump then dominated. The feed is now 15 kOhm and the vclamp follower
+  runs at 20 uA with twice the pair width, and the dim spot reads 0.3% off at tt.
+
 Open
 ----
 
-- Frame memory of the clamp: after two full-scale quadrants, the next dark frame reads 1.3 mV
-  high in those quadrants (tt). Each read shares the hold capacitor with the precharged bus, and
-  Cr recovers through 50 kOhm with a time constant of 0.85 us in the 1.1 us before t_R.
+- With the memory gone the bright spots set the frame bench's figure (0.96% at tt). Q1 at 0.8 of
+  full scale reads about 2.5% low against the dim quadrants, which is the pixel's compression
+  (junction capacitance and follower gain over the swing).
 - The sink's 1% knee is 0.37 to 0.43 V, above the 0.36 V of the budget, because the W = 2 um,
   L = 4 um lower device saturates near 0.25 V.
 - The bias block takes about 27 uA from VDD besides the bench current, against about 20 uA in the
