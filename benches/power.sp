@@ -3,10 +3,15 @@ warpquad power: whole chain with the synthesised sequencer at transistor level
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/sequencer_cells.spice
 
+* SIMULATOR
+* With the default truncation-error tolerance ngspice steps across a clock edge and the flop's
+* next state together, and the counter of the kit-cell sequencer jumps (46 to 59, 111 to 48).
+* trtol=1 resolves every edge, for about 40% more CPU time.
+.option trtol=1
+
 * SEQUENCER, KIT CELLS
-* d_cosim draws no supply current, so the synthesised netlist runs here in its place. The flops
-* need the sharp clock of an on-chip receiver: straight from the pad's 2 ns edge, a hold race
-* once stepped the counter from 46 to 59.
+* d_cosim draws no supply current, so the synthesised netlist runs here in its place, behind the
+* clock receiver that the flops have on chip.
 ven en_src 0 {vdd}
 xclock_receiver clk VSS VSS VDD VDD clk_core sky130_fd_sc_hd__clkbuf_4
 xsequencer clk_core rst_n en q_rstb q_gateb q_clamp q_sample q_pre q_read1 q_read2 q_read3 q_read4 q_sync

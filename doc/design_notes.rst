@@ -19,10 +19,11 @@ Sequencer and benches
 - The noise deck first had no AC value on its input source, so .noise aborted. A separate input
   source with ac 1 drives a lone resistor.
 - In the power bench the synthesised sequencer at transistor level stepped its counter from 46 to
-  59 in the first run frame, so sync came 12 cycles early. Its flops took the clock straight from
-  the pad (2 ns edge), and a short feedback path raced the slow edge. A kit clkbuf_4 now receives
-  the clock, as on chip, and the bench voids its power figure unless sync rises at the start of
-  frame 2.
+  59 in the first run frame, so sync came 12 cycles early. A kit clkbuf_4 receiver (as on chip)
+  and a 0.2 ns clock edge did not cure it, and a 1 ns step limit made it worse, but reltol=1e-4
+  or trtol=1 did. ngspice had taken one step across the clock edge and the flop's next state
+  together. The power deck sets trtol=1 (16 minutes instead of 11.5), and it voids its power
+  figure unless sync rises at the start of frame 2.
 
 Pixel and columns
 -----------------

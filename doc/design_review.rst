@@ -53,7 +53,9 @@ Where the covering part is not built yet, the table says so and signoff/pending 
      - A shared divider for vclamp droops with the light of the previous frame.
      - Clamp and sample re-close together at cycle 24. Each clamp has its own Cr behind 50 kOhm.
        vclamp is driven by an OTA follower.
-     - frame bench (full-scale frame before the dim spot, bright spot twice), vref bench.
+     - frame bench (full-scale frame before the dim spot, bright spot twice), vref bench. The
+       first cut read the dim spot 1.46% off at tt; with a 15 kOhm feed and a 20 uA follower it
+       reads 0.3% off.
    * - R7
      - medium
      - The clamp re-closing at cycle 0 kicked vclamp during Q1's precharge.
@@ -96,7 +98,8 @@ Where the covering part is not built yet, the table says so and signoff/pending 
      - medium
      - The plan gave no CPU cost per frame.
      - One frame costs at most 20 CPU seconds at ss_cold, recorded in the README.
-     - frame bench at ss_cold, 173.6 s for nine frames.
+     - README (demo bench at ss_cold, 16.4 CPU s a frame on a lightly loaded machine, 24.0 s
+       under the full load of CI), and the CI time recorded there.
    * - S1
      - high
      - With en low the columns sit at 0 V. When en rises, Cc must return 5.1 pC through the

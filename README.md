@@ -57,15 +57,28 @@ S is the power monitor. Q1 is upper right, Q2 upper left, Q3 lower left, Q4 lowe
 
 ## Results
 
-Every figure below comes from a schematic simulation (transistors, estimated wire loads), made
-with `signoff sim signoff/warpquad.toml BENCH --corner CORNER` on 2026-12-23. Nothing is drawn
-or extracted yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
-85 C) and ff_hot (1.98 V, 85 C).
+Every figure below comes from a schematic simulation (transistors, estimated wire loads) in the
+`signoff run signoff/warpquad.toml` of the last whole CI run (RUN_NAME). Nothing is drawn or
+extracted yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
+and ff_hot (1.98 V, 85 C).
 
-RESULTS_TABLE
+| Row (limit) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Spot position error, one frame (2% at tt, 5% at every corner) | 0.90% | 0.93% | 0.91% | 0.81% |
+| Linear output swing (at least 400 mV at 1.62 V, slow; stretch 500 mV) | | 569.8 mV | 553.2 mV | |
+| Deviation from the best straight line (at most 3% of span) | 0.66% | 0.76% | 0.68% | 0.47% |
+| Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.034 mV | 0.026 mV | | |
+| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.014% | 0.019% | | |
+| Buffer settling to 0.4 mV, rising / falling (at most 200 ns) | 52.9 / 77.2 ns | 83.8 / 88.4 ns | 88.7 / 102.3 ns | 69.7 / 65.9 ns |
+| Output noise, estimate from .noise and sampled kT/C (at most 500 uV) | 304.6 uV | 279.7 uV | 348.2 uV | 342.4 uV |
+| Power at 1.8 V (at most 0.3 mW) | POWER_TT | | | |
+| Buffer phase margin at 0.15 V / at vclamp (at least 55 degrees) | 78.1 / 76.0 | 80.8 / 80.5 | 80.8 / 78.6 | 85.3 / 70.9 |
+| vclamp follower phase margin (at least 55 degrees) | 118.1 | 121.2 | 118.8 | 115.5 |
+| Dark-signal shift over 5 us (stretch, at most 2 mV at 85 C) | | | 0.86 mV | 0.91 mV |
 
-The mismatch rows (40 fixed-seed samples at tt and ss_cold, 1.62 V) are judged only by
-`signoff run`; the last CI run gives them in signoff/pending where they are not met.
+The model, sequencer and flow rows have no bench yet and stand in signoff/pending, with the
+planted faults, the drawn detector core and the datasheet. The mismatch samples run at tt and
+ss_cold only, as the specification asks.
 
 ## Building and testing
 
@@ -81,7 +94,10 @@ signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pend
 | `make gmid` | regenerates the gm/ID tables in design/gmid/ from ngspice sweeps |
 | `.ci/run` | installs what CI needs, builds from source, runs `make test` and prints signoff/pending |
 
-CPU_AND_CI
+One whole-chain frame (7.4 us) costs 16.4 CPU seconds at ss_cold with the machine lightly
+loaded (demo bench, 36.8 s for 16.6 us of transient, schematic, 2026-12-23). Under the load of a
+whole CI run, with eight ngspice runs on eight cores, the frame bench's 66.7 us took 215.9 s at
+ss_cold, 24.0 s a frame. CI_TIME
 
 ## Layout of the project
 
