@@ -31,13 +31,13 @@ xchip VDD VSS ibias rstb gateb clamp sample pre read1 read2 read3 read4 pd1 pd2 
 cpin out VSS 2p
 
 .save i(vsupply) v(sync)
-.tran 5n 15.1u 0 25n
+.tran 5n 11.7u 0 25n
 
 * AVERAGE OVER THE FIRST RUN FRAME
 * The bench current is drawn from VDD, so it is part of the supply current. sync must rise at
-* the start of frame 2 (15026 ns); a sequencer that miscounts leaves sync_rise unmeasured, and
+* the start of frame 2 (11626 ns); a sequencer that miscounts leaves sync_rise unmeasured, and
 * power_mw, which uses it, voids the run.
-.meas tran supply_current avg i(vsupply) from=7626n to=15026n
-.meas tran sync_rise when v(sync)=0.9 rise=1 from=14976n to=15076n
+.meas tran supply_current avg i(vsupply) from=4226n to=11626n
+.meas tran sync_rise when v(sync)=0.9 rise=1 from=11576n to=11676n
 .meas tran power_mw param='-supply_current*vdd*1e3 + 0*sync_rise'
 .end

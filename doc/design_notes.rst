@@ -16,6 +16,10 @@ Sequencer and benches
 - One frame cost about 30 CPU seconds at tt with a kit buffer as the clock receiver. Every clock
   edge through the buffer took many Newton iterations. The clock now drives the sequencer from the
   pad (100 ohm source, 1 pF), and a frame costs about 18 CPU seconds at ss_cold.
+- The first whole CI run with a full primed frame (148 cycles) took 33 minutes, because the
+  power bench (20 minutes under load) started only after the 80 mismatch samples. The primed
+  interval is now 80 cycles (4 us), which still covers the column's rise after en (about 1.2 us
+  at 5 uA into 6 pF) and the recovery of Cr and vclamp, and cuts 3.4 us from every chain bench.
 - The noise deck first had no AC value on its input source, so .noise aborted. A separate input
   source with ac 1 drives a lone resistor.
 - In the power bench the synthesised sequencer at transistor level stepped its counter from 46 to

@@ -104,8 +104,9 @@ Where the covering part is not built yet, the table says so and signoff/pending 
      - high
      - With en low the columns sit at 0 V. When en rises, Cc must return 5.1 pC through the
        50 kOhm feed, and about 80 mV remains at the first t_R.
-     - The sequencer runs one primed frame after reset or en (pixels in reset, columns on, clamp
-       and sample closed) before the first run frame, and sync stays low in the frame after it.
+     - The sequencer runs a primed interval of 80 cycles (4 us) after reset or en (pixels in
+       reset, columns on, clamp and sample closed) before the first run frame, and sync stays low
+       in the frame after it.
      - frame bench, en off and on in frame 6, then the bright spot (restart spot) in the position
        error.
    * - S2

@@ -1,7 +1,8 @@
 // Frame sequencer of the warpquad readout: reset, clamp, sample and read phases from a 20 MHz clock.
 `timescale 1ns / 1ps
 module sequencer #(
-    parameter int FRAME_CYCLES = 148
+    parameter int FRAME_CYCLES = 148,
+    parameter int PRIME_CYCLES = 80
 ) (
     input  logic       clk,
     input  logic       rst_n,    // asynchronous assert, released through the synchroniser
@@ -24,6 +25,7 @@ module sequencer #(
   localparam logic [7:0] CLAMP_OFF     = 8'd46;   // t_R
   localparam logic [7:0] SAMPLE_OFF    = 8'd146;  // t_S
   localparam logic [7:0] LAST_CYCLE    = 8'(FRAME_CYCLES - 1);
+  localparam logic [7:0] PRIME_LAST    = 8'(PRIME_CYCLES - 1);
 
   typedef enum logic [1:0] {IDLE, PRIME, RUN} state_t;
 
@@ -44,9 +46,10 @@ module sequencer #(
     end
 
   // FRAME COUNTER
-  // After reset or a rising en, one primed frame holds the pixels in reset with the columns on and
-  // clamp and sample closed, so the clamp network settles to the column's reset level before the
-  // first reference is taken. The frame after it reads out only that primed frame, so sync stays low.
+  // After reset or a rising en, a primed interval of 80 cycles holds the pixels in reset with the
+  // columns on and clamp and sample closed, so the clamp network settles to the column's reset
+  // level before the first reference is taken. The frame after it reads out only that primed
+  // interval, so sync stays low.
   always_comb begin
     state_next = state;
     count_next = count;
@@ -58,7 +61,7 @@ module sequencer #(
     end else if (state == IDLE) begin
       state_next = PRIME;
       count_next = '0;
-    end else if (count == LAST_CYCLE) begin
+    end else if (count == (state == PRIME ? PRIME_LAST : LAST_CYCLE)) begin
       count_next = '0;
       valid_next = (state == RUN);
       state_next = RUN;

@@ -82,18 +82,23 @@ def parse_rows(text, tag, columns):
 REVERSE_BIAS = [0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7]
 
 
+def core_on():
+    """The detector core with its gates on, pixels released and the columns biased from the bench."""
+    return f""".include {CORE}
+vdd VDD 0 {{vdd}}
+vrstb rstb 0 {{vdd}}
+vgateb gateb 0 0
+{BENCH_BIAS}
+xcore VDD 0 rstb gateb vbn vcn pd1 pd2 pd3 pd4 col1 col2 col3 col4 detector_core"""
+
+
 def capacitance_voltage(folder, temperature):
     """pd capacitance of quadrant 1 in the core, and of 64 bare cells, by AC current at 100 kHz."""
     cells = "\n".join(f"xcell{k} 0 bare bare sky130_fd_pr__pnp_05v5_W0p68L0p68" for k in range(1, 65))
     biases = " ".join(str(value) for value in REVERSE_BIAS)
     deck = f"""pd capacitance against reverse bias
 {header(temperature, 1.8)}
-.include {CORE}
-vdd VDD 0 {{vdd}}
-vrstb rstb 0 {{vdd}}
-vgateb gateb 0 0
-{BENCH_BIAS}
-xcore VDD 0 rstb gateb vbn vcn pd1 pd2 pd3 pd4 col1 col2 col3 col4 detector_core
+{core_on()}
 vpd1 pd1 0 dc 1.3 ac 1
 vpd2 pd2 0 1.3
 vpd3 pd3 0 1.3
@@ -121,12 +126,7 @@ def follower_sweep(folder):
     """Column 1 against pd1 at tt, 1.8 V, 27 C, with the cascoded sink and 6 pF load."""
     deck = f"""follower transfer
 {header(27, 1.8)}
-.include {CORE}
-vdd VDD 0 {{vdd}}
-vrstb rstb 0 {{vdd}}
-vgateb gateb 0 0
-{BENCH_BIAS}
-xcore VDD 0 rstb gateb vbn vcn pd1 pd2 pd3 pd4 col1 col2 col3 col4 detector_core
+{core_on()}
 vpd1 pd1 0 1.8
 vpd2 pd2 0 1.8
 vpd3 pd3 0 1.8

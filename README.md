@@ -39,8 +39,9 @@ first 30 cycles of frame n+1.
 | 146 | sample off, signal held on Ch (t_S) |
 
 The signal of a quadrant is the reference slot minus its own slot, so the zero level never has to
-come from a dark frame. After reset or a rising en the sequencer runs one primed frame with the
-pixels in reset and clamp and sample closed, and sync stays low in the frame after it. The spot
+come from a dark frame. After reset or a rising en the sequencer runs a primed interval of 80 cycles
+(4 us) with the pixels in reset, the columns on and clamp and sample closed, and sync stays low
+in the frame after it. The spot
 position is x = (S1+S4-S2-S3)/S and y = (S1+S2-S3-S4)/S, with S the sum of the four signals, and
 S is the power monitor. Q1 is upper right, Q2 upper left, Q3 lower left, Q4 lower right.
 
@@ -58,7 +59,7 @@ S is the power monitor. Q1 is upper right, Q2 upper left, Q3 lower left, Q4 lowe
 ## Results
 
 Every figure below comes from a schematic simulation (transistors, estimated wire loads) in the
-`signoff run signoff/warpquad.toml` of the last whole CI run (RUN_NAME). Nothing is drawn or
+`signoff run signoff/warpquad.toml` of the last whole CI run (`.ci/run` on a clean clone, 2026-12-23). Nothing is drawn or
 extracted yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
 and ff_hot (1.98 V, 85 C).
 
@@ -71,7 +72,7 @@ and ff_hot (1.98 V, 85 C).
 | Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.014% | 0.019% | | |
 | Buffer settling to 0.4 mV, rising / falling (at most 200 ns) | 52.9 / 77.2 ns | 83.8 / 88.4 ns | 88.7 / 102.3 ns | 69.7 / 65.9 ns |
 | Output noise, estimate from .noise and sampled kT/C (at most 500 uV) | 304.6 uV | 279.7 uV | 348.2 uV | 342.4 uV |
-| Power at 1.8 V (at most 0.3 mW) | POWER_TT | | | |
+| Power at 1.8 V (at most 0.3 mW) | 0.245 mW | | | |
 | Buffer phase margin at 0.15 V / at vclamp (at least 55 degrees) | 78.1 / 76.0 | 80.8 / 80.5 | 80.8 / 78.6 | 85.3 / 70.9 |
 | vclamp follower phase margin (at least 55 degrees) | 118.1 | 121.2 | 118.8 | 115.5 |
 | Dark-signal shift over 5 us (stretch, at most 2 mV at 85 C) | | | 0.86 mV | 0.91 mV |
@@ -97,7 +98,9 @@ signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pend
 One whole-chain frame (7.4 us) costs 16.4 CPU seconds at ss_cold with the machine lightly
 loaded (demo bench, 36.8 s for 16.6 us of transient, schematic, 2026-12-23). Under the load of a
 whole CI run, with eight ngspice runs on eight cores, the frame bench's 66.7 us took 215.9 s at
-ss_cold, 24.0 s a frame. CI_TIME
+ss_cold, 24.0 s a frame. The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23)
+took 33.3 minutes, over the 30 minutes that CI aims at. The power bench alone took 20.7 minutes
+of it and started only after the 80 mismatch samples.
 
 ## Layout of the project
 
