@@ -59,17 +59,17 @@ S is the power monitor. Q1 is upper right, Q2 upper left, Q3 lower left, Q4 lowe
 ## Results
 
 Every figure below comes from a schematic simulation (transistors, estimated wire loads) in the
-`signoff run signoff/warpquad.toml` of the last whole CI run (`.ci/run` on a clean clone, 2026-12-23). Nothing is drawn or
-extracted yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
-and ff_hot (1.98 V, 85 C).
+`signoff run signoff/warpquad.toml` of the last whole CI run (`.ci/run` on a clean clone,
+2026-12-24). Nothing is drawn or extracted yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Spot position error, one frame (2% at tt, 5% at every corner) | 0.90% | 0.93% | 0.91% | 0.81% |
-| Linear output swing (at least 400 mV at 1.62 V, slow; stretch 500 mV) | | 569.8 mV | 553.2 mV | |
-| Deviation from the best straight line (at most 3% of span) | 0.66% | 0.76% | 0.68% | 0.47% |
-| Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.034 mV | 0.026 mV | | |
-| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.014% | 0.019% | | |
+| Spot position error, one frame (2% at tt, 5% at every corner) | 0.89% | 0.94% | 0.86% | 0.80% |
+| Linear output swing (at least 400 mV at 1.62 V, slow; stretch 500 mV) | | 570.1 mV | 553.1 mV | |
+| Deviation from the best straight line (at most 3% of span) | 0.66% | 0.77% | 0.67% | 0.47% |
+| Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.035 mV | 0.026 mV | | |
+| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.015% | 0.017% | | |
 | Buffer settling to 0.4 mV, rising / falling (at most 200 ns) | 52.9 / 77.2 ns | 83.8 / 88.4 ns | 88.7 / 102.3 ns | 69.7 / 65.9 ns |
 | Output noise, estimate from .noise and sampled kT/C (at most 500 uV) | 304.6 uV | 279.7 uV | 348.2 uV | 342.4 uV |
 | Power at 1.8 V (at most 0.3 mW) | 0.245 mW | | | |
@@ -95,12 +95,11 @@ signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pend
 | `make gmid` | regenerates the gm/ID tables in design/gmid/ from ngspice sweeps |
 | `.ci/run` | installs what CI needs, builds from source, runs `make test` and prints signoff/pending |
 
-One whole-chain frame (7.4 us) costs 16.4 CPU seconds at ss_cold with the machine lightly
-loaded (demo bench, 36.8 s for 16.6 us of transient, schematic, 2026-12-23). Under the load of a
-whole CI run, with eight ngspice runs on eight cores, the frame bench's 66.7 us took 215.9 s at
-ss_cold, 24.0 s a frame. The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23)
-took 33.3 minutes, over the 30 minutes that CI aims at. The power bench alone took 20.7 minutes
-of it and started only after the 80 mismatch samples.
+One whole-chain frame (7.4 us) costs 16.5 CPU seconds at ss_cold: the frame bench's 59.9 us
+took 133.2 s there in the last whole CI run, under the load of eight ngspice runs on eight cores
+(schematic). That run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24) took
+29.1 minutes. Its longest single run is the power bench, 19.4 minutes with the kit-cell sequencer
+at transistor level.
 
 ## Layout of the project
 
