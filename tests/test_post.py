@@ -206,11 +206,12 @@ def test_double_sampling_of_white_noise_doubles_its_power():
     assert noise.double_sampled_rms(frequency, density, 5e-6) == pytest.approx(expected, rel=0.01)
 
 
-def test_double_sampling_removes_slow_noise():
-    frequency = np.linspace(1, 100, 200)
+def test_double_sampling_of_slow_noise_follows_its_high_pass():
+    frequency = np.linspace(1, 100, 2000)
     density = np.full_like(frequency, 1e-6)
-    # Below 100 Hz a 5 us interval passes |2 pi f T| squared, under 1e-5 of the power
-    assert noise.double_sampled_rms(frequency, density, 5e-6) < 1e-6 * 10 * math.sqrt(100) * 2 * math.pi * 100 * 5e-6
+    # Where f T is small, |H|^2 = (2 pi f T)^2, so the rms is d 2 pi T sqrt((F^3 - 1) / 3)
+    expected = 1e-6 * 2 * math.pi * 5e-6 * math.sqrt((100 ** 3 - 1) / 3)
+    assert noise.double_sampled_rms(frequency, density, 5e-6) == pytest.approx(expected, rel=1e-3)
 
 
 def test_ktc_at_room_temperature():
