@@ -16,7 +16,7 @@ Sequencer and benches
   written most significant bit first.
 - One frame cost about 30 CPU seconds at tt with a kit buffer as the clock receiver. Every clock
   edge through the buffer took many Newton iterations. The clock now drives the sequencer from the
-  pad (100 ohm source, 1 pF), and a frame costs 16.5 CPU seconds at ss_cold in the last CI run.
+  pad (100 ohm source, 1 pF), and a frame costs 15.4 CPU seconds at ss_cold in the last CI run.
 - The first whole CI run with a full primed frame (148 cycles) took 33 minutes, because the
   power bench (20 minutes under load) started only after the 80 mismatch samples. The primed
   interval is now 80 cycles (4 us), which still covers the column's rise after en (about 1.2 us

@@ -98,8 +98,8 @@ Where the covering part is not built yet, the table says so and signoff/pending 
      - medium
      - The plan gave no CPU cost per frame.
      - One frame costs at most 20 CPU seconds at ss_cold, recorded in the README.
-     - README (frame bench at ss_cold in the last CI run, 16.5 CPU s a frame under the full
-       load of CI), and the CI time recorded there (29.1 minutes).
+     - README (frame bench at ss_cold in the last CI run, 15.4 CPU s a frame under the full
+       load of CI), and the CI time recorded there (24.1 minutes).
    * - S1
      - high
      - With en low the columns sit at 0 V. When en rises, Cc must return 5.1 pC through the

@@ -95,10 +95,10 @@ signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pend
 | `make gmid` | regenerates the gm/ID tables in design/gmid/ from ngspice sweeps |
 | `.ci/run` | installs what CI needs, builds from source, runs `make test` and prints signoff/pending |
 
-One whole-chain frame (7.4 us) costs 16.5 CPU seconds at ss_cold: the frame bench's 59.9 us
-took 133.2 s there in the last whole CI run, under the load of eight ngspice runs on eight cores
+One whole-chain frame (7.4 us) costs 15.4 CPU seconds at ss_cold: the frame bench's 59.9 us
+took 124.6 s there in the last whole CI run, under the load of eight ngspice runs on eight cores
 (schematic). That run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24) took
-29.1 minutes. Its longest single run is the power bench, 19.4 minutes with the kit-cell sequencer
+24.1 minutes. Its longest single run is the power bench, 15.9 minutes with the kit-cell sequencer
 at transistor level.
 
 ## Layout of the project
