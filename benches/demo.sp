@@ -2,9 +2,7 @@ warpquad one frame: bright spot at typical
 .include $ROOT/blocks/warpquad.spice
 .include $ROOT/benches/chain.inc
 
-* FRAME TIMING
-* The primed interval (80 cycles) starts at 226 ns and run frame 1 at 4226 ns. It is read out in
-* frame 2.
+* Run frame 1 holds the spot and is read out in frame 2.
 ven en_src 0 {vdd}
 
 * PHOTOCURRENT
@@ -19,12 +17,12 @@ xchip VDD VSS ibias rstb gateb clamp sample pre read1 read2 read3 read4 pd1 pd2 
 cpin out VSS 2p
 
 .save v(out)
-.tran 5n 13.2u 0 25n
+.tran 5n {read_at(1, 4) + 60n} 0 25n
 
 * READ-OUT
-.meas tran spot_q1 find v(out) at=11916n
-.meas tran spot_q2 find v(out) at=12216n
-.meas tran spot_q3 find v(out) at=12516n
-.meas tran spot_q4 find v(out) at=12816n
-.meas tran spot_ref find v(out) at=13116n
+.meas tran spot_q1 find v(out) at={read_at(1, 1)}
+.meas tran spot_q2 find v(out) at={read_at(1, 2)}
+.meas tran spot_q3 find v(out) at={read_at(1, 3)}
+.meas tran spot_q4 find v(out) at={read_at(1, 4)}
+.meas tran spot_ref find v(out) at={read_at(1, 0)}
 .end

@@ -1,3 +1,5 @@
+.include $ROOT/benches/frame.inc
+
 * SUPPLY AND BIAS
 * A bench that moves the supply sets supply_step and supply_step_time after this include,
 * because the last .param of a name holds for the whole deck.
@@ -10,7 +12,6 @@ ibench VDD ibias 5u
 * CLOCK, RESET AND ENABLE
 * 20 MHz with 2 ns edges behind a 100 ohm source into the pad capacitance. The pads feed the
 * sequencer directly, because a kit buffer as clock receiver adds about 40% to the CPU time of every frame.
-.param tclk=50n
 vclock clock_source 0 pulse 0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk}
 rclock clock_source clk 100
 cclock clk VSS 1p
@@ -20,6 +21,3 @@ creset rst_n VSS 1p
 renable en_src en 1k
 cenable en VSS 1p
 
-* FULL-SCALE PHOTOCURRENT
-* Fills the linear swing in 5 us at 1.62 V, slow, 85 C
-.param ifs=41.4n

@@ -41,6 +41,16 @@ def dark_shift_mv(readings):
     return 1e3 * max(abs(readings[f"dark_x{q}_end"] - readings[f"dark_x{q}_start"]) for q in QUADRANTS)
 
 
+def dark_level_mv(readings):
+    """Reference slot minus quadrant slot in the dark frame, per quadrant, in mV."""
+    return [1e3 * value for value in signals(readings, "dark")]
+
+
+def idle_pin_mv(readings):
+    """Pin with en low against the reference slot of the frame before, as a magnitude."""
+    return 1e3 * abs(readings["idle_out"] - readings["bright2_ref"])
+
+
 def check_sync(readings, vdd):
     for name, level in SYNC_CHECKS.items():
         value = readings[name]
@@ -53,7 +63,7 @@ def measure_names():
     for frame in ("dark", "full") + SPOTS:
         names += [f"{frame}_q{quadrant}" for quadrant in QUADRANTS] + [f"{frame}_ref"]
     names += [f"dark_x{q}_{end}" for q in QUADRANTS for end in ("start", "end")]
-    return names + list(SYNC_CHECKS)
+    return names + list(SYNC_CHECKS) + ["idle_out"]
 
 
 def report():
@@ -66,8 +76,13 @@ def report():
         print(f"{spot} spot, signals in mV: "
               + " ".join(f"Q{q} {1e3 * s:.2f}" for q, s in zip(QUADRANTS, light))
               + f", position x {x:.4f} y {y:.4f}")
+    dark = dark_level_mv(readings)
+    print("dark level, reference minus quadrant slot, in mV: "
+          + " ".join(f"Q{q} {value:.3f}" for q, value in zip(QUADRANTS, dark)))
     print_figure("position_error_pct", position_error_pct(readings))
     print_figure("dark_shift_mv", dark_shift_mv(readings))
+    print_figure("dark_level_mv", sum(dark) / len(dark), digits=3)
+    print_figure("idle_pin_mv", idle_pin_mv(readings), digits=3)
 
 
 def main():

@@ -7,7 +7,7 @@ import numpy as np
 from post.measures import print_figure, read_run_log, run_post
 
 QUADRANTS = (1, 2, 3, 4)
-LEVELS = (0.0, 0.25, 0.5, 0.75, 0.9, 1.0, 1.1, 1.2)   # of full scale, frames 1 to 8
+LEVELS = (0.0, 0.25, 0.5, 0.75, 0.9, 1.0, 1.1, 1.2, 1.3, 1.45, 1.6)   # of full scale, frames 1 to 11
 LIMIT_PCT = 3.0
 
 
@@ -33,8 +33,8 @@ def inl_pct(levels, signal, top=1.0):
 def swing(levels, signal, limit=LIMIT_PCT):
     """Span from dark at which the deviation over the frames up to each level reaches the limit.
 
-    The crossing is interpolated between frames. Where the limit is never reached, the span of
-    the last frame is returned with False, so the caller can say that it is a lower bound.
+    The crossing is interpolated between frames. A signal that never reaches the limit has no
+    swing figure, because the span of its last frame is only a lower bound.
     """
     previous_span, previous_deviation = None, None
     for count in range(3, len(levels) + 1):
@@ -42,11 +42,12 @@ def swing(levels, signal, limit=LIMIT_PCT):
         span = signal[count - 1] - signal[0]
         if deviation >= limit:
             if previous_span is None:
-                return span * limit / deviation, True
+                return span * limit / deviation
             share = (limit - previous_deviation) / (deviation - previous_deviation)
-            return previous_span + share * (span - previous_span), True
+            return previous_span + share * (span - previous_span)
         previous_span, previous_deviation = span, deviation
-    return previous_span, False
+    raise ValueError(f"the deviation stays under {limit}% up to {levels[-1]} of full scale "
+                     f"({previous_deviation:.2f}%), so the swing is not crossed")
 
 
 def quadrant_signals(readings):
@@ -65,24 +66,17 @@ def measure_names():
 
 
 def worst(signals, levels=LEVELS):
-    """Largest deviation and smallest swing over the quadrants, with whether the swing is a crossing."""
-    worst_inl, worst_swing, crossed = 0.0, None, True
-    for signal in signals.values():
-        worst_inl = max(worst_inl, inl_pct(levels, signal))
-        span, reached = swing(levels, signal)
-        if worst_swing is None or span < worst_swing:
-            worst_swing, crossed = span, reached
-    return worst_inl, worst_swing, crossed
+    """Largest deviation and smallest swing over the quadrants."""
+    return (max(inl_pct(levels, signal) for signal in signals.values()),
+            min(swing(levels, signal) for signal in signals.values()))
 
 
 def report():
     signals = quadrant_signals(read_run_log(measure_names()))
     for quadrant, signal in signals.items():
-        span, reached = swing(LEVELS, signal)
-        print(f"Q{quadrant}: span at full scale {1e3 * signal[5]:.1f} mV, deviation "
-              f"{inl_pct(LEVELS, signal):.3f} %, swing {1e3 * span:.1f} mV"
-              + ("" if reached else " (3 % not reached by 1.2 of full scale, a lower bound)"))
-    linearity, span, _ = worst(signals)
+        print(f"Q{quadrant}: span at full scale {1e3 * signal[LEVELS.index(1.0)]:.1f} mV, deviation "
+              f"{inl_pct(LEVELS, signal):.3f} %, swing {1e3 * swing(LEVELS, signal):.1f} mV")
+    linearity, span = worst(signals)
     print_figure("inl_pct", linearity)
     print_figure("swing_mv", 1e3 * span, digits=2)
 

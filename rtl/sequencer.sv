@@ -1,7 +1,7 @@
 // Frame sequencer of the warpquad readout: reset, clamp, sample and read phases from a 20 MHz clock.
 `timescale 1ns / 1ps
 module sequencer #(
-    parameter int FRAME_CYCLES = 148,
+    parameter int FRAME_CYCLES = 174,
     parameter int PRIME_CYCLES = 80
 ) (
     input  logic       clk,
@@ -18,12 +18,13 @@ module sequencer #(
 
   // FRAME PHASES
   localparam logic [7:0] SLOT_CYCLES   = 8'd6;
-  localparam logic [7:0] READ_END      = 8'd24;   // four read slots
-  localparam logic [7:0] REFERENCE_END = 8'd30;   // vclamp slot
-  localparam logic [7:0] CLAMP_ON      = 8'd24;
-  localparam logic [7:0] RELEASE       = 8'd44;
-  localparam logic [7:0] CLAMP_OFF     = 8'd46;   // t_R
-  localparam logic [7:0] SAMPLE_OFF    = 8'd146;  // t_S
+  localparam logic [7:0] READ_START    = 8'd6;    // after the reference slot
+  localparam logic [7:0] READ_END      = 8'd30;   // four read slots
+  localparam logic [7:0] CLAMP_ON      = 8'd6;
+  localparam logic [7:0] SAMPLE_ON     = 8'd30;
+  localparam logic [7:0] RELEASE       = 8'd70;
+  localparam logic [7:0] CLAMP_OFF     = 8'd72;   // t_R
+  localparam logic [7:0] SAMPLE_OFF    = 8'd172;  // t_S
   localparam logic [7:0] LAST_CYCLE    = 8'(FRAME_CYCLES - 1);
   localparam logic [7:0] PRIME_LAST    = 8'(PRIME_CYCLES - 1);
 
@@ -83,6 +84,11 @@ module sequencer #(
 
   // PHASE DECODE
   // Outputs are decoded from the next count and registered, so every control leaves a flip-flop.
+  // pre holds the bus at vclamp whenever no read gate is on, idle and primed included, so the
+  // pin never floats. The reference slot comes first and the clamps close right after it: the
+  // charge that an X node hands back to vclamp then never reaches the reference the pin shows, and
+  // it has 64 cycles to settle before t_R. Sample closes only after the last read slot, and the
+  // 40 cycles from there to release let vclamp recover from the hold capacitors' charge.
   logic       rstb_d, gateb_d, clamp_d, sample_d, pre_d, sync_d;
   logic [4:1] read_d;
   logic [2:0] slot;
@@ -95,7 +101,7 @@ module sequencer #(
     gateb_d  = 1'b1;
     clamp_d  = 1'b0;
     sample_d = 1'b0;
-    pre_d    = 1'b0;
+    pre_d    = 1'b1;
     read_d   = '0;
     sync_d   = 1'b0;
     case (state_next)
@@ -108,12 +114,12 @@ module sequencer #(
         gateb_d  = 1'b0;
         rstb_d   = count_next >= RELEASE;
         clamp_d  = count_next >= CLAMP_ON && count_next < CLAMP_OFF;
-        sample_d = count_next >= CLAMP_ON && count_next < SAMPLE_OFF;
-        if (count_next < REFERENCE_END) begin
-          pre_d = phase == 0 || count_next >= READ_END;
-          if (count_next < READ_END && phase != 0) read_d[slot + 1] = 1'b1;
+        sample_d = count_next >= SAMPLE_ON && count_next < SAMPLE_OFF;
+        if (count_next >= READ_START && count_next < READ_END && phase != 0) begin
+          pre_d = 1'b0;
+          read_d[slot] = 1'b1;
         end
-        sync_d = valid_next && count_next < SLOT_CYCLES;
+        sync_d = valid_next && slot == 3'd1;
       end
       default: ;
     endcase
@@ -125,7 +131,7 @@ module sequencer #(
       gateb  <= 1'b1;
       clamp  <= 1'b0;
       sample <= 1'b0;
-      pre    <= 1'b0;
+      pre    <= 1'b1;
       read   <= '0;
       sync   <= 1'b0;
     end else begin

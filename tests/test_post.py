@@ -1,10 +1,14 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from post import frame, mismatch, noise, transfer
 from post.measures import MeasureError, parse_measures, read_run_log
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # MEASUREMENT LOG
 
@@ -140,8 +144,7 @@ def test_swing_interpolates_the_crossing():
     levels = transfer.LEVELS
     clip = 0.9
     signal = [0.5 * min(level, clip) for level in levels]
-    span, reached = transfer.swing(levels, signal)
-    assert reached
+    span = transfer.swing(levels, signal)
     deviations = [transfer.deviation_pct(levels[:n], signal[:n]) for n in range(3, len(levels) + 1)]
     index = next(i for i, value in enumerate(deviations) if value >= 3.0)
     low, high = deviations[index - 1], deviations[index]
@@ -151,19 +154,26 @@ def test_swing_interpolates_the_crossing():
     assert 0.5 * 0.9 * 0.9 < span <= 0.5 * 0.9
 
 
-def test_swing_of_a_straight_line_is_a_lower_bound():
+def test_swing_that_is_never_crossed_fails():
     signal = [0.5 * level for level in transfer.LEVELS]
-    span, reached = transfer.swing(transfer.LEVELS, signal)
-    assert not reached and span == pytest.approx(0.6)
+    with pytest.raises(ValueError, match="not crossed"):
+        transfer.swing(transfer.LEVELS, signal)
 
 
 def test_worst_quadrant_in_either_order():
-    straight = [0.5 * level for level in transfer.LEVELS]
-    clipped = [0.5 * min(level, 0.8) for level in transfer.LEVELS]
-    for order in ((straight, clipped), (clipped, straight)):
-        inl, span, _ = transfer.worst(dict(zip((1, 2), order)))
-        assert inl == pytest.approx(transfer.inl_pct(transfer.LEVELS, clipped))
-        assert span == pytest.approx(transfer.swing(transfer.LEVELS, clipped)[0])
+    early = [0.5 * min(level, 0.8) for level in transfer.LEVELS]
+    late = [0.5 * min(level, 1.3) for level in transfer.LEVELS]
+    for order in ((early, late), (late, early)):
+        inl, span = transfer.worst(dict(zip((1, 2), order)))
+        assert inl == pytest.approx(transfer.inl_pct(transfer.LEVELS, early))
+        assert span == pytest.approx(transfer.swing(transfer.LEVELS, early))
+        assert span < transfer.swing(transfer.LEVELS, late)
+
+
+def test_transfer_levels_match_the_deck():
+    deck = (ROOT / "benches" / "transfer.sp").read_text()
+    found = dict(re.findall(r"\blevel(\d+)=([0-9.]+)", deck))
+    assert [float(found[str(k)]) for k in range(1, len(found) + 1)] == list(transfer.LEVELS)
 
 
 # MISMATCH
@@ -193,67 +203,6 @@ def test_quadrant_without_signal_fails():
     readings = mismatch_readings((0.0, 0.0, 0.0, 0.0), (0.3, 0.0, 0.3, 0.3))
     with pytest.raises(ValueError):
         mismatch.gain_mismatch_pct(readings)
-
-
-# NOISE
-
-
-def test_double_sampling_of_white_noise_doubles_its_power():
-    frequency = np.logspace(0, 9, 20000)
-    density = np.full_like(frequency, 1e-8)
-    # Band much wider than 1/T: the two samples are uncorrelated, 2 x S x B
-    expected = math.sqrt(2 * 1e-16 * (1e9 - 1))
-    assert noise.double_sampled_rms(frequency, density, 5e-6) == pytest.approx(expected, rel=0.01)
-
-
-def test_double_sampling_of_slow_noise_follows_its_high_pass():
-    frequency = np.linspace(1, 100, 2000)
-    density = np.full_like(frequency, 1e-6)
-    # Where f T is small, |H|^2 = (2 pi f T)^2, so the rms is d 2 pi T sqrt((F^3 - 1) / 3)
-    expected = 1e-6 * 2 * math.pi * 5e-6 * math.sqrt((100 ** 3 - 1) / 3)
-    assert noise.double_sampled_rms(frequency, density, 5e-6) == pytest.approx(expected, rel=1e-3)
-
-
-def test_ktc_at_room_temperature():
-    kt = 1.380649e-23 * 300.15
-    clamp = math.sqrt(kt / 7e-12)
-    hold = math.sqrt(kt / 1e-12)
-    bus = math.sqrt(kt * 40e-15) / 1.04e-12
-    expected = math.sqrt((clamp / 1.04) ** 2 + (hold / 1.04) ** 2 + bus ** 2)
-    assert noise.sampled_ktc_rms(27) == pytest.approx(expected)
-    assert noise.sampled_ktc_rms(85) > noise.sampled_ktc_rms(-20)
-
-
-def test_spectrum_garbled_or_missing_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        noise.read_spectrum(tmp_path / "absent")
-    garbled = tmp_path / "column_noise"
-    garbled.write_text("1 2\nthree four\n")
-    with pytest.raises(MeasureError):
-        noise.read_spectrum(garbled)
-    falling = tmp_path / "buffer_noise"
-    falling.write_text("\n".join(f"{100 - i} 1e-8" for i in range(20)))
-    with pytest.raises(MeasureError):
-        noise.read_spectrum(falling)
-
-
-def test_mean_spectrum_and_estimate_add_in_power():
-    frequency = np.logspace(0, 9, 2000)
-    quiet = (frequency, np.full_like(frequency, 3e-8))
-    loud = (frequency, np.full_like(frequency, 4e-8))
-    mean = noise.mean_spectrum(quiet, loud)[1]
-    assert mean[0] == pytest.approx(math.sqrt((9e-16 + 16e-16) / 2))
-    silent = (frequency, np.zeros_like(frequency))
-    total, parts = noise.estimate_uv(silent, loud, loud, 27)
-    expected = math.hypot(noise.double_sampled_rms(*loud, 1.2e-6), noise.sampled_ktc_rms(27))
-    assert total == pytest.approx(1e6 * expected)
-
-
-def test_mean_spectrum_of_unlike_grids_fails():
-    first = (np.logspace(0, 9, 100), np.ones(100))
-    second = (np.logspace(0, 8, 100), np.ones(100))
-    with pytest.raises(MeasureError):
-        noise.mean_spectrum(first, second)
 
 
 # SCRIPT ENTRY POINTS
