@@ -3,7 +3,7 @@ vclamp reference buffer loop gain
 * SUPPLY AND BIAS
 vsupply VDD 0 {vdd}
 ibench VDD ibias 5u
-xbias VDD 0 ibias vbn vcn vbp vclamp_spare bias
+xbias VDD 0 ibias VDD vbn vcn vbp vclamp_spare vfloor bias
 
 * BUFFER UNDER TEST
 * The loop is broken by voltage injection between the output and the inverting input.
@@ -20,10 +20,10 @@ rcol1 column_src col1 10k
 rcol2 column_src col2 10k
 rcol3 column_src col3 10k
 rcol4 column_src col4 10k
-xclamp1 VDD 0 col1 vclamp VDD VDD 0 bus cds_clamp
-xclamp2 VDD 0 col2 vclamp VDD VDD 0 bus cds_clamp
-xclamp3 VDD 0 col3 vclamp VDD VDD 0 bus cds_clamp
-xclamp4 VDD 0 col4 vclamp VDD VDD 0 bus cds_clamp
+xclamp1 VDD 0 col1 vclamp 0 VDD VDD 0 bus cds_clamp
+xclamp2 VDD 0 col2 vclamp 0 VDD VDD 0 bus cds_clamp
+xclamp3 VDD 0 col3 vclamp 0 VDD VDD 0 bus cds_clamp
+xclamp4 VDD 0 col4 vclamp 0 VDD VDD 0 bus cds_clamp
 cbus bus 0 40f
 
 * LOOP GAIN

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS ibias vbn vcn vbp vclamp
+.subckt bias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor
 
 * MASTER SINK
 * A replica of the column sink takes the bench current. The lower gate is tied to the
@@ -54,6 +54,32 @@ xrdiv26 div25 div26 VSS sky130_fd_pr__res_high_po_0p35 l=13
 xrdiv27 div26 VDD VSS sky130_fd_pr__res_high_po_0p35 l=13
 xcdiv1 vdiv VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 2 pF in all, filters divider noise
 xcdiv2 vdiv VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* FLOOR BIAS
+* While clamp is on, vfloor sits at the 25th tap of 27 (0.93 VDD), so a column can fall no more
+* than about 0.1 V below its reset level before t_R however bright its quadrant: the reference is
+* never eclipsed. From t_R on it sits at 13.75 of 27 (0.51 VDD), the floor that keeps col, X and
+* H above VSS and still leaves more than a full-scale step below the high level at 1.62 V, slow,
+* -20 C. The taps have a divider of their own, because a column leaving its floor throws the
+* floor device's gate charge onto the low tap, and through the vclamp divider that reached the
+* reference slot.
+xrfloor1 VSS floor1 VSS sky130_fd_pr__res_high_po_0p35 l=130 ; units of 26 um, 27 in all, 2.5 uA at 1.8 V
+xrfloor2 floor1 floor2 VSS sky130_fd_pr__res_high_po_0p35 l=130
+xrfloor3 floor2 floor_low VSS sky130_fd_pr__res_high_po_0p35 l=97.5 ; 13.75 units from VSS
+xrfloor4 floor_low floor3 VSS sky130_fd_pr__res_high_po_0p35 l=146.25
+xrfloor5 floor3 floor_high VSS sky130_fd_pr__res_high_po_0p35 l=146.25 ; 25 units from VSS
+xrfloor6 floor_high VDD VSS sky130_fd_pr__res_high_po_0p35 l=52
+xfloor_invn clamp_b clamp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xfloor_invp clamp_b clamp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; symmetric edge
+xhigh_n floor_high clamp vfloor VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gates only, 10 ns into 0.5 pF
+xhigh_p floor_high clamp_b vfloor VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; carries the high tap
+xlow_n floor_low clamp_b vfloor VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_p floor_low clamp vfloor VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The taps take the gate charge of every switch-over, so they are decoupled well above the gates
+xcfloor_high1 floor_high VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 2 pF
+xcfloor_high2 floor_high VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcfloor_low1 floor_low VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 2 pF
+xcfloor_low2 floor_low VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * VCLAMP BUFFER
 xota VDD VSS vbp vdiv vclamp vclamp vref_ota

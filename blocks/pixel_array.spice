@@ -1,4 +1,4 @@
-.subckt pixel_array VDD VSS rstb gateb pd1 pd2 pd3 pd4 col1 col2 col3 col4
+.subckt pixel_array VDD VSS rstb gateb vfloor pd1 pd2 pd3 pd4 col1 col2 col3 col4
 
 * QUADRANT 1
 * long reset channel keeps hot off-state leakage well below the dark current
@@ -7,6 +7,9 @@ xreset1 pd1 rstb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 xgate1 drain1 gateb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt W/L 20/1 from the pixel model, column top 0.95 V at ss_cold keeps full scale 60 mV above the sink knee
 xfollow1 drain1 pd1 col1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* floors for light past full scale, off over the linear swing, the photodiode's wide enough for 41 uA
+xfloor_pd1 VDD vfloor pd1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfloor_col1 drain1 vfloor col1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * photodiode, 64 n-well to substrate junctions
 xdiode1_1 VSS pd1 pd1 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xdiode1_2 VSS pd1 pd1 sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -80,6 +83,9 @@ xreset2 pd2 rstb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 xgate2 drain2 gateb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt W/L 20/1 from the pixel model, column top 0.95 V at ss_cold keeps full scale 60 mV above the sink knee
 xfollow2 drain2 pd2 col2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* floors for light past full scale, off over the linear swing, the photodiode's wide enough for 41 uA
+xfloor_pd2 VDD vfloor pd2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfloor_col2 drain2 vfloor col2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * photodiode, 64 n-well to substrate junctions
 xdiode2_1 VSS pd2 pd2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xdiode2_2 VSS pd2 pd2 sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -153,6 +159,9 @@ xreset3 pd3 rstb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 xgate3 drain3 gateb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt W/L 20/1 from the pixel model, column top 0.95 V at ss_cold keeps full scale 60 mV above the sink knee
 xfollow3 drain3 pd3 col3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* floors for light past full scale, off over the linear swing, the photodiode's wide enough for 41 uA
+xfloor_pd3 VDD vfloor pd3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfloor_col3 drain3 vfloor col3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * photodiode, 64 n-well to substrate junctions
 xdiode3_1 VSS pd3 pd3 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xdiode3_2 VSS pd3 pd3 sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -226,6 +235,9 @@ xreset4 pd4 rstb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 xgate4 drain4 gateb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt W/L 20/1 from the pixel model, column top 0.95 V at ss_cold keeps full scale 60 mV above the sink knee
 xfollow4 drain4 pd4 col4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* floors for light past full scale, off over the linear swing, the photodiode's wide enough for 41 uA
+xfloor_pd4 VDD vfloor pd4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfloor_col4 drain4 vfloor col4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * photodiode, 64 n-well to substrate junctions
 xdiode4_1 VSS pd4 pd4 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xdiode4_2 VSS pd4 pd4 sky130_fd_pr__pnp_05v5_W0p68L0p68

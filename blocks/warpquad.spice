@@ -4,16 +4,16 @@
 .subckt warpquad VDD VSS ibias rstb gateb clamp sample pre read1 read2 read3 read4 pd1 pd2 pd3 pd4 out
 
 * BIAS AND REFERENCE
-xbias VDD VSS ibias vbn vcn vbp vclamp bias
+xbias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor bias
 
 * DETECTOR
-xcore VDD VSS rstb gateb vbn vcn pd1 pd2 pd3 pd4 col1 col2 col3 col4 detector_core
+xcore VDD VSS rstb gateb vbn vcn vfloor pd1 pd2 pd3 pd4 col1 col2 col3 col4 detector_core
 
 * DOUBLE SAMPLING, ONE CLAMP A QUADRANT
-xclamp1 VDD VSS col1 vclamp clamp sample read1 bus cds_clamp
-xclamp2 VDD VSS col2 vclamp clamp sample read2 bus cds_clamp
-xclamp3 VDD VSS col3 vclamp clamp sample read3 bus cds_clamp
-xclamp4 VDD VSS col4 vclamp clamp sample read4 bus cds_clamp
+xclamp1 VDD VSS col1 vclamp rstb clamp sample read1 bus cds_clamp
+xclamp2 VDD VSS col2 vclamp rstb clamp sample read2 bus cds_clamp
+xclamp3 VDD VSS col3 vclamp rstb clamp sample read3 bus cds_clamp
+xclamp4 VDD VSS col4 vclamp rstb clamp sample read4 bus cds_clamp
 
 * OUTPUT
 xbuffer VDD VSS vbp bus out pre vclamp output_buffer

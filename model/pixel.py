@@ -20,9 +20,10 @@ XTI = 1.1
 XTB = 2.2132
 EG = 1.2
 
-# Follower gate and reset drain at pd, 23.5 to 26.5 fF over the swing in an AC
-# run of one quadrant at tt, so the mean is taken as fixed.
-EXTRA_CAPACITANCE = 25e-15
+# Follower gate, reset drain and the photodiode floor's source at pd, 27.7 to 32.5 fF
+# from 1.7 V down to 0.9 V of reverse bias in an AC run of one quadrant at tt, so the mean
+# is taken as fixed.
+EXTRA_CAPACITANCE = 29.5e-15
 
 # FOLLOWER
 # nfet_01v8_lvt at W 20 L 1 with bulk on VSS, EKV form with body effect.

@@ -88,8 +88,9 @@ def core_on():
 vdd VDD 0 {{vdd}}
 vrstb rstb 0 {{vdd}}
 vgateb gateb 0 0
+vfloor vfloor 0 0.4
 {BENCH_BIAS}
-xcore VDD 0 rstb gateb vbn vcn pd1 pd2 pd3 pd4 col1 col2 col3 col4 detector_core"""
+xcore VDD 0 rstb gateb vbn vcn vfloor pd1 pd2 pd3 pd4 col1 col2 col3 col4 detector_core"""
 
 
 def capacitance_voltage(folder, temperature):
@@ -204,7 +205,7 @@ def test_shot_noise_known_answer():
 
 
 def test_conversion_gain_known_answer():
-    capacitance = 64 * 4.8637e-15 + 25e-15
+    capacitance = 64 * 4.8637e-15 + 29.5e-15
     assert pixel.conversion_gain_pd(1.0) == pytest.approx(1.602176634e-19 / capacitance, rel=1e-3, abs=0)
 
 
