@@ -2,8 +2,14 @@
 
 import sys
 
-from post.frame import QUADRANTS, position, signals
-from post.measures import read_run_log, run_post
+from post.frame import QUADRANTS, SPOT_TRUE, position, signals
+from post.measures import print_figure, read_run_log, run_post
+
+
+def position_error_pct(readings):
+    """Larger of |x - x_true| and |y - y_true| of the spot, in % of half range, no dark frame."""
+    x, y = position(signals(readings, "spot"))
+    return 100.0 * max(abs(x - SPOT_TRUE[0]), abs(y - SPOT_TRUE[1]))
 
 
 def report():
@@ -13,7 +19,8 @@ def report():
     print(f"reference slot {readings['spot_ref']:.4f} V")
     for quadrant, value in zip(QUADRANTS, light):
         print(f"Q{quadrant} slot {readings[f'spot_q{quadrant}']:.4f} V, signal {1e3 * value:.1f} mV")
-    print(f"spot position x {x:.4f} (0.2 true), y {y:.4f} (0.4 true)")
+    print(f"spot position x {x:.4f} ({SPOT_TRUE[0]} true), y {y:.4f} ({SPOT_TRUE[1]} true)")
+    print_figure("position_error_pct", position_error_pct(readings))
 
 
 def main():

@@ -1,4 +1,13 @@
-"""Output noise estimate: .noise spectra through the double sampling, plus the sampled kT/C."""
+"""Output noise estimate: .noise spectra through the double sampling, plus the sampled kT/C.
+
+ngspice has no periodic noise analysis, so the figure is an estimate. Each spectrum is weighted
+by 4 sin^2(pi f T) with its own sampling interval T: the column from t_R to t_S, vclamp from t_R
+to the reference slot of the next frame, and the buffer from the reference slot to the Q4 slot.
+The estimate is conservative in two ways. The pin spectra carry the vclamp noise again, and the
+quadrant-slot spectrum the column noise, so those sources are counted twice. The column spectrum
+is taken with the pixel in reset, so it also holds the reset transistor's kT/C, which the double
+sampling cancels.
+"""
 
 import math
 import os
@@ -10,13 +19,36 @@ import numpy as np
 from post.measures import MeasureError, print_figure, run_folder, run_post
 
 BOLTZMANN = 1.380649e-23
-INTEGRATION_S = 5.0e-6      # t_R to t_S
-READ_TO_REFERENCE_S = 1.2e-6  # Q1 slot to the reference slot, the widest pair of samples
 COUPLING_F = 6e-12          # Cc
 HOLD_F = 1e-12              # Ch
 BUS_F = 40e-15              # bus at the buffer input, budget
 COUPLING_RATIO = 0.85       # Cc / (Cc + Ch + Cx), column to X
 SHARING = HOLD_F / (HOLD_F + BUS_F)
+BAND_HZ = (1.0, 1e9)        # the deck's .noise sweep
+
+# FRAME
+# Cycle numbers as in the sequencer. A slot is read 10 ns before its end, in the frame after the
+# one whose signal it holds.
+CLOCK_S = 50e-9
+FRAME_CYCLES = 174
+CYCLE_REFERENCE = 72        # clamp opens, t_R
+CYCLE_SAMPLE = 172          # sample opens, t_S
+SLOT_CYCLES = 6
+READ_BEFORE_END_S = 10e-9
+REFERENCE_SLOT = 0          # the reference slot comes first
+FARTHEST_SLOT = 4           # Q4, the quadrant slot farthest from the reference
+
+
+def read_time(slot):
+    """Read instant of a slot, counted from the start of the frame that it reads out."""
+    return (FRAME_CYCLES + (slot + 1) * SLOT_CYCLES) * CLOCK_S - READ_BEFORE_END_S
+
+
+INTERVALS_S = {
+    "column": (CYCLE_SAMPLE - CYCLE_REFERENCE) * CLOCK_S,
+    "vclamp": read_time(REFERENCE_SLOT) - CYCLE_REFERENCE * CLOCK_S,
+    "buffer": read_time(FARTHEST_SLOT) - read_time(REFERENCE_SLOT),
+}
 
 
 def read_spectrum(path):
@@ -24,22 +56,46 @@ def read_spectrum(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} does not exist")
+    if path.stat().st_size == 0:
+        raise MeasureError(f"{path} is empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: {error}") from error
-    if data.shape[0] < 10 or data.shape[1] < 2:
-        raise MeasureError(f"{path}: too few points")
+    if data.shape[0] < 10 or data.shape[1] != 2:
+        raise MeasureError(f"{path}: expected two columns of at least 10 points, got {data.shape}")
     frequency, density = data[:, 0], data[:, 1]
     if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
         raise MeasureError(f"{path}: frequencies not rising or densities not finite and positive")
+    if frequency[0] > BAND_HZ[0] * 1.001 or frequency[-1] < BAND_HZ[1] * 0.999:
+        raise MeasureError(f"{path}: covers {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                           f"not {BAND_HZ[0]:g} to {BAND_HZ[1]:g} Hz")
     return frequency, density
 
 
+def ramp_minus_sine(x):
+    """x - sin(x), from its series where the difference would cancel."""
+    series = x ** 3 / 6 - x ** 5 / 120 + x ** 7 / 5040
+    return np.where(np.abs(x) < 1e-2, series, x - np.sin(x))
+
+
+def weight_integral(low, high, interval):
+    """Integral of 4 sin^2(pi f interval) over f from low to high, in closed form."""
+    scale = 2 * np.pi * interval
+    return (ramp_minus_sine(scale * high) - ramp_minus_sine(scale * low)) / (np.pi * interval)
+
+
 def double_sampled_rms(frequency, density, interval):
-    """RMS of v(t) - v(t - interval) for a noise of the given density: |H|^2 = 4 sin^2(pi f interval)."""
-    weight = 4.0 * np.sin(np.pi * frequency * interval) ** 2
-    return math.sqrt(np.trapezoid(density ** 2 * weight, frequency))
+    """RMS of v(t) - v(t - interval) for a noise of the given density: |H|^2 = 4 sin^2(pi f interval).
+
+    The weight is integrated in closed form over each step of the grid, because above 1/interval
+    it swings faster than a grid of 20 points a decade can follow. The power between two points
+    is their mean, so a white density gives the exact answer on any grid.
+    """
+    power = np.asarray(density) ** 2
+    frequency = np.asarray(frequency)
+    steps = weight_integral(frequency[:-1], frequency[1:], interval)
+    return math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * steps))
 
 
 def sampled_ktc_rms(temperature_c):
@@ -58,12 +114,14 @@ def mean_spectrum(first, second):
     return first[0], np.sqrt(0.5 * (first[1] ** 2 + second[1] ** 2))
 
 
-def estimate_uv(column, reference, read, temperature_c):
-    """Total output noise in uV rms from the column spectrum and the pin spectra of both slots."""
-    column_rms = COUPLING_RATIO * SHARING * double_sampled_rms(*column, INTEGRATION_S)
-    buffer_rms = double_sampled_rms(*mean_spectrum(reference, read), READ_TO_REFERENCE_S)
-    ktc_rms = sampled_ktc_rms(temperature_c)
-    parts = {"column": column_rms, "buffer and reference": buffer_rms, "kTC": ktc_rms}
+def estimate_uv(column, vclamp, reference, read, temperature_c, intervals=INTERVALS_S):
+    """Total output noise in uV rms and its parts in V rms, from the four spectra."""
+    parts = {
+        "column": COUPLING_RATIO * SHARING * double_sampled_rms(*column, intervals["column"]),
+        "vclamp": double_sampled_rms(*vclamp, intervals["vclamp"]),
+        "buffer": double_sampled_rms(*mean_spectrum(reference, read), intervals["buffer"]),
+        "kTC": sampled_ktc_rms(temperature_c),
+    }
     return 1e6 * math.sqrt(sum(value ** 2 for value in parts.values())), parts
 
 
@@ -79,12 +137,18 @@ def report():
     temperature = os.environ.get("SIGNOFF_TEMP")
     if temperature is None:
         raise MeasureError("SIGNOFF_TEMP is not set")
-    column = read_spectrum(find_data(folder, "column_noise"))
-    reference = read_spectrum(find_data(folder, "reference_noise"))
-    read = read_spectrum(find_data(folder, "read_noise"))
-    total, parts = estimate_uv(column, reference, read, float(temperature))
-    print("estimate from .noise and sampled kT/C, uV rms: "
-          + ", ".join(f"{name} {1e6 * value:.1f}" for name, value in parts.items()))
+    spectra = [read_spectrum(find_data(folder, stem))
+               for stem in ("column_noise", "vclamp_noise", "reference_noise", "read_noise")]
+    total, parts = estimate_uv(*spectra, float(temperature))
+
+    print("estimate from .noise and sampled kT/C, not a periodic noise analysis, uV rms:")
+    for name, value in parts.items():
+        interval = INTERVALS_S.get(name)
+        over = f" (double sampled over {1e6 * interval:.2f} us)" if interval else ""
+        print(f"  {name} {1e6 * value:.1f}{over}")
+    print("The estimate is conservative. The pin spectra count the vclamp noise a second time, and "
+          "the quadrant slot the column noise. The column spectrum, taken with the pixel in reset, "
+          "holds the reset transistor's kT/C, which the double sampling cancels.")
     print_figure("noise_uv", total, digits=2)
 
 
