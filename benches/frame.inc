@@ -2,7 +2,7 @@
 * Cycle numbers as in rtl/sequencer.sv. rst_n releases at 100 ns and the en synchroniser passes
 * two more clock edges, so the primed interval starts on the clock edge at 226 ns.
 .param tclk=50n
-.param frame_cycles=174 prime_cycles=80 slot_cycles=6
+.param frame_cycles=174 prime_cycles=80 slot_cycles=6 pre_cycles=2
 .param cycle_clamp=6 cycle_hold=30 cycle_release=70 cycle_reference=72 cycle_sample=172
 .param t_prime=226n
 .param t_run={t_prime + prime_cycles*tclk}

@@ -21,14 +21,15 @@ rcol2 col2_source col2 10k
 * Every control passes a standard-cell buffer, so the switches see real edges.
 vclamp_in clamp_source 0 pwl(0 {vdd} 1000n {vdd} 1000.3n 0)
 vsample_in sample_source 0 pwl(0 {vdd} 1500n {vdd} 1500.3n 0)
+* Two cycles of precharge and four of read in each slot, as the sequencer gives them
 vpre_in pre_source 0 pwl(0 {vdd} 1000n {vdd} 1000.3n 0
-+ 1600n 0 1600.3n {vdd} 1650n {vdd} 1650.3n 0
-+ 1900n 0 1900.3n {vdd} 1950n {vdd} 1950.3n 0
-+ 2200n 0 2200.3n {vdd} 2250n {vdd} 2250.3n 0)
++ 1600n 0 1600.3n {vdd} 1700n {vdd} 1700.3n 0
++ 1900n 0 1900.3n {vdd} 2000n {vdd} 2000.3n 0
++ 2200n 0 2200.3n {vdd} 2300n {vdd} 2300.3n 0)
 vread1_in read1_source 0 pwl(0 0
-+ 1650n 0 1650.3n {vdd} 1900n {vdd} 1900.3n 0
-+ 2250n 0 2250.3n {vdd} 2500n {vdd} 2500.3n 0)
-vread2_in read2_source 0 pwl(0 0 1950n 0 1950.3n {vdd} 2200n {vdd} 2200.3n 0)
++ 1700n 0 1700.3n {vdd} 1900n {vdd} 1900.3n 0
++ 2300n 0 2300.3n {vdd} 2500n {vdd} 2500.3n 0)
+vread2_in read2_source 0 pwl(0 0 2000n 0 2000.3n {vdd} 2200n {vdd} 2200.3n 0)
 rclamp_in clamp_source clamp_a 1k
 rsample_in sample_source sample_a 1k
 rpre_in pre_source pre_a 1k
@@ -58,14 +59,14 @@ let rise_error = abs(v(out) - rise_final)
 meas tran rise_last when rise_error=0.4m cross=last from=1900n to=2199.5n
 
 * FALLING STEP, FROM THE READ EDGE OF THE LOW LEVEL
-meas tran fall_start find v(out) at=2250n
+meas tran fall_start find v(out) at=2300n
 meas tran fall_final find v(out) at=2499.5n
 let fall_error = abs(v(out) - fall_final)
-meas tran fall_last when fall_error=0.4m cross=last from=2250n to=2499.5n
+meas tran fall_last when fall_error=0.4m cross=last from=2300n to=2499.5n
 
 * FIGURES
 let rise_ns = (rise_last - 1900e-9)*1e9
-let fall_ns = (fall_last - 2250e-9)*1e9
+let fall_ns = (fall_last - 2300e-9)*1e9
 let rise_mv = abs(rise_final - rise_start)*1e3
 let fall_mv = abs(fall_start - fall_final)*1e3
 echo "settle_ns = $&rise_ns"

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures
-come from schematic runs at the corner named, made on 2026-12-23 with `signoff sim` on the bench
-named or with plain ngspice on cut copies of it; the last CI run's figures are in the README.
+Each entry is a failure met while building the design, with its cause and the fix. Figures come
+from runs at the corner named, made with `signoff sim` on the bench named or with plain ngspice on
+cut copies of it, on the schematic unless the entry says otherwise; the last CI run's figures are
+in the README.
 
 Sequencer and benches
 ---------------------
@@ -89,6 +90,57 @@ Output buffer
   held 1 mV at t_R. A smaller feed alone moved the dim spot's y only from 0.4143 to 0.4055,
   because the common vclamp bump then dominated. The feed is now 15 kOhm and the vclamp follower
   runs at 20 uA with twice the pair width, and the dim spot reads 0.3% off at tt.
+
+Light past full scale
+---------------------
+
+These come from the over-range bench (Q1 at 10, 100 and 1000 times full scale beside steady Q2
+to Q4), run with `signoff sim` at the corner named on copies of the tree, on 2026-12-24, first on
+the schematic and, from the feed gate on, with the extracted core.
+
+- With floors on pd and col alone, Q1 at 1000 times full scale read 25 mV at tt. The reset pfet
+  cannot source 41 uA, so pd sat near 0.2 V all through reset and the column was already at its
+  floor when the reference was taken. The column floor's gate is now switched with clamp: at 0.93
+  VDD while the clamp is on it holds the column about 0.1 V below its reset level, so the
+  reference is never eclipsed, and at 0.51 VDD after t_R it is the floor.
+- The first anti-eclipse level, 0.89 VDD, held the column 0.16 to 0.18 V below reset. At ss_cold
+  the full-scale column step (574 mV on the schematic) and that margin no longer fitted above the
+  floor, and Q1 read 5% under full scale at 100 times. The frame after 1000 times also moved every
+  other quadrant by 3.3 mV, because X came back Cc times 0.18 V above vcr and the clamp closing
+  22 cycles before t_R handed about 1 pC to the shared vclamp, whose follower settles in about
+  1 us. The level is now 0.93 VDD, and the clamps close right after a reference slot that now comes
+  first, 64 cycles before t_R.
+- A bright column falls up to 0.1 V between release and t_R while its clamp is closed and draws
+  up to 0.6 pC from its Cr. Through the feed that pulled vclamp and the other references at t_R,
+  and the steady quadrants read 0.8 to 1.3% high in the 10 and 100 times frames. A feed gate now
+  opens each quadrant's feed from release to t_R. Its first netlist drove the transmission gate
+  from the inverted NAND output, so the feed was open all frame but that window and every signal
+  lost 190 mV; the second used a pfet_01v8_lvt at L = 0.15 um, which has no model.
+- A column leaving its floor at reset throws the floor device's gate charge onto the low tap. With
+  the taps on the vclamp divider, that raised vclamp 1.3 mV in the reference slot after every
+  over-range frame. The taps have a divider of their own.
+- The hold capacitors return their charge to vclamp when sample closes after the read slots. An
+  over-range quadrant holds its floor there, so its dump is larger, and with 20 cycles to release
+  the others' references were still 0.7 mV low at t_R. Release is now at cycle 70 (frame of 174
+  cycles), which gives vclamp 2 us.
+- Q1's over-range slot drives the pin to about 50 mV, under the buffer's range. After one cycle of
+  precharge the pin was still 65 mV short of vclamp when Q2's read began, and Q2 read 0.5 to 0.75%
+  low at every corner. Each slot now has two cycles of precharge and four of read.
+- With the floor on a plain tap at 0.52 VDD, X reached -6 mV at ff_hot. The low tap is at 13.75
+  of 27 units.
+- The photodiode floor at W = 2 um let pd reach 9.5 mV at ss_cold at 41 uA. It is W = 8 um, and
+  its source adds about 4.5 fF to pd, which model/pixel.py now carries (29.5 fF besides the
+  junctions).
+
+Drawn core
+----------
+
+- The drawn pd wiring is 56 fF a quadrant, which the schematic did not carry. The extracted core's
+  conversion gain is about 14% lower than the schematic's (full scale reads 413 mV at ss_cold
+  against 485 mV), and the transfer bench's swing at ss_cold is 565 mV on the extracted core.
+- An early layout spread the four pd capacitances by 0.27%, because the column lines under the
+  array coupled into Q3 and Q4. Ground lines on met2 along the top and bottom edges of the array
+  bring the spread to 0.016%.
 
 Open
 ----

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
-specification and the locked limits. A second reading later added cases S1 to S4. The table keeps
+specification and the locked limits. A second reading later added cases S1 to S4, and a review of
+the first cut, read from its netlists and run on the schematic, added V1 to V7. The table keeps
 each failing case, its severity, the fix and the test or run in this project that covers it.
 Where the covering part is not built yet, the table says so and signoff/pending lists it.
 
@@ -51,15 +52,18 @@ Where the covering part is not built yet, the table says so and signoff/pending 
    * - R6
      - high
      - A shared divider for vclamp droops with the light of the previous frame.
-     - Clamp and sample re-close together at cycle 24. Each clamp has its own Cr behind 50 kOhm.
-       vclamp is driven by an OTA follower.
+     - The clamp closes right after the reference slot (cycle 6) and sample after the read slots
+       (cycle 30), 64 and 40 cycles before t_R. Each clamp has its own Cr behind a 15 kOhm feed,
+       gated open from release to t_R. vclamp is driven by an OTA follower.
      - frame bench (full-scale frame before the dim spot, bright spot twice), vref bench. The
        first cut read the dim spot 1.46% off at tt; with a 15 kOhm feed and a 20 uA follower it
        reads 0.3% off.
    * - R7
      - medium
      - The clamp re-closing at cycle 0 kicked vclamp during Q1's precharge.
-     - Clamp re-closes at cycle 24, after the read slots.
+     - The hold capacitors return their charge only at cycle 30, after every read slot. The
+       clamp closes at cycle 6, during Q1's precharge, with only its X node's small charge, and
+       the floor bias that switches with it has a divider of its own.
      - mismatch bench (gain_mismatch rows), frame bench position error.
    * - R8
      - medium
@@ -113,8 +117,8 @@ Where the covering part is not built yet, the table says so and signoff/pending 
      - high
      - vclamp never showed on the pin, so signals needed a dark frame, and a 50 mV supply drift
        after it read as 18.5 mV of light in every quadrant.
-     - A reference slot in cycles 24 to 29 with pre on shows vclamp through the buffer. Every
-       signal is the reference slot minus its quadrant slot.
+     - A reference slot in cycles 0 to 5 with pre on shows vclamp through the buffer, before any
+       clamp closes. Every signal is the reference slot minus its quadrant slot.
      - frame bench, supply stepped 50 mV after the dark frame. transfer, mismatch and demo
        benches use the same definition.
    * - S3
@@ -129,3 +133,60 @@ Where the covering part is not built yet, the table says so and signoff/pending 
      - Rising settling is counted from the pre edge, falling from the read edge, and the held
        levels step the bus itself by 400 mV or more.
      - settle bench, both directions, every corner.
+   * - V1
+     - high
+     - One quadrant at ten times full scale or more moved the other three by 1.7 to 5% in that
+       frame and about 2% in the next. Its photodiode went to -0.47 V, X fell below VSS, switch
+       junctions and the off read gate conducted, and the clamp's return kicked vclamp before the
+       reference slot. At 1000 times the light between release and t_R could eclipse the reference.
+     - Floors on pd and col on a switched bias keep pd, col, X and H above VSS, and hold the column
+       within about 0.1 V of its reset level until t_R, so the reference is never eclipsed. The
+       reference slot comes first and the clamps close right after it. A feed gate keeps each
+       quadrant's Cr off vclamp from release to t_R. The floor taps have a divider of their own,
+       release is at cycle 70, and each slot precharges for two cycles.
+     - overrange bench at every corner, with rows overrange_reading (at least full scale at 10,
+       100 and 1000 times), overrange_crosstalk (under 0.5% in that frame and the next),
+       overrange_recovery (function_tt bound in the frame after) and overrange_floor, in
+       signoff/warpquad.toml. Design notes, section on light past full scale.
+   * - V2
+     - medium
+     - The swing printed at the slow corners was the span at 1.2 of full scale, where the 3%
+       deviation had not been reached: a lower bound printed as a measurement.
+     - The transfer bench runs frames on to 1.6 of full scale, past the column floor, and the
+       post script fails where the 3% point is not crossed.
+     - transfer bench (swing rows); tests/test_post.py (a straight line has no swing, the
+       crossing is interpolated, worst quadrant in either order).
+   * - V3
+     - medium
+     - The dark level (reference slot minus quadrant slot, no light) of a few mV was not printed,
+       so a user without a dark frame would read positions and power off.
+     - Printed as dark_level_mv at every corner (unjudged) and stated in the README with its
+       removal by a dark frame.
+     - frame bench; tests/test_overrange.py (dark level per quadrant).
+   * - V4
+     - low
+     - The noise estimate weighted the vclamp path with the 1.2 us between slots, though the
+       reference on X is taken at t_R of the frame before, and the column spectrum counted the
+       reset kT/C that double sampling cancels.
+     - Each source has its own interval from the frame's cycle numbers (column 5 us, vclamp from
+       t_R to the next reference slot, buffer from the reference to the Q4 slot), and the estimate
+       says where it is conservative.
+     - noise bench; tests/test_noise.py (known answers, wrong or swapped intervals fail).
+   * - V5
+     - low
+     - With en low the bus floated and the pin drifted.
+     - pre is on whenever no read gate is, idle, primed and in reset included.
+     - frame bench (idle_pin_mv, the pin with en low against the reference slot, printed).
+   * - V6
+     - medium
+     - CI took 27.7 minutes, 16 of them in the power bench alone, before the drawn core and the
+       faults were added.
+     - The power bench runs the kit-cell sequencer alone and the co-simulated chain at once and
+       prints their sum.
+     - power bench; CI time in the README; tests/test_power.py.
+   * - V7
+     - low
+     - Every chain deck typed its slot times as absolute numbers.
+     - The frame's cycle numbers, its full-scale current and the functions frame_at, read_at and
+       light_at live in benches/frame.inc, and a test holds them equal to the sequencer's.
+     - every chain bench; tests/test_frame_timing.py.

@@ -18,6 +18,7 @@ module sequencer #(
 
   // FRAME PHASES
   localparam logic [7:0] SLOT_CYCLES   = 8'd6;
+  localparam logic [2:0] PRE_CYCLES    = 3'd2;    // precharge at the start of a slot
   localparam logic [7:0] READ_START    = 8'd6;    // after the reference slot
   localparam logic [7:0] READ_END      = 8'd30;   // four read slots
   localparam logic [7:0] CLAMP_ON      = 8'd6;
@@ -88,7 +89,9 @@ module sequencer #(
   // pin never floats. The reference slot comes first and the clamps close right after it: the
   // charge that an X node hands back to vclamp then never reaches the reference the pin shows, and
   // it has 64 cycles to settle before t_R. Sample closes only after the last read slot, and the
-  // 40 cycles from there to release let vclamp recover from the hold capacitors' charge.
+  // 40 cycles from there to release let vclamp recover from the hold capacitors' charge. Each
+  // read slot starts with two cycles of precharge, so the buffer is back at vclamp even after a
+  // quadrant that drove the pin to its floor.
   logic       rstb_d, gateb_d, clamp_d, sample_d, pre_d, sync_d;
   logic [4:1] read_d;
   logic [2:0] slot;
@@ -115,7 +118,7 @@ module sequencer #(
         rstb_d   = count_next >= RELEASE;
         clamp_d  = count_next >= CLAMP_ON && count_next < CLAMP_OFF;
         sample_d = count_next >= SAMPLE_ON && count_next < SAMPLE_OFF;
-        if (count_next >= READ_START && count_next < READ_END && phase != 0) begin
+        if (count_next >= READ_START && count_next < READ_END && phase >= PRE_CYCLES) begin
           pre_d = 1'b0;
           read_d[slot] = 1'b1;
         end

@@ -10,6 +10,7 @@ PAIRS = {
     "frame_cycles": "FRAME_CYCLES",
     "prime_cycles": "PRIME_CYCLES",
     "slot_cycles": "SLOT_CYCLES",
+    "pre_cycles": "PRE_CYCLES",
     "cycle_clamp": "CLAMP_ON",
     "cycle_hold": "SAMPLE_ON",
     "cycle_release": "RELEASE",
@@ -28,7 +29,7 @@ def bench_numbers(text):
 
 def rtl_numbers(text):
     values = {}
-    for name, value in re.findall(r"\b([A-Z_]+)\s*=\s*(?:8')?d?(\d+)\b", text):
+    for name, value in re.findall(r"\b([A-Z_]+)\s*=\s*(?:\d+')?d?(\d+)\b", text):
         values.setdefault(name, int(value))
     return values
 
@@ -48,8 +49,9 @@ def test_a_moved_cycle_is_caught():
 
 
 def test_rtl_reader_finds_sized_and_plain_numbers():
-    text = "parameter int FRAME_CYCLES = 154,\n  localparam logic [7:0] RELEASE       = 8'd50;\n"
-    assert rtl_numbers(text) == {"FRAME_CYCLES": 154, "RELEASE": 50}
+    text = ("parameter int FRAME_CYCLES = 154,\n  localparam logic [7:0] RELEASE       = 8'd50;\n"
+            "  localparam logic [2:0] PRE_CYCLES    = 3'd2;\n")
+    assert rtl_numbers(text) == {"FRAME_CYCLES": 154, "RELEASE": 50, "PRE_CYCLES": 2}
 
 
 def test_missing_bench_number_fails():
