@@ -50,7 +50,7 @@ gmid:
 # CROSSINGS, OUTSIDE CI
 # The report is written whatever the verdict, so a miss is recorded before make fails.
 crossings: build
-	-$(SIGNOFF) run crossings/warpquad_crossings.toml -j 3
+	-$(SIGNOFF) run crossings/warpquad_crossings.toml -j 6
 	$(PYTHON) crossings/report.py
 
 clean:

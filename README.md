@@ -9,11 +9,11 @@ quadrant-to-quadrant conversion-gain mismatch after double sampling, sigma at mo
 over corners and mismatch.
 
 ```
-                 quadrant q (x4)                                                   shared
+                 quadrant q (x4)                                                              shared
  I_ph -> [pd: 64 pnp cells] -> [lvt follower] -> col_q -> [Cc] -> X_q -[sample]- H_q -[read_q]-+-> bus -> [buffer] -> out (2 pF)
           [reset pfet to VDD]   [gate pfet in drain]  [cascoded sink]  |                [Ch]    |
-                                                              [clamp]- vcr_q -[50k]- vclamp  [pre]- vclamp
- ibias (5 uA) -> [bias: sink and buffer bias, 0.37 VDD divider, vclamp OTA and decoupling]
+          [pd floor]            [column floor]                 [clamp]- vcr_q -[15k]-[feed gate]- vclamp   [pre]- vclamp
+ ibias (5 uA) -> [bias: sink and buffer bias, 0.37 VDD divider, vclamp OTA, floor bias switched by clamp]
  clk, rst_n, en -> [sequencer] -> rstb, gateb, clamp, sample, pre, read[4:1], sync
 ```
 
@@ -24,26 +24,46 @@ pfet in the follower's drain, so it costs no column headroom. Each quadrant keep
 reference capacitor Cr behind a poly resistor, so the charge drawn through one clamp changes
 only that quadrant's gain and never another quadrant's reference.
 
+Every quadrant has a photodiode floor and a column floor, two nfet_01v8_lvt devices on one bias
+(vfloor) that are off over the linear swing. Under light far past full scale they keep pd, the
+column, X and H above VSS, so no junction is forward biased and no switch conducts out of turn.
+While the clamp is on, vfloor sits at 0.93 VDD and holds the column within about 0.1 V of its
+reset level, so a bright quadrant cannot eclipse its own reference before t_R. The feed from
+vclamp to each Cr is opened from release to t_R, so the charge that a bright column draws through
+its clamp stays in its own quadrant.
+
 ## Frame
 
-One frame is 148 cycles of a 20 MHz clock (7.4 us). The signals of frame n are read out in the
-first 30 cycles of frame n+1.
+One frame is 174 cycles of a 20 MHz clock (8.7 us). The signals of frame n are read out in the
+first 30 cycles of frame n+1. The cycle numbers live in rtl/sequencer.sv and, for the benches, in
+benches/frame.inc, and a test holds the two equal.
 
 | Cycle | Event |
 |---|---|
-| 0 to 23 | read slots Q1 to Q4, each one cycle of pre and five of read_q; sync marks the Q1 slot of a valid frame |
-| 24 to 29 | reference slot, pre on, so the pin shows vclamp through the buffer |
-| 24 | clamp and sample on, pixels still in reset |
-| 44 | rstb high, integration starts |
-| 46 | clamp off, reference sampled (t_R) |
-| 146 | sample off, signal held on Ch (t_S) |
+| 0 | rstb low (pixel reset), sample off since t_S, so Ch still holds frame n |
+| 0 to 5 | reference slot, pre on, so the pin shows vclamp through the buffer |
+| 6 to 29 | read slots Q1 to Q4, each two cycles of pre and four of read_q; sync marks the Q1 slot of a valid frame |
+| 6 | clamp on: X returns to its reference while the pixels are in reset |
+| 30 | sample on: Ch returns to the reference after its slot has been read |
+| 70 | rstb high, integration starts |
+| 72 | clamp off, reference sampled (t_R) |
+| 172 | sample off, signal held on Ch (t_S) |
 
 The signal of a quadrant is the reference slot minus its own slot, so the zero level never has to
 come from a dark frame. After reset or a rising en the sequencer runs a primed interval of 80 cycles
 (4 us) with the pixels in reset, the columns on and clamp and sample closed, and sync stays low
-in the frame after it. The spot
-position is x = (S1+S4-S2-S3)/S and y = (S1+S2-S3-S4)/S, with S the sum of the four signals, and
-S is the power monitor. Q1 is upper right, Q2 upper left, Q3 lower left, Q4 lower right.
+in the frame after it. While en is low, pre holds the pin at vclamp. The spot position is
+x = (S1+S4-S2-S3)/S and y = (S1+S2-S3-S4)/S, with S the sum of the four signals, and S is the
+power monitor. Q1 is upper right, Q2 upper left, Q3 lower left, Q4 lower right.
+
+The signal carries a small dark level, the reference slot minus the quadrant slot with no light,
+which the frame bench prints at every corner (dark_level_mv); its figures are in the results
+below. A user removes it by taking one frame with the laser off and subtracting its four signals from
+every later frame; without that, a dim spot reads its position and power slightly off.
+
+A quadrant lit past full scale reads at least its full-scale signal, up to 1000 times full scale,
+and leaves the other three within 0.5% in that frame and the next. The over-range bench holds this
+at every corner (rows overrange_reading, overrange_crosstalk, overrange_recovery, overrange_floor).
 
 ## Ports
 
@@ -84,14 +104,17 @@ ss_cold only, as the specification asks.
 ## Building and testing
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang,
-Python 3 with NumPy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off
-tool that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is
+KLayout, Python 3 with NumPy, pytest and gdstk (requirements.txt), the sky130A PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of the specification and runs
+DRC, LVS and extraction of the drawn core with Magic, netgen and KLayout. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for d_cosim and the kit-cell netlist, then runs one frame at tt and prints the four quadrant signals and the spot position |
-| `make test` | runs the pytest tests, then `signoff run signoff/warpquad.toml` whole |
+| `make test` | runs the pytest tests, draws the core, then `signoff run` whole on signoff/detector_core.toml and signoff/warpquad.toml |
+| `make layout` | draws detector_core into build/layout/detector_core.gds and its picture doc/detector_core.png |
+| `make crossings` | runs the block benches, one frame and the over-range bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst |
 | `make gmid` | regenerates the gm/ID tables in design/gmid/ from ngspice sweeps |
 | `.ci/run` | installs what CI needs, builds from source, runs `make test` and prints signoff/pending |
 
@@ -106,12 +129,14 @@ at transistor level.
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a file: pixel_array, column_sinks, detector_core, cds_clamp, output_buffer, bias and the analog top warpquad |
+| layout/ | the gdstk script that draws detector_core and the script that renders its picture |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | flow/ | synthesis of the sequencer to sky130_fd_sc_hd and the netlist conversion for ngspice |
-| benches/ | ngspice testbenches and their shared sources, sequencer and control drivers |
+| benches/ | ngspice testbenches, the frame timing (frame.inc) and the shared sources, sequencer and control drivers |
 | post/ | measurement scripts that turn bench output into figures |
 | model/ | the pixel's analytic DC and noise model |
 | design/gmid/ | the gm/ID sweep and the tables it wrote |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
-| doc/ | design review and design notes |
-| tests/ | pytest tests of the post scripts and the model |
+| signoff/ | the locked limits, the two sign-off configurations and the pending list |
+| crossings/ | the crossings configuration, kept outside signoff/ so that CI does not run it, and its report script |
+| doc/ | design review, design notes, the crossings report and the layout picture |
+| tests/ | pytest tests of the post scripts, the model and the frame timing; tests/faults/ holds the planted faults |
