@@ -58,14 +58,42 @@ def missing_cells(deck_text, netlist_text):
     return sorted({name.lower() for name in KIT_CELL.findall(deck_text)} - defined)
 
 
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    return path
+
+
+def kit_cells(names, library):
+    """The kit's own subcircuits of the named cells, which synthesis picks and the bench does not list."""
+    blocks, current = {}, None
+    for line in Path(library).read_text(errors="replace").splitlines():
+        match = SUBCIRCUIT.match(line)
+        if match and match.group(1).lower() in names:
+            current = match.group(1).lower()
+            blocks[current] = []
+        if current:
+            blocks[current].append(line)
+            if line.strip().lower().startswith(".ends"):
+                current = None
+    if absent := sorted(set(names) - set(blocks)):
+        raise MeasureError("no subcircuit in the netlist or the kit library for " + ", ".join(absent))
+    return "\n".join("\n".join(blocks[name]) for name in sorted(blocks))
+
+
 def run_deck(part, root, folder, header, netlist):
     """Writes the run deck of one part: its title, signoff's header and cells, then the bench."""
     title, _, body = flatten(root / deck_path(part), root).partition("\n")
     netlist_text = Path(netlist).read_text()
+    cells = ""
     if missing := missing_cells(body, netlist_text):
-        raise MeasureError("the cell list of bench power lacks " + ", ".join(missing))
+        cells = kit_cells(missing, kit_library()) + "\n"
     body = link_cosim_files(body, folder)
-    text = f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}\n'
+    text = f'{title}\n.include "{header}"\n.include "{netlist}"\n{cells}{body}\n'
     path = Path(folder) / f"power_{part}.sp"
     path.write_text(text)
     return path

@@ -65,20 +65,33 @@ def measure_names():
             for slot in ("q1", "q2", "q3", "q4", "ref")]
 
 
+def crossed_swing(levels, signal):
+    """The swing, or None where the 3% point is not crossed within the levels."""
+    try:
+        return swing(levels, signal)
+    except ValueError:
+        return None
+
+
 def worst(signals, levels=LEVELS):
-    """Largest deviation and smallest swing over the quadrants."""
-    return (max(inl_pct(levels, signal) for signal in signals.values()),
-            min(swing(levels, signal) for signal in signals.values()))
+    """Largest deviation and smallest swing over the quadrants; no swing unless every quadrant crosses."""
+    linearity = max(inl_pct(levels, signal) for signal in signals.values())
+    spans = [crossed_swing(levels, signal) for signal in signals.values()]
+    return linearity, None if None in spans else min(spans)
 
 
 def report():
     signals = quadrant_signals(read_run_log(measure_names()))
     for quadrant, signal in signals.items():
+        span = crossed_swing(LEVELS, signal)
         print(f"Q{quadrant}: span at full scale {1e3 * signal[LEVELS.index(1.0)]:.1f} mV, deviation "
-              f"{inl_pct(LEVELS, signal):.3f} %, swing {1e3 * swing(LEVELS, signal):.1f} mV")
+              f"{inl_pct(LEVELS, signal):.3f} %, "
+              + (f"swing {1e3 * span:.1f} mV" if span is not None else
+                 f"3 % not crossed by {LEVELS[-1]} of full scale ({deviation_pct(LEVELS, signal):.2f} %), no swing figure"))
     linearity, span = worst(signals)
     print_figure("inl_pct", linearity)
-    print_figure("swing_mv", 1e3 * span, digits=2)
+    if span is not None:
+        print_figure("swing_mv", 1e3 * span, digits=2)
 
 
 def main():

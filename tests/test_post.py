@@ -170,6 +170,27 @@ def test_worst_quadrant_in_either_order():
         assert span < transfer.swing(transfer.LEVELS, late)
 
 
+def test_no_swing_figure_where_a_quadrant_never_crosses():
+    straight = [0.5 * level for level in transfer.LEVELS]
+    clipped = [0.5 * min(level, 0.8) for level in transfer.LEVELS]
+    for order in ((straight, clipped), (clipped, straight)):
+        inl, span = transfer.worst(dict(zip((1, 2), order)))
+        assert span is None
+        assert inl == pytest.approx(transfer.inl_pct(transfer.LEVELS, clipped))
+
+
+def test_report_prints_linearity_without_a_crossing(tmp_path, monkeypatch, capsys):
+    lines = []
+    for frame, level in enumerate(transfer.LEVELS, start=1):
+        lines.append(f"level{frame}_ref = 0.67")
+        lines += [f"level{frame}_q{q} = {0.67 - 0.4 * level}" for q in transfer.QUADRANTS]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert transfer.main() == 0
+    printed = capsys.readouterr().out
+    assert "inl_pct = 0.0000" in printed and "swing_mv" not in printed
+
+
 def test_transfer_levels_match_the_deck():
     deck = (ROOT / "benches" / "transfer.sp").read_text()
     found = dict(re.findall(r"\blevel(\d+)=([0-9.]+)", deck))

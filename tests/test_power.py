@@ -69,6 +69,31 @@ def test_cell_missing_from_the_netlist_is_named():
     assert power.missing_cells(deck, ".subckt sky130_fd_sc_hd__buf_2 A X\n.ends\n") == ["sky130_fd_sc_hd__clkbuf_4"]
 
 
+def test_missing_cells_come_from_the_kit_library(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt sky130_fd_sc_hd__buf_2 A X\nx1 A X inner\n.ends\n"
+                       ".SUBCKT sky130_fd_sc_hd__clkbuf_4 A X\nx1 A X inner\n.ENDS\n"
+                       ".subckt sky130_fd_sc_hd__inv_1 A Y\n.ends\n")
+    text = power.kit_cells(["sky130_fd_sc_hd__clkbuf_4"], library)
+    assert text == ".SUBCKT sky130_fd_sc_hd__clkbuf_4 A X\nx1 A X inner\n.ENDS"
+
+
+def test_cell_in_no_library_fails(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt sky130_fd_sc_hd__buf_2 A X\n.ends\n")
+    with pytest.raises(MeasureError, match="sky130_fd_sc_hd__nokit_1"):
+        power.kit_cells(["sky130_fd_sc_hd__nokit_1"], library)
+
+
+def test_kit_library_needs_the_kit(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MeasureError, match="PDK_ROOT"):
+        power.kit_library()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(MeasureError, match="does not exist"):
+        power.kit_library()
+
+
 # WHOLE SCRIPT WITH A STAND-IN SIMULATOR
 
 
