@@ -13,6 +13,12 @@ warpquad power: synthesised sequencer at transistor level on its own supply
 vsequencer sequencer_source 0 {vdd}
 rsequencer sequencer_source vdd_sequencer 0.5
 
+* CLOCK PAD
+* 20 MHz with 2 ns edges behind a 100 ohm source into the pad capacitance
+vclock clock_source 0 pulse 0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk}
+rclock clock_source clk 100
+cclock clk VSS 1p
+
 * SEQUENCER, KIT CELLS
 * The clock receiver belongs to the sequencer on chip, so it shares the measured supply.
 ven en_src 0 {vdd}

@@ -9,12 +9,9 @@ rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
 
-* CLOCK, RESET AND ENABLE
-* 20 MHz with 2 ns edges behind a 100 ohm source into the pad capacitance. The pads feed the
-* sequencer directly, because a kit buffer as clock receiver adds about 40% to the CPU time of every frame.
-vclock clock_source 0 pulse 0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk}
-rclock clock_source clk 100
-cclock clk VSS 1p
+* RESET AND ENABLE
+* The clock differs between the sequencer's two forms, so each bench brings its own: chain.inc
+* for the co-simulated sequencer, power_sequencer.sp for the kit cells.
 vreset reset_source 0 pwl 0 0 {2*tclk} 0 {2*tclk+2n} {vdd}
 rreset reset_source rst_n 1k
 creset rst_n VSS 1p

@@ -30,6 +30,16 @@ Sequencer and benches
   or trtol=1 did. ngspice had taken one step across the clock edge and the flop's next state
   together. The power deck sets trtol=1 (16 minutes instead of 11.5), and it voids its power
   figure unless sync rises at the start of frame 2.
+- With the drawn core and the over-range circuits a whole CI run took about 34 minutes. The
+  analog clock pad put four breakpoints in every cycle of every chain bench, and ngspice restarts
+  its step at each; the chain decks also run at trtol=1, which XSPICE sets for any 'A' device. The
+  co-simulated sequencer now takes a digital clock (d_osc, edges where the pad crossed half
+  supply), and the mismatch bench at tt takes 10 s instead of 47 s with its pin levels within
+  0.1 mV. A long step across a clock edge that the truncation test then rejected left Icarus ahead
+  of ngspice ('time reversal in Icarus Shim VPI', at t_R of the 100 times over-range frame at tt);
+  a time point 0.5 ns before every edge keeps that step short. trtol=2, trtol=1.5 and looser
+  abstol in the kit-cell sequencer deck miscounted again, and gear took longer, so that deck
+  keeps trtol=1 and is now the longest run (about 6 minutes alone at tt).
 
 Pixel and columns
 -----------------
