@@ -17,7 +17,8 @@ Sequencer and benches
   written most significant bit first.
 - One frame cost about 30 CPU seconds at tt with a kit buffer as the clock receiver. Every clock
   edge through the buffer took many Newton iterations. The clock now drives the sequencer from the
-  pad (100 ohm source, 1 pF), and a frame costs 15.4 CPU seconds at ss_cold in the last CI run.
+  pad (100 ohm source, 1 pF), and a frame cost 15.4 CPU seconds at ss_cold in the CI run of
+  that design (the digital clock below has since cut it to 3.8).
 - The first whole CI run with a full primed frame (148 cycles) took 33 minutes, because the
   power bench (20 minutes under load) started only after the 80 mismatch samples. The primed
   interval is now 80 cycles (4 us), which still covers the column's rise after en (about 1.2 us
@@ -155,13 +156,17 @@ Drawn core
 Open
 ----
 
-- With the memory gone the bright spots set the frame bench's figure (0.96% at tt). Q1 at 0.8 of
-  full scale reads about 2.5% low against the dim quadrants, which is the pixel's compression
-  (junction capacitance and follower gain over the swing).
+- The frame bench's figure is 1.30% at tt on the extracted core (row function_tt, at most 2%),
+  set by the dim spot (0.16, 0.12, 0.04 and 0.08 of full scale), whose y reads 0.387 against
+  0.400. Without a dark frame its four signals read 1.7 to 2.6 mV above those shares of the
+  full-scale signal, which lifts the sum more than the differences (frame bench at tt in the
+  last CI run).
 - The sink's 1% knee is 0.37 to 0.43 V, above the 0.36 V of the budget, because the W = 2 um,
   L = 4 um lower device saturates near 0.25 V.
-- The bias block takes about 27 uA from VDD besides the bench current, against about 20 uA in the
-  budget.
-- The buffer's loop gain at out = 0.15 V is 28 to 52 dB at tt and the hot corners, below the
-  66 dB of the budget (61 dB at ss_cold). The lowest real output is 0.2 to 0.29 V, where the
-  follower error is at most 1.3 mV from its mid-range value.
+- The bias block takes about 29.5 uA from VDD besides the bench current (about 27 uA, plus
+  2.5 uA in the floor divider), against about 20 uA in the budget.
+- The buffer's loop gain at out = 0.15 V is 51.6 dB at tt, 61.1 dB at ss_cold, 47.8 dB at ss_hot
+  and 27.5 dB at ff_hot (loop bench, last CI run), below the 66 dB of the budget. The lowest real
+  output is 0.2 to 0.29 V, where the follower error is at most 1.3 mV from its mid-range value.
+- The kit-cell sequencer deck of the power bench is the longest run of CI (343 s in the last
+  run); it keeps trtol=1, since every looser setting tried miscounted.

@@ -102,8 +102,8 @@ Where the covering part is not built yet, the table says so and signoff/pending 
      - medium
      - The plan gave no CPU cost per frame.
      - One frame costs at most 20 CPU seconds at ss_cold, recorded in the README.
-     - README (frame bench at ss_cold in the last CI run, 15.4 CPU s a frame under the full
-       load of CI), and the CI time recorded there (24.1 minutes).
+     - README (frame bench at ss_cold in the last CI run, 3.8 CPU s a frame under the full
+       load of CI), and the CI time recorded there (10.3 minutes).
    * - S1
      - high
      - With en low the columns sit at 0 V. When en rises, Cc must return 5.1 pC through the
@@ -182,8 +182,11 @@ Where the covering part is not built yet, the table says so and signoff/pending 
      - CI took 27.7 minutes, 16 of them in the power bench alone, before the drawn core and the
        faults were added.
      - The power bench runs the kit-cell sequencer alone and the co-simulated chain at once and
-       prints their sum.
-     - power bench; CI time in the README; tests/test_power.py.
+       prints their sum. With the drawn core CI still took about 34 minutes, so the co-simulated
+       sequencer in every chain bench now takes a digital clock with a time point before each
+       edge, which cuts a chain bench's CPU time about five times.
+     - power bench; the last whole CI run on a clean clone took 10.3 minutes (README);
+       tests/test_power.py.
    * - V7
      - low
      - Every chain deck typed its slot times as absolute numbers.

@@ -78,28 +78,44 @@ at every corner (rows overrange_reading, overrange_crosstalk, overrange_recovery
 
 ## Results
 
-Every figure below comes from a schematic simulation (transistors, estimated wire loads) in the
-`signoff run signoff/warpquad.toml` of the last whole CI run (`.ci/run` on a clean clone,
-2026-12-24). Nothing is drawn or extracted yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
--20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+Every figure below comes from the `signoff run` of the last whole CI run (`.ci/run` on a clean
+clone with an empty HOME, 2026-12-24, at commit 1a749fe). detector_core (pixels, gates, followers and column sinks)
+is simulated from its extracted layout (capacitance) in every bench; the clamps, the buffer, the bias block and the
+kit-cell drivers are simulated from their schematics with estimated wire loads. The corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Spot position error, one frame (2% at tt, 5% at every corner) | 0.89% | 0.94% | 0.86% | 0.80% |
-| Linear output swing (at least 400 mV at 1.62 V, slow; stretch 500 mV) | | 570.1 mV | 553.1 mV | |
-| Deviation from the best straight line (at most 3% of span) | 0.66% | 0.77% | 0.67% | 0.47% |
-| Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.035 mV | 0.026 mV | | |
-| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.015% | 0.017% | | |
-| Buffer settling to 0.4 mV, rising / falling (at most 200 ns) | 52.9 / 77.2 ns | 83.8 / 88.4 ns | 88.7 / 102.3 ns | 69.7 / 65.9 ns |
-| Output noise, estimate from .noise and sampled kT/C (at most 500 uV) | 304.6 uV | 279.7 uV | 348.2 uV | 342.4 uV |
-| Power at 1.8 V (at most 0.3 mW) | 0.245 mW | | | |
+| Spot position error, one frame (2% at tt, 5% at every corner) | 1.30% | 1.64% | 1.74% | 1.02% |
+| Linear output swing, 3% point (at least 400 mV at 1.62 V, slow; stretch 500 mV) | 605.6 mV (unjudged) | 569.7 mV | 531.6 mV | not crossed by 1.6 of full scale |
+| Deviation from the best straight line (at most 3% of span) | 0.45% | 0.50% | 0.47% | 0.37% |
+| Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.092 mV | 0.070 mV | | |
+| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.010% | 0.013% | | |
+| Buffer settling to 0.4 mV, rising / falling (at most 200 ns) | 111.3 / 77.2 ns | 106.1 / 88.4 ns | 107.5 / 102.3 ns | 113.4 / 65.9 ns |
+| Output noise, estimate from .noise and sampled kT/C (at most 500 uV) | 318.9 uV | 288.5 uV | 354.1 uV | 362.3 uV |
+| Power at 1.8 V (at most 0.3 mW): sequencer 0.0151 mW, chain 0.2339 mW | 0.249 mW | | | |
 | Buffer phase margin at 0.15 V / at vclamp (at least 55 degrees) | 78.1 / 76.0 | 80.8 / 80.5 | 80.8 / 78.6 | 85.3 / 70.9 |
-| vclamp follower phase margin (at least 55 degrees) | 118.1 | 121.2 | 118.8 | 115.5 |
-| Dark-signal shift over 5 us (stretch, at most 2 mV at 85 C) | | | 0.86 mV | 0.91 mV |
+| vclamp follower phase margin (at least 55 degrees) | 119.5 | 124.2 | 121.5 | 116.4 |
+| Dark-signal shift over 5 us (stretch, at most 2 mV at 85 C) | | | 1.02 mV | 1.15 mV |
+| Over-range quadrant at 10 to 1000 times full scale, against its full-scale signal (at least 1) | 1.32 | 1.19 | 1.22 | 1.46 |
+| Largest change of a steady quadrant while another is over range, that frame and the next (at most 0.5%) | 0.35% | 0.34% | 0.37% | 0.35% |
+| Spot position error in the frame after 1000 times full scale (at most 2%) | 0.67% | 0.73% | 0.72% | 0.61% |
+| Lowest pd, column, X or H node of the over-range quadrant (at least 0 mV) | 22.7 mV | 32.6 mV | 31.5 mV | 13.6 mV |
+| Dark level, reference minus quadrant slot with no light (printed, unjudged) | 4.79 mV | 4.20 mV | 6.51 mV | 6.27 mV |
+| Pin with en low against the reference slot (printed, unjudged) | 1.26 mV | 0.53 mV | 1.83 mV | 1.56 mV |
+
+`signoff run signoff/detector_core.toml` in the same CI run: SIGNOFF PASS. DRC (Magic and
+KLayout) and LVS are clean on the drawn core (8015 um2), and the quadrant gain mismatch at the
+columns of the extracted core, sigma of 40 samples at 1.62 V (row core_gain_mismatch, at most 1%),
+is 0.029% at tt and 0.020% at ss_cold. The four extracted pd capacitances spread by 0.016%. Both
+planted faults were caught: the Miller capacitor wired to VSS, by phase_margin; and each
+quadrant's column rail picked by the wrong mirror in the layout script, so that Q2's follower is
+left off its column and Q4's lands on col1, by lvs.
 
 The model, sequencer and flow rows have no bench yet and stand in signoff/pending, with the
-planted faults, the drawn detector core and the datasheet. The mismatch samples run at tt and
-ss_cold only, as the specification asks.
+planted faults that belong to them and the datasheet. The mismatch samples run at tt and
+ss_cold only, as the specification asks. The crossings of the operating range are in
+doc/crossings.rst, from `make crossings` (outside CI).
 
 ## Building and testing
 
@@ -118,11 +134,11 @@ signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pend
 | `make gmid` | regenerates the gm/ID tables in design/gmid/ from ngspice sweeps |
 | `.ci/run` | installs what CI needs, builds from source, runs `make test` and prints signoff/pending |
 
-One whole-chain frame (7.4 us) costs 15.4 CPU seconds at ss_cold: the frame bench's 59.9 us
-took 124.6 s there in the last whole CI run, under the load of eight ngspice runs on eight cores
-(schematic). That run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24) took
-24.1 minutes. Its longest single run is the power bench, 15.9 minutes with the kit-cell sequencer
-at transistor level.
+One whole-chain frame (8.7 us) costs 3.8 CPU seconds at ss_cold: the frame bench's 67.7 us took
+29.2 s there in the last whole CI run, under the load of eight ngspice runs on eight cores. That
+run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24) took 10.3 minutes
+(616 s). Its longest single run is the power bench, whose kit-cell sequencer at transistor level
+took 343 s; the 80 mismatch samples took 14 s each on average.
 
 ## Layout of the project
 
