@@ -3,8 +3,9 @@
 * CLOCK
 * 20 MHz, made in the digital domain, because the co-simulated sequencer is the clock's only load
 * here and reads it through an ideal threshold anyway. An analog pulse source puts four
-* breakpoints in every cycle, and ngspice restarts its step at each: the mismatch bench at tt took
-* 47 s that way against 10 s this way, and its pin levels agree within 0.1 mV. The edges lie where
+* breakpoints in every cycle, and ngspice restarts its step at each: one run of the mismatch bench
+* at tt (signoff sim, extracted core) took 47 s that way against 10 s this way, and its pin levels
+* agree within 0.1 mV. The edges lie where
 * the pad's 2 ns edges behind 100 ohm into 1 pF cross half supply, 1.1 ns after the edge begins
 * (the kit-cell sequencer in power_sequencer.sp takes that analog pad through its clock receiver).
 * Phase 0 puts the first rising edge at tclk/2, as the pad's pulse had it.

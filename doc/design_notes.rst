@@ -158,9 +158,11 @@ Open
 
 - The frame bench's figure is 1.30% at tt on the extracted core (row function_tt, at most 2%),
   set by the dim spot (0.16, 0.12, 0.04 and 0.08 of full scale), whose y reads 0.387 against
-  0.400. Without a dark frame its four signals read 1.7 to 2.6 mV above those shares of the
-  full-scale signal, which lifts the sum more than the differences (frame bench at tt in the
-  last CI run).
+  0.400. Its signals after the dark frame is subtracted are 69.0, 52.1, 18.3 and 35.3 mV; scaled
+  to Q1, Q2 reads 0.7%, Q4 2.2% and Q3 5.9% above the 4:3:1:2 of its light, so the dimmest
+  quadrants lift the sum more than the differences (frame bench at tt in the last CI run,
+  extracted core). Its cause, gain that falls with signal or a small offset left after the dark
+  frame, is not separated yet.
 - The sink's 1% knee is 0.37 to 0.43 V, above the 0.36 V of the budget, because the W = 2 um,
   L = 4 um lower device saturates near 0.25 V.
 - The bias block takes about 29.5 uA from VDD besides the bench current (about 27 uA, plus
