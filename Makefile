@@ -6,42 +6,56 @@ CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build frame test pytest signoff gmid layout crossings clean
+.PHONY: all setup build frame test pytest signoff gmid layout crossings datasheet clean
 
 all: frame
+
+# SET-UP
+# Python packages are installed here. A missing tool or kit stops make with one line.
+TOOLS := ngspice iverilog vvp yosys klayout magic netgen signoff
+setup:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || \
+	  { echo "make: $$tool is not installed (see the README's list of tools)" >&2; exit 1; }; done
+	@[ -d "$(PDK_ROOT)/sky130A" ] || \
+	  { echo "make: sky130A is not under PDK_ROOT ('$(PDK_ROOT)'); set PDK_ROOT to the kit's folder" >&2; exit 1; }
+	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 # BUILD
 build: build/sequencer.vvp build/sequencer_cells.spice
 
 build/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	@mkdir -p build
-	iverilog -g2012 -Wall -o $@ $^
+	@iverilog -g2012 -Wall -o $@ $^
 
 build/sequencer_netlist.v: rtl/sequencer.sv flow/synth.tcl
 	@mkdir -p build
-	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/synth.log -c flow/synth.tcl
+	@LIBERTY=$(LIBERTY) NETLIST=$@ TMPDIR=/tmp yosys -q -l build/synth.log -c flow/synth.tcl
 
 build/sequencer_cells.spice: build/sequencer_netlist.v flow/verilog_to_spice.py
-	$(PYTHON) flow/verilog_to_spice.py $< $(CELL_SPICE) $@
+	@$(PYTHON) flow/verilog_to_spice.py $< $(CELL_SPICE) $@
 
 # ONE FRAME AT TYPICAL
-frame: build layout
-	$(SIGNOFF) sim $(CONFIG) demo --corner tt
+# signoff prints figures only, so the pin levels are shown from the post script's log.
+DEMO_RUN := build/signoff/warpquad.sim.demo/spec/demo/tt
+frame: setup build layout
+	@$(SIGNOFF) sim $(CONFIG) demo --corner tt > build/demo.log 2>&1 || { cat build/demo.log; exit 1; }
+	@cat $(DEMO_RUN)/post.log
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: build
+pytest: setup build
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, and the target fails afterwards if any of them failed.
-signoff: build layout
+signoff: setup build layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # DETECTOR CORE LAYOUT
 layout:
-	$(PYTHON) layout/detector_core.py build/layout/detector_core.gds
-	klayout -zz -r layout/render.py -rd gds=build/layout/detector_core.gds -rd png=doc/detector_core.png
+	@mkdir -p build/layout
+	@$(PYTHON) layout/detector_core.py build/layout/detector_core.gds > build/layout/draw.log
+	@klayout -zz -r layout/render.py -rd gds=build/layout/detector_core.gds -rd png=doc/detector_core.png
 
 # GM/ID TABLES
 gmid:
@@ -52,6 +66,17 @@ gmid:
 crossings: build
 	-$(SIGNOFF) run crossings/warpquad_crossings.toml -j 6
 	$(PYTHON) crossings/report.py
+
+# DATASHEET CURVES
+# The PNGs in doc/figures/ are committed. They are drawn from signoff sim runs of this checkout:
+# transfer at every corner, the others at tt.
+datasheet: setup build layout
+	@mkdir -p build/datasheet
+	@$(SIGNOFF) sim $(CONFIG) transfer > build/datasheet/transfer.log 2>&1 || { cat build/datasheet/transfer.log; exit 1; }
+	@for bench in settle loop noise; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > build/datasheet/$$bench.log 2>&1 || \
+	  { cat build/datasheet/$$bench.log; exit 1; }; done
+	$(PYTHON) doc/plots.py build/signoff doc/figures
 
 clean:
 	rm -rf build

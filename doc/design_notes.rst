@@ -41,6 +41,11 @@ Sequencer and benches
   a time point 0.5 ns before every edge keeps that step short. trtol=2, trtol=1.5 and looser
   abstol in the kit-cell sequencer deck miscounted again, and gear took longer, so that deck
   keeps trtol=1 and is now the longest run (about 6 minutes alone at tt).
+- The sequencer's own testbench found sync high in three more slots of every valid frame
+  (cycles 54 to 59, 102 to 107 and 150 to 155). The slot number was cut to three bits, so slots
+  9, 17 and 25 decoded as slot 1. It is five bits now. No chain bench reads sync after the first
+  read slot, so no analog figure moved, but the sync pin's driver had switched its 2 pF three more
+  times a frame.
 
 Pixel and columns
 -----------------

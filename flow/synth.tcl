@@ -1,5 +1,6 @@
 # SEQUENCER SYNTHESIS TO sky130_fd_sc_hd
 set liberty $::env(LIBERTY)
+set netlist $::env(NETLIST)
 
 yosys read_slang rtl/sequencer.sv
 yosys hierarchy -check -top sequencer
@@ -14,4 +15,4 @@ yosys setundef -zero
 yosys splitnets -ports
 yosys opt_clean -purge
 yosys stat -liberty $liberty
-yosys write_verilog -noattr -noexpr build/sequencer_netlist.v
+yosys write_verilog -noattr -noexpr $netlist

@@ -20,6 +20,7 @@ def report():
     for quadrant, value in zip(QUADRANTS, light):
         print(f"Q{quadrant} slot {readings[f'spot_q{quadrant}']:.4f} V, signal {1e3 * value:.1f} mV")
     print(f"spot position x {x:.4f} ({SPOT_TRUE[0]} true), y {y:.4f} ({SPOT_TRUE[1]} true)")
+    print(f"power sum S {1e3 * sum(light):.1f} mV")
     print_figure("position_error_pct", position_error_pct(readings))
 
 

@@ -94,11 +94,11 @@ module sequencer #(
   // quadrant that drove the pin to its floor.
   logic       rstb_d, gateb_d, clamp_d, sample_d, pre_d, sync_d;
   logic [4:1] read_d;
-  logic [2:0] slot;
+  logic [4:0] slot;   // 29 six-cycle slots in a frame
   logic [2:0] phase;
 
   always_comb begin
-    slot  = 3'(count_next / SLOT_CYCLES);
+    slot  = 5'(count_next / SLOT_CYCLES);
     phase = 3'(count_next % SLOT_CYCLES);
     rstb_d   = 1'b0;
     gateb_d  = 1'b1;
@@ -120,9 +120,9 @@ module sequencer #(
         sample_d = count_next >= SAMPLE_ON && count_next < SAMPLE_OFF;
         if (count_next >= READ_START && count_next < READ_END && phase >= PRE_CYCLES) begin
           pre_d = 1'b0;
-          read_d[slot] = 1'b1;
+          read_d[3'(slot)] = 1'b1;
         end
-        sync_d = valid_next && slot == 3'd1;
+        sync_d = valid_next && slot == 5'd1;
       end
       default: ;
     endcase

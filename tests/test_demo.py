@@ -37,7 +37,9 @@ def test_main_prints_the_error(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text("".join(f"{name} = {value:.9e}\n" for name, value in readings.items()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert demo.main() == 0
-    assert "position_error_pct = 20.0000" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "position_error_pct = 20.0000" in output
+    assert "power sum S 800.0 mV" in output   # 0.4 V a unit of light over 2.0 units
 
 
 def test_main_fails_on_a_missing_slot(tmp_path, monkeypatch):
