@@ -6,7 +6,7 @@ CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build frame test pytest signoff gmid layout crossings clean
+.PHONY: all build frame test pytest signoff gmid layout crossings clean flow
 
 all: frame
 
@@ -55,3 +55,7 @@ crossings: build
 
 clean:
 	rm -rf build
+
+# SEQUENCER THROUGH THE STOCK FLOW
+flow:
+	bash flow/openroad.sh
