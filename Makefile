@@ -6,7 +6,7 @@ CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all setup build frame test pytest signoff gmid layout crossings datasheet clean
+.PHONY: all setup build frame test pytest signoff gmid layout crossings datasheet flow clean
 
 all: frame
 
@@ -80,3 +80,7 @@ datasheet: setup build layout
 
 clean:
 	rm -rf build
+
+# SEQUENCER THROUGH THE STOCK FLOW
+flow:
+	bash flow/openroad.sh
