@@ -82,5 +82,10 @@ clean:
 	rm -rf build
 
 # SEQUENCER THROUGH THE STOCK FLOW
-flow:
+# The flow draws its own picture of the routed block. A copy at half size in 64 colours is committed.
+FLOW_PICTURE := build/orfs/reports/sky130hd/sequencer/base/final_all.webp.png
+flow: setup
 	bash flow/openroad.sh
+	$(PYTHON) -c "import sys; from PIL import Image; picture = Image.open(sys.argv[1]); \
+	  picture.convert('RGB').resize((picture.width // 2, picture.height // 2)).quantize(64).save(sys.argv[2], optimize=True)" \
+	  $(FLOW_PICTURE) doc/sequencer_layout.png

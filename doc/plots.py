@@ -169,6 +169,90 @@ def loop_gain(runs, work, output):
     save(figure, Path(output) / "loop_gain.png")
 
 
+# TIMING DIAGRAM
+# The sequencer testbench runs with a dump, and the diagram shows the first run frame whose slot
+# carries sync, from its cycle 0 to the start of the next frame.
+TIMING_SIGNALS = ("rstb", "gateb", "clamp", "sample", "pre", "read[1]", "read[2]", "read[3]", "read[4]", "sync")
+PERIOD_PS = 50_000
+
+
+def read_vcd(path):
+    """{signal: [(time in ps, value)]} for the dut's one-bit outputs and its read vector."""
+    codes, changes, time = {}, {}, 0
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        if parts[0] == "$var" and len(parts) >= 5:
+            codes.setdefault(parts[3], []).append(parts[4])
+        elif parts[0].startswith("#"):
+            time = int(parts[0][1:])
+        elif parts[0][0] in "01xz" and parts[0][1:] in codes:
+            for name in codes[parts[0][1:]]:
+                changes.setdefault(name, []).append((time, parts[0][0]))
+        elif parts[0][0] == "b" and len(parts) == 2 and parts[1] in codes:
+            for name in codes[parts[1]]:
+                changes.setdefault(name, []).append((time, parts[0][1:]))
+    return changes
+
+
+def level(changes, name, time):
+    """Value of a signal at a time; read[q] is bit q of the read vector."""
+    if name.startswith("read["):
+        quadrant = int(name[5])
+        vector = level(changes, "read", time)
+        vector = vector.rjust(4, "0")
+        return int(vector[4 - quadrant]) if vector[4 - quadrant] in "01" else None
+    value = None
+    for change_time, change in changes.get(name, []):
+        if change_time > time:
+            break
+        value = change
+    if value is None:
+        raise MeasureError(f"{name} is not in the dump")
+    return value if name == "read" else (int(value) if value in "01" else None)
+
+
+def frame_start(changes):
+    rises = [time for (time, value), (_, before) in zip(changes["sync"][1:], changes["sync"])
+             if value == "1" and before == "0"]
+    if not rises:
+        raise MeasureError("sync never rises in the dump")
+    return rises[0] - 6 * PERIOD_PS
+
+
+def timing(work, output):
+    folder = Path(work) / "timing"
+    folder.mkdir(parents=True, exist_ok=True)
+    program, dump = folder / "sequencer_tb.vvp", folder / "sequencer.vcd"
+    for command in (["iverilog", "-g2012", "-s", "sequencer_tb", "-o", str(program),
+                     str(ROOT / "tb" / "sequencer_tb.sv"), str(ROOT / "rtl" / "sequencer.sv")],
+                    ["vvp", "-n", str(program), f"+vcd={dump}"]):
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode:
+            raise MeasureError(f"{command[0]} failed: {result.stdout[-400:]}{result.stderr[-400:]}")
+    changes = read_vcd(dump)
+    start = frame_start(changes)
+    cycles = np.arange(0, 180)
+    figure, axis = plt.subplots(figsize=(7.0, 3.6))
+    for row, name in enumerate(TIMING_SIGNALS):
+        values = [level(changes, name, start + cycle * PERIOD_PS + PERIOD_PS // 2) for cycle in cycles]
+        base = len(TIMING_SIGNALS) - 1 - row
+        axis.step(cycles, [base + 0.7 * (value or 0) for value in values], where="post", linewidth=1.0)
+        axis.text(-2, base + 0.3, name, ha="right", va="center")
+    for cycle in (6, 30, 70, 72, 172, 174):
+        axis.axvline(cycle, color="grey", linewidth=0.5)
+    axis.text(72.5, len(TIMING_SIGNALS) - 0.2, "t_R", fontsize=7)
+    axis.text(172.5, len(TIMING_SIGNALS) - 0.2, "t_S", fontsize=7)
+    axis.set_xticks((0, 6, 30, 70, 172))
+    axis.set_yticks([])
+    axis.set_xlim(-1, 179)
+    axis.grid(False)
+    axis.set_xlabel("clock cycle of the frame (50 ns)")
+    axis.set_title("One run frame, from the sequencer testbench in Icarus")
+    save(figure, Path(output) / "frame_timing.png")
+
+
 # NOISE
 
 def noise(runs, output):
@@ -199,6 +283,7 @@ def main():
         settling(args.runs, args.work, args.output)
         loop_gain(args.runs, args.work, args.output)
         noise(args.runs, args.output)
+        timing(args.work, args.output)
     except (MeasureError, ValueError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -167,6 +167,13 @@ module sequencer_tb;
     rst_n = 1'b1;
   endtask
 
+  // The datasheet draws its timing diagram from this dump.
+  string dump_file;
+  initial if ($value$plusargs("vcd=%s", dump_file)) begin
+    $dumpfile(dump_file);
+    $dumpvars(1, dut);
+  end
+
   initial begin
     $timeformat(-9, 0, " ns", 0);
     void'($urandom(seed));

@@ -49,3 +49,44 @@ def test_full_scale_charge_of_the_benches():
 def test_frame_timing_without_full_scale_fails():
     with pytest.raises(MeasureError, match="ifs"):
         plots.full_scale_charge_fc(".param tclk=50n\n.param cycle_reference=72 cycle_sample=172\n")
+
+
+VCD = """$scope module sequencer_tb $end
+$scope module dut $end
+$var wire 1 ! clk $end
+$var reg 1 7 sync $end
+$var reg 4 < read [4:1] $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+07
+b0 <
+#400000
+b10 <
+#700000
+17
+#1000000
+07
+b1000 <
+"""
+
+
+def test_dump_levels_and_frame_start(tmp_path):
+    path = tmp_path / "dump.vcd"
+    path.write_text(VCD)
+    changes = plots.read_vcd(path)
+    assert plots.level(changes, "sync", 600000) == 0
+    assert plots.level(changes, "sync", 800000) == 1
+    assert plots.level(changes, "read[2]", 500000) == 1
+    assert plots.level(changes, "read[1]", 500000) == 0
+    assert plots.level(changes, "read[4]", 1100000) == 1
+    # sync rises at 700 ns, six cycles of 50 ns after the frame starts
+    assert plots.frame_start(changes) == 400000
+
+
+def test_dump_without_sync_rise_fails(tmp_path):
+    path = tmp_path / "dump.vcd"
+    path.write_text(VCD.replace("#700000\n17\n", ""))
+    with pytest.raises(MeasureError, match="never rises"):
+        plots.frame_start(plots.read_vcd(path))

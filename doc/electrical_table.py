@@ -1,0 +1,102 @@
+"""The datasheet's electrical table, printed in Markdown from the values of a whole signoff run.
+
+Run it on the spec/values.csv files that `signoff run` leaves under build/signoff/NAME/, and paste
+its output into doc/datasheet.md with the commit of that run.
+"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+# What each bench simulates
+SOURCES = {
+    "frame": "chain, extracted core",
+    "transfer": "chain, extracted core",
+    "mismatch": "chain, extracted core",
+    "power": "chain, extracted core, kit-cell sequencer",
+    "overrange": "chain, extracted core",
+    "model": "model against the chain, extracted core",
+    "column": "extracted core with bias and clamp loads",
+    "settle": "schematic",
+    "loop": "schematic",
+    "vref": "schematic",
+    "noise": "schematic, .noise estimate",
+    "sequencer": "RTL and kit-cell netlist in Icarus",
+    "flow": "OpenROAD, routed",
+}
+
+
+def read_limits(path):
+    with open(path, "rb") as stream:
+        text = tomllib.load(stream)
+    limits = {}
+    for row in text.get("spec", []):
+        bound = []
+        if "min" in row:
+            bound.append(f"at least {row['min']:g}")
+        if "max" in row:
+            bound.append(f"at most {row['max']:g}")
+        limits[row["name"]] = {
+            "about": row["about"],
+            "bench": row["figure"].split(".")[0],
+            "limit": " and ".join(bound) + (" (stretch)" if row.get("stretch") else ""),
+            "unit": row.get("unit", ""),
+        }
+    return limits
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            try:
+                value = float(record["value"])
+            except (KeyError, ValueError) as error:
+                raise ValueError(f"{path}: unreadable value in {record}") from error
+            values.setdefault(record["row"], {})[record["where"]] = value
+    return values
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def table(limits, values):
+    lines = ["| Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, row in limits.items():
+        measured = values.get(name)
+        if not measured:
+            lines.append(f"| {row['about']} | {row['limit']} | {row['unit']} | not measured | | | | |")
+            continue
+        numbers = list(measured.values())
+        where = ", ".join(corner for corner in CORNERS if corner in measured) or ", ".join(measured)
+        lines.append(f"| {row['about']} | {row['limit']} | {row['unit']} | {number(min(numbers))} | "
+                     f"{number(measured.get('tt'))} | {number(max(numbers))} | {where} | "
+                     f"{SOURCES.get(row['bench'], row['bench'])} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("pairs", nargs="+", help="LIMITS.toml=values.csv, one pair a configuration")
+    args = parser.parse_args()
+    try:
+        for pair in args.pairs:
+            limits_path, _, values_path = pair.partition("=")
+            if not values_path:
+                raise ValueError(f"'{pair}' is not LIMITS=VALUES")
+            print(table(read_limits(Path(limits_path)), read_values(Path(values_path))))
+            print()
+    except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"electrical_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
