@@ -6,19 +6,26 @@ CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all setup build frame test pytest signoff gmid layout crossings datasheet flow clean
+.PHONY: all setup setup-signoff build frame test pytest signoff gmid layout crossings datasheet flow clean
 
 all: frame
 
 # SET-UP
 # Python packages are installed here. A missing tool or kit stops make with one line.
-TOOLS := ngspice iverilog vvp yosys klayout magic netgen signoff
+TOOLS := ngspice iverilog vvp yosys klayout signoff
+SIGNOFF_TOOLS := magic netgen openroad
 setup:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || \
 	  { echo "make: $$tool is not installed (see the README's list of tools)" >&2; exit 1; }; done
 	@[ -d "$(PDK_ROOT)/sky130A" ] || \
 	  { echo "make: sky130A is not under PDK_ROOT ('$(PDK_ROOT)'); set PDK_ROOT to the kit's folder" >&2; exit 1; }
-	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, gdstk, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+
+setup-signoff: setup
+	@for tool in $(SIGNOFF_TOOLS); do command -v $$tool >/dev/null || \
+	  { echo "make: $$tool is not installed (see the README's list of tools)" >&2; exit 1; }; done
+	@[ -f "$(FLOW_HOME)/Makefile" ] || \
+	  { echo "make: OpenROAD-flow-scripts is not at FLOW_HOME ('$(FLOW_HOME)'); set FLOW_HOME to its flow folder" >&2; exit 1; }
 
 # BUILD
 build: build/sequencer.vvp build/sequencer_cells.spice
@@ -48,7 +55,7 @@ pytest: setup build
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, and the target fails afterwards if any of them failed.
-signoff: setup build layout
+signoff: setup-signoff build layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # DETECTOR CORE LAYOUT
@@ -84,7 +91,7 @@ clean:
 # SEQUENCER THROUGH THE STOCK FLOW
 # The flow draws its own picture of the routed block. A copy at half size in 64 colours is committed.
 FLOW_PICTURE := build/orfs/reports/sky130hd/sequencer/base/final_all.webp.png
-flow: setup
+flow: setup-signoff
 	bash flow/openroad.sh
 	$(PYTHON) -c "import sys; from PIL import Image; picture = Image.open(sys.argv[1]); \
 	  picture.convert('RGB').resize((picture.width // 2, picture.height // 2)).quantize(64).save(sys.argv[2], optimize=True)" \

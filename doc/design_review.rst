@@ -81,7 +81,10 @@ Where the covering part is not built yet, the table says so and signoff/pending 
      - After reset or en the first read slots carry stale data, marked valid.
      - Bias and vclamp stay on with en low. sync is low for the first frame after reset or en.
      - frame bench (sync checked in both run frames after reset and after en, in post/frame.py).
-       The sequencer's Icarus bench is not built yet.
+       sequencer bench (tb/sequencer_tb.sv on the RTL and the kit-cell netlist): every control
+       checked in every cycle with en and rst_n moved at seeded random phases, and sync never
+       high over a frame whose integration was cut (row logic_bench); the reset test
+       (row logic_reset); the planted fault sync_one_cycle_late.patch.
    * - R11
      - low
      - d_cosim draws no supply current.
