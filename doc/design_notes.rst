@@ -158,6 +158,24 @@ Drawn core
   array coupled into Q3 and Q4. Ground lines on met2 along the top and bottom edges of the array
   bring the spread to 0.016%.
 
+Channel model
+-------------
+
+These come from the model bench (`signoff sim` at tt, on the extracted core, 2026-12-24).
+
+- Taking the read as one ratio Ch/(Ch+Cbus) from the clamp bench put the model 1.5% low at tt.
+  The clamp bench gave 0.968 and the chain reads 0.979, because the buffer's input capacitance is
+  not linear and the bench's deepest step went below the chain's range. The clamp bench now runs
+  five steps over the chain's range and the model interpolates the read transfer between them.
+- The model's dark level was 1.0 mV at tt against 4.8 mV in the chain. When the clamp opens at
+  t_R the floor bias steps down by about 0.42 VDD and couples about -1.9 fC onto pd after X is
+  already floating, so it reads as signal. The pixel bench now measures that charge and the charge
+  of the reset gate's release, and the model applies both.
+- At ss_hot the model's dark level was 4.9 mV against 6.5 mV in the chain. With the floor bias on
+  its high tap the column floor conducts and lifts the column by about 2.6 mV until t_R, and that
+  lift reads as signal once it falls away. The pixel bench now sweeps the column with the clamp on
+  as well, and the model takes that transfer up to t_R.
+
 Open
 ----
 
@@ -175,5 +193,6 @@ Open
 - The buffer's loop gain at out = 0.15 V is 51.6 dB at tt, 61.1 dB at ss_cold, 47.8 dB at ss_hot
   and 27.5 dB at ff_hot (loop bench, last CI run), below the 66 dB of the budget. The lowest real
   output is 0.2 to 0.29 V, where the follower error is at most 1.3 mV from its mid-range value.
-- The kit-cell sequencer deck of the power bench is the longest run of CI (343 s in the last
-  run); it keeps trtol=1, since every looser setting tried miscounted.
+- The kit-cell sequencer deck of the power bench is the longest run of CI (514 s in the last
+  run, beside the OpenROAD flow on two cores); it keeps trtol=1, since every looser setting
+  tried miscounted.

@@ -5,7 +5,6 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 specification and the locked limits. A second reading later added cases S1 to S4, and a review of
 the first cut, read from its netlists and run on the schematic, added V1 to V7. The table keeps
 each failing case, its severity, the fix and the test or run in this project that covers it.
-Where the covering part is not built yet, the table says so and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -94,19 +93,22 @@ Where the covering part is not built yet, the table says so and signoff/pending 
      - low
      - Budget figures were off (junction capacitance, follower saving, noise terms).
      - Corrected in the plan, and the model carries the kit's junction parameters.
-     - tests/test_pixel_model.py against an ngspice C-V sweep of one quadrant.
+     - tests/test_pixel_model.py against an ngspice C-V sweep of one quadrant. The channel model
+       (model/warpquad.py) takes the capacitance against bias from a sweep of one extracted
+       quadrant at every corner in the model bench (row model_gain).
    * - R13
      - low
      - dark_shift_mv and gain_error_pct could meet a lone maximum by their sign.
      - Both are printed as magnitudes.
-     - tests/test_post.py (dark shift in both orders). gain_error_pct comes with the model bench,
-       not built yet.
+     - tests/test_post.py (dark shift in both orders). model bench, which prints gain_error_pct
+       as a magnitude; tests/test_channel_model.py (a model above or below the transistors gives
+       the same error).
    * - R14
      - medium
      - The plan gave no CPU cost per frame.
      - One frame costs at most 20 CPU seconds at ss_cold, recorded in the README.
-     - README (frame bench at ss_cold in the last CI run, 3.8 CPU s a frame under the full
-       load of CI), and the CI time recorded there (10.3 minutes).
+     - README (frame bench at ss_cold in the last CI run, 5.2 CPU s a frame under the full
+       load of CI), and the CI time recorded there (12.9 minutes).
    * - S1
      - high
      - With en low the columns sit at 0 V. When en rises, Cc must return 5.1 pC through the
@@ -188,7 +190,7 @@ Where the covering part is not built yet, the table says so and signoff/pending 
        prints their sum. With the drawn core CI still took about 34 minutes, so the co-simulated
        sequencer in every chain bench now takes a digital clock with a time point before each
        edge, which cuts a chain bench's CPU time about five times.
-     - power bench; the last whole CI run on a clean clone took 10.3 minutes (README);
+     - power bench; the last whole CI run on a clean clone took 12.9 minutes (README);
        tests/test_power.py.
    * - V7
      - low

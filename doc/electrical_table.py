@@ -1,7 +1,8 @@
 """The datasheet's electrical table, printed in Markdown from the values of a whole signoff run.
 
-Run it on the spec/values.csv files that `signoff run` leaves under build/signoff/NAME/, and paste
-its output into doc/datasheet.md with the commit of that run.
+Run it on the spec/values.csv files that `signoff run` leaves under build/signoff/NAME/, with the
+locked limits and the project's own configuration, and paste its output into doc/datasheet.md
+with the commit of that run.
 """
 
 import argparse
@@ -27,6 +28,12 @@ SOURCES = {
     "noise": "schematic, .noise estimate",
     "sequencer": "RTL and kit-cell netlist in Icarus",
     "flow": "OpenROAD, routed",
+}
+
+# Logic runs at no corner of the analog channel
+LOGIC_CORNERS = {
+    "sequencer": "none (logic)",
+    "flow": "the flow's slow and fast Liberty",
 }
 
 
@@ -57,12 +64,18 @@ def read_values(path):
                 value = float(record["value"])
             except (KeyError, ValueError) as error:
                 raise ValueError(f"{path}: unreadable value in {record}") from error
-            values.setdefault(record["row"], {})[record["where"]] = value
+            corner = record["where"].split()[0].strip(",")
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     return values
 
 
 def number(value):
-    return "" if value is None else f"{value:.4g}"
+    return f"{value:.4g}"
+
+
+def typical(values):
+    """Every value at tt, in the order the bench printed them (a rising and a falling edge, say)."""
+    return " / ".join(number(value) for value in values) if values else ""
 
 
 def table(limits, values):
@@ -73,24 +86,28 @@ def table(limits, values):
         if not measured:
             lines.append(f"| {row['about']} | {row['limit']} | {row['unit']} | not measured | | | | |")
             continue
-        numbers = list(measured.values())
-        where = ", ".join(corner for corner in CORNERS if corner in measured) or ", ".join(measured)
+        numbers = [value for values in measured.values() for value in values]
+        where = LOGIC_CORNERS.get(row["bench"]) or ", ".join(corner for corner in CORNERS if corner in measured)
         lines.append(f"| {row['about']} | {row['limit']} | {row['unit']} | {number(min(numbers))} | "
-                     f"{number(measured.get('tt'))} | {number(max(numbers))} | {where} | "
+                     f"{typical(measured.get('tt'))} | {number(max(numbers))} | {where} | "
                      f"{SOURCES.get(row['bench'], row['bench'])} |")
     return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("pairs", nargs="+", help="LIMITS.toml=values.csv, one pair a configuration")
+    parser.add_argument("pairs", nargs="+",
+                        help="LIMITS.toml[,MORE.toml]=values.csv, one pair a configuration")
     args = parser.parse_args()
     try:
         for pair in args.pairs:
             limits_path, _, values_path = pair.partition("=")
             if not values_path:
                 raise ValueError(f"'{pair}' is not LIMITS=VALUES")
-            print(table(read_limits(Path(limits_path)), read_values(Path(values_path))))
+            limits = {}
+            for path in limits_path.split(","):
+                limits.update(read_limits(Path(path)))
+            print(table(limits, read_values(Path(values_path))))
             print()
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"electrical_table: {error}", file=sys.stderr)

@@ -225,7 +225,7 @@ def timing(work, output):
     folder = Path(work) / "timing"
     folder.mkdir(parents=True, exist_ok=True)
     program, dump = folder / "sequencer_tb.vvp", folder / "sequencer.vcd"
-    for command in (["iverilog", "-g2012", "-s", "sequencer_tb", "-o", str(program),
+    for command in (["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", "sequencer_tb", "-o", str(program),
                      str(ROOT / "tb" / "sequencer_tb.sv"), str(ROOT / "rtl" / "sequencer.sv")],
                     ["vvp", "-n", str(program), f"+vcd={dump}"]):
         result = subprocess.run(command, capture_output=True, text=True)

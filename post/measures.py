@@ -52,6 +52,17 @@ def read_run_log(names, folder=None):
     return parse_measures(log.read_text(errors="replace"), [name.lower() for name in names])
 
 
+def kit_file(relative):
+    """A file or folder of the sky130A kit under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / relative
+    if not path.exists():
+        raise MeasureError(f"{path} does not exist")
+    return path
+
+
 def supply_voltage():
     value = os.environ.get("SIGNOFF_VDD")
     if value is None:

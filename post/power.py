@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from post.measures import MeasureError, parse_measures, print_figure, run_folder, run_post, supply_voltage
+from post.measures import MeasureError, kit_file, parse_measures, print_figure, run_folder, run_post, supply_voltage
 
 PARTS = ("sequencer", "chain")
 INCLUDE = re.compile(r"^\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
@@ -59,13 +59,7 @@ def missing_cells(deck_text, netlist_text):
 
 
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MeasureError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    return path
+    return kit_file("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
 def kit_cells(names, library):

@@ -6,11 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from post.measures import MeasureError, parse_measures, print_figure, run_folder, run_post
+from post.measures import MeasureError, kit_file, parse_measures, print_figure, run_folder, run_post
 
 RTL = Path("rtl/sequencer.sv")
 SYNTHESIS = Path("flow/synth.tcl")
-CELL_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+CELL_MODELS = "libs.ref/sky130_fd_sc_hd/verilog"
 BENCHES = {
     "bench": (Path("tb/sequencer_tb.sv"), "sequencer_tb", ["checks", "failures"]),
     "reset": (Path("tb/sequencer_reset_tb.sv"), "sequencer_reset_tb", ["reset_checks", "unknown_outputs"]),
@@ -41,12 +41,7 @@ def run(command, log, environment=None):
 
 def synthesise(folder):
     """The bench synthesises its own netlist from the RTL of this checkout."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MeasureError("PDK_ROOT is not set")
-    liberty = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-    if not liberty.is_file():
-        raise MeasureError(f"{liberty} does not exist")
+    liberty = kit_file("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
     netlist = Path(folder) / "sequencer_netlist.v"
     environment = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(netlist), TMPDIR="/tmp")
     run([tool("yosys"), "-q", "-c", str(SYNTHESIS)], Path(folder) / "synthesis.log", environment)
@@ -58,7 +53,7 @@ def synthesise(folder):
 def sources(view, netlist):
     if view == "rtl":
         return [], [str(RTL)]
-    models = Path(os.environ["PDK_ROOT"]) / CELL_MODELS
+    models = kit_file(CELL_MODELS)
     return (["-DNETLIST", "-DFUNCTIONAL", "-DUNIT_DELAY=#1"],
             [str(netlist), str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")])
 
@@ -67,7 +62,8 @@ def simulate(name, view, folder, netlist):
     bench, top, figures = BENCHES[name]
     defines, design = sources(view, netlist)
     program = Path(folder) / f"{name}_{view}.vvp"
-    run([tool("iverilog"), "-g2012", *defines, "-s", top, "-o", str(program), str(bench), *design],
+    run([tool("iverilog"), "-g2012", "-I", str(bench.parent), *defines, "-s", top, "-o", str(program), str(bench),
+         *design],
         Path(folder) / f"{name}_{view}_compile.log")
     output = run([tool("vvp"), "-n", str(program)], Path(folder) / f"{name}_{view}.log")
     return parse_measures(output, figures)

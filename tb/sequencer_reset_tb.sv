@@ -11,15 +11,7 @@ module sequencer_reset_tb;
   logic       clock_on = 1'b0;
   logic       rst_n = 1'bx;   // power-up
   logic       en = 1'bx;
-  logic       rstb, gateb, clamp, sample, pre, sync;
-  logic [4:1] read;
-
-`ifdef NETLIST
-  sequencer dut (.clk, .rst_n, .en, .rstb, .gateb, .clamp, .sample, .pre, .sync,
-                 .\read[1] (read[1]), .\read[2] (read[2]), .\read[3] (read[3]), .\read[4] (read[4]));
-`else
-  sequencer dut (.*);
-`endif
+`include "sequencer_dut.svh"
 
   always #(PERIOD / 2) if (clock_on) clk = ~clk;
 

@@ -20,15 +20,7 @@ module sequencer_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       en = 1'b0;
-  logic       rstb, gateb, clamp, sample, pre, sync;
-  logic [4:1] read;
-
-`ifdef NETLIST
-  sequencer dut (.clk, .rst_n, .en, .rstb, .gateb, .clamp, .sample, .pre, .sync,
-                 .\read[1] (read[1]), .\read[2] (read[2]), .\read[3] (read[3]), .\read[4] (read[4]));
-`else
-  sequencer dut (.*);
-`endif
+`include "sequencer_dut.svh"
 
   always #(PERIOD / 2) clk = ~clk;
 

@@ -25,6 +25,18 @@ def test_least_typical_and_greatest_in_either_order(tmp_path, rows):
     assert "| 88.4 | 111.3 | 113.4 | tt, ss_cold, ff_hot | schematic |" in line
 
 
+def test_two_values_at_one_corner_are_kept(tmp_path):
+    rows = [("tt", 111.3), ("tt", 77.2), ("ss_cold", 106.1)]
+    line = electrical_table.table(LIMITS, electrical_table.read_values(values_file(tmp_path, rows))).splitlines()[2]
+    assert "| 77.2 | 111.3 / 77.2 | 111.3 | tt, ss_cold |" in line
+
+
+def test_mismatch_corner_is_read_from_its_place(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\nsettling,"tt vdd=1.62, sigma of 40 samples",0.0106,%,x\n')
+    assert electrical_table.read_values(path) == {"settling": {"tt": [0.0106]}}
+
+
 def test_unmeasured_row_is_said(tmp_path):
     line = electrical_table.table(LIMITS, {}).splitlines()[2]
     assert "not measured" in line

@@ -79,66 +79,93 @@ at every corner (rows overrange_reading, overrange_crosstalk, overrange_recovery
 ## Results
 
 Every figure below comes from the `signoff run` of the last whole CI run (`.ci/run` on a clean
-clone with an empty HOME, 2026-12-24, at commit 1a749fe). detector_core (pixels, gates, followers and column sinks)
-is simulated from its extracted layout (capacitance) in every bench; the clamps, the buffer, the bias block and the
-kit-cell drivers are simulated from their schematics with estimated wire loads. The corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+clone with an empty HOME, 2026-12-24, at commit 36cc3ce). Both configurations ended SIGNOFF PASS,
+and signoff/pending is empty. detector_core (pixels, gates, followers and column sinks) is
+simulated from its extracted layout (capacitance only) in every chain bench; the clamps, the
+buffer, the bias block and the kit-cell drivers are simulated from their schematics with
+estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
+85 C) and ff_hot (1.98 V, 85 C). doc/datasheet.md gives the same run's figures with their
+minimum, typical and maximum, and its curves.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Spot position error, one frame (2% at tt, 5% at every corner) | 1.30% | 1.64% | 1.74% | 1.02% |
 | Linear output swing, 3% point (at least 400 mV at 1.62 V, slow; stretch 500 mV) | 605.6 mV (unjudged) | 569.7 mV | 531.6 mV | not crossed by 1.6 of full scale |
-| Deviation from the best straight line (at most 3% of span) | 0.45% | 0.50% | 0.47% | 0.37% |
+| Deviation from the best straight line (at most 3% of span) | 0.45% | 0.50% | 0.47% | 0.38% |
 | Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.092 mV | 0.070 mV | | |
-| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.010% | 0.013% | | |
+| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.011% | 0.013% | | |
 | Buffer settling to 0.4 mV, rising / falling (at most 200 ns) | 111.3 / 77.2 ns | 106.1 / 88.4 ns | 107.5 / 102.3 ns | 113.4 / 65.9 ns |
 | Output noise, estimate from .noise and sampled kT/C (at most 500 uV) | 318.9 uV | 288.5 uV | 354.1 uV | 362.3 uV |
 | Power at 1.8 V (at most 0.3 mW): sequencer 0.0151 mW, chain 0.2339 mW | 0.249 mW | | | |
 | Buffer phase margin at 0.15 V / at vclamp (at least 55 degrees) | 78.1 / 76.0 | 80.8 / 80.5 | 80.8 / 78.6 | 85.3 / 70.9 |
 | vclamp follower phase margin (at least 55 degrees) | 119.5 | 124.2 | 121.5 | 116.4 |
+| Model against transistors on conversion gain (at most 5%) | 0.31% | 0.05% | 0.39% | 0.34% |
+| Conversion gain, model / transistors (unjudged) | 1993 / 1999 uV/fC | 1986 / 1987 uV/fC | 1922 / 1930 uV/fC | 2021 / 2028 uV/fC |
 | Dark-signal shift over 5 us (stretch, at most 2 mV at 85 C) | | | 1.02 mV | 1.15 mV |
 | Over-range quadrant at 10 to 1000 times full scale, against its full-scale signal (at least 1) | 1.32 | 1.19 | 1.22 | 1.46 |
-| Largest change of a steady quadrant while another is over range, that frame and the next (at most 0.5%) | 0.35% | 0.34% | 0.37% | 0.35% |
+| Largest change of a steady quadrant while another is over range, that frame and the next (at most 0.5%) | 0.35% | 0.33% | 0.39% | 0.36% |
 | Spot position error in the frame after 1000 times full scale (at most 2%) | 0.67% | 0.73% | 0.72% | 0.61% |
-| Lowest pd, column, X or H node of the over-range quadrant (at least 0 mV) | 22.7 mV | 32.6 mV | 31.5 mV | 13.6 mV |
+| Lowest pd, column, X or H node of the over-range quadrant (at least 0 mV) | 22.7 mV | 32.6 mV | 31.5 mV | 13.7 mV |
 | Dark level, reference minus quadrant slot with no light (printed, unjudged) | 4.79 mV | 4.20 mV | 6.51 mV | 6.27 mV |
 | Pin with en low against the reference slot (printed, unjudged) | 1.26 mV | 0.53 mV | 1.83 mV | 1.56 mV |
+
+The model bench also prints the model's deviation from the line (0.48% at tt against 0.50% on
+transistors), its dark level (4.98 mV against 4.79 mV), its noise from sampled kT/C and shot noise
+(68 uV dark, 369 uV at full scale, an estimate) and its gain-mismatch sigma from the modelled
+sources (0.0053% at tt, about half of the mismatch bench's figure). The datasheet lists them at
+every corner.
+
+The sequencer's rows are judged at no corner of the channel:
+
+| Row (limit) | Figure |
+|---|---|
+| Testbench on the RTL and the kit-cell netlist, failed checks (0) | 0 of 19,180 checks on each |
+| Reset test, unknown outputs (0) | 0 |
+| Stock OpenROAD flow on sky130hd, routing and antenna violations (0) | 0 |
+| Worst setup or hold slack, slow corner (ss, 100 C, 1.60 V), 5% derate (at least 0) | 0.780 ns (hold) |
+| Worst setup or hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate (at least 0) | 0.196 ns (hold) |
 
 `signoff run signoff/detector_core.toml` in the same CI run: SIGNOFF PASS. DRC (Magic and
 KLayout) and LVS are clean on the drawn core (8015 um2), and the quadrant gain mismatch at the
 columns of the extracted core, sigma of 40 samples at 1.62 V (row core_gain_mismatch, at most 1%),
-is 0.029% at tt and 0.020% at ss_cold. The four extracted pd capacitances spread by 0.016%. Both
-planted faults were caught: the Miller capacitor wired to VSS, by phase_margin; and each
-quadrant's column rail picked by the wrong mirror in the layout script, so that Q2's follower is
-left off its column and Q4's lands on col1, by lvs.
+is 0.029% at tt and 0.020% at ss_cold. All four planted faults were caught:
 
-The model, sequencer and flow rows have no bench yet and stand in signoff/pending, with the
-planted faults that belong to them and the datasheet. The mismatch samples run at tt and
-ss_cold only, as the specification asks. The crossings of the operating range are in
-doc/crossings.rst, from `make crossings` (outside CI).
+| Fault | Caught by |
+|---|---|
+| the Miller capacitor wired to VSS (tests/faults/miller_to_ground.patch) | phase_margin |
+| each quadrant's column rail picked by the wrong mirror in the layout script (tests/faults/column_rail_mirror.patch) | lvs |
+| the bus wire load written ten times too large at the top level (tests/faults/bus_load_tenfold.patch) | model_gain |
+| sync decoded from the present count, one cycle late (tests/faults/sync_one_cycle_late.patch) | logic_bench |
+
+The mismatch samples run at tt and ss_cold only, as the specification asks. The crossings of the
+operating range are in doc/crossings.rst, from `make crossings` (outside CI).
 
 ## Building and testing
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang,
-KLayout, Python 3 with NumPy, pytest and gdstk (requirements.txt), the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of the specification and runs
-DRC, LVS and extraction of the drawn core with Magic, netgen and KLayout. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 with NumPy,
+pytest, gdstk and matplotlib (requirements.txt), the sky130A PDK under `$PDK_ROOT`, and `signoff`,
+the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction of
+the drawn core with Magic, netgen and KLayout. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failure is on the list in signoff/pending. `make` installs the
+Python packages when they are missing, and stops with one line naming a missing tool or kit.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for d_cosim and the kit-cell netlist, then runs one frame at tt and prints the four quadrant signals and the spot position |
+| `make` | builds the sequencer for d_cosim and the kit-cell netlist, draws the core, then runs one frame at tt and prints the raw pin levels: the reference and the four quadrant slots and signals, the spot position and the power sum |
 | `make test` | runs the pytest tests, draws the core, then `signoff run` whole on signoff/detector_core.toml and signoff/warpquad.toml |
 | `make layout` | draws detector_core into build/layout/detector_core.gds and its picture doc/detector_core.png |
+| `make flow` | runs the sequencer through the stock OpenROAD flow into build/orfs/, prints its violations and slack, and copies the flow's picture to doc/sequencer_layout.png |
+| `make datasheet` | runs the transfer bench at every corner and the settle, loop and noise benches at tt with `signoff sim`, and draws the datasheet's curves into doc/figures/ |
 | `make crossings` | runs the block benches, one frame and the over-range bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst |
 | `make gmid` | regenerates the gm/ID tables in design/gmid/ from ngspice sweeps |
 | `.ci/run` | installs what CI needs, builds from source, runs `make test` and prints signoff/pending |
 
-One whole-chain frame (8.7 us) costs 3.8 CPU seconds at ss_cold: the frame bench's 67.7 us took
-29.2 s there in the last whole CI run, under the load of eight ngspice runs on eight cores. That
-run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24) took 10.3 minutes
-(616 s). Its longest single run is the power bench, whose kit-cell sequencer at transistor level
-took 343 s; the 80 mismatch samples took 14 s each on average.
+One whole-chain frame (8.7 us) costs 5.2 CPU seconds at ss_cold: the frame bench's 67.7 us took
+40.7 s there in the last whole CI run, under the load of eight runs on eight cores. That run
+(`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24) took 12.9 minutes (771 s).
+Its longest single run is the power bench, whose kit-cell sequencer at transistor level took
+514 s. The OpenROAD flow took 87 s on two cores, and the model bench about 15 s a corner.
 
 ## Layout of the project
 
@@ -147,12 +174,13 @@ took 343 s; the 80 mismatch samples took 14 s each on average.
 | blocks/ | one SPICE subcircuit a file: pixel_array, column_sinks, detector_core, cds_clamp, output_buffer, bias and the analog top warpquad |
 | layout/ | the gdstk script that draws detector_core and the script that renders its picture |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| flow/ | synthesis of the sequencer to sky130_fd_sc_hd and the netlist conversion for ngspice |
+| tb/ | the sequencer's self-checking testbench and reset test (Icarus) |
+| flow/ | synthesis of the sequencer to sky130_fd_sc_hd and the netlist conversion for ngspice, and its stock OpenROAD flow (openroad.sh, config.mk, constraint.sdc) |
 | benches/ | ngspice testbenches, the frame timing (frame.inc) and the shared sources, sequencer and control drivers |
-| post/ | measurement scripts that turn bench output into figures |
-| model/ | the pixel's analytic DC and noise model |
+| post/ | measurement scripts that turn bench output into figures, and the sequencer and flow command benches |
+| model/ | the pixel's analytic DC and noise model, the channel model and its command bench |
 | design/gmid/ | the gm/ID sweep and the tables it wrote |
 | signoff/ | the locked limits, the two sign-off configurations and the pending list |
 | crossings/ | the crossings configuration, kept outside signoff/ so that CI does not run it, and its report script |
-| doc/ | design review, design notes, the crossings report and the layout picture |
-| tests/ | pytest tests of the post scripts, the model and the frame timing; tests/faults/ holds the planted faults |
+| doc/ | datasheet, design review, design notes, the crossings report, the layout pictures, and the curves in doc/figures/ with their generator doc/plots.py |
+| tests/ | pytest tests of the post scripts, the models, the frame timing and the doc generators; tests/faults/ holds the planted faults and tests/cases/ the flow report excerpts |

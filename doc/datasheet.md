@@ -9,7 +9,7 @@ pin that drives 2 pF. A frame sequencer on sky130_fd_sc_hd cells runs the frame 
 clock.
 
 The main figure is the conversion-gain mismatch between quadrants after double sampling: its sigma
-over 40 mismatch samples at 1.62 V is @gain_mismatch_tt@ at tt and @gain_mismatch_ss@ at
+over 40 mismatch samples at 1.62 V, simulated on the extracted core, is 0.011% at tt and 0.013% at
 ss_cold, against a limit of 1%.
 
 ## Pins
@@ -58,10 +58,12 @@ linear swing at 1.62 V, slow, 85 C.
 ## Pixel
 
 Each quadrant is 64 pnp_05v5 cells in parallel with base and emitter on the photodiode node pd.
-The n-well to substrate junction of each cell is the detector, and it integrates on its own
-junction capacitance (about 321 fF a quadrant with the follower gate and wiring, from the pixel
-model). A pfet_01v8 resets pd, an nfet_01v8_lvt follower drives the column, and a pfet_01v8 in
-the follower's drain gates the column.
+The n-well to substrate junction of each cell is the detector, and the photocurrent integrates
+on the junction capacitance with the follower gate and the drawn wiring. In the model bench's
+sweep of one extracted quadrant at tt (the CI run at commit 36cc3ce) that is 364 fF at the reset
+level and 390 fF near full scale, where the junction's reverse bias is lower. A pfet_01v8 resets
+pd, an nfet_01v8_lvt follower drives the column, and a pfet_01v8 in the follower's drain gates
+the column.
 
 The pfet reset takes pd to the full supply. An nfet reset would stop one threshold below it, at
 least 0.65 V at ss_cold (the gm/ID tables give 0.648 V for nfet_01v8 at L = 1 um and no body
@@ -87,7 +89,66 @@ and a follower fitted to the kit's model), not from a circuit simulation.
 
 ## Electrical characteristics
 
-@electrical_table@
+Every figure below comes from the CI run at commit 36cc3ce (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-24), which ran `signoff run` whole on signoff/warpquad.toml and
+signoff/detector_core.toml and ended SIGNOFF PASS on both. The table was printed by
+doc/electrical_table.py from that run's values. Minimum and maximum span the corners of each row
+(tt 1.8 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C). For the mismatch
+rows they span the sigma of 40 samples at each of the two corners. Where a bench prints two
+values at a corner (rising and falling edge, output at 0.15 V and at vclamp), both are given.
+
+"Chain, extracted core" means a whole-chain transistor simulation in which detector_core (the
+pixels, their gates, followers and floors, and the column sinks) comes from its drawn and
+extracted layout (capacitance only), while the clamps, the buffer, the bias block and the
+kit-cell drivers are schematics with estimated wire loads. "Schematic" means a block bench on
+schematics alone. No figure in this table comes from the model except the model row.
+
+| Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
+|---|---|---|---|---|---|---|---|
+| Linear output swing at 1.62 V, slow, -20 C and 85 C (extracted array) | at least 400 | mV | 531.6 |  | 569.7 | ss_cold, ss_hot | chain, extracted core |
+| Deviation from the best straight line of output against integrated charge, share of span | at most 3 | % | 0.3767 | 0.4493 | 0.4979 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
+| Quadrant offset after double sampling, before trim, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 3 | mV | 0.06987 | 0.09218 | 0.09218 | tt, ss_cold | chain, extracted core |
+| Quadrant conversion-gain mismatch, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 1 | % | 0.01059 | 0.01059 | 0.01273 | tt, ss_cold | chain, extracted core |
+| Buffer settling to 0.1% of a 400 mV step into 2 pF | at most 200 | ns | 65.92 | 111.3 / 77.23 | 113.4 | tt, ss_cold, ss_hot, ff_hot | schematic |
+| Output noise, estimate from .noise plus sampling kTC | at most 500 | uV | 288.5 | 318.9 | 362.3 | tt, ss_cold, ss_hot, ff_hot | schematic, .noise estimate |
+| Power at 1.8 V, typical, 27 C | at most 0.3 | mW | 0.249 | 0.249 | 0.249 | tt | chain, extracted core, kit-cell sequencer |
+| Spot position error of one frame, share of half range, typical corner | at most 2 | % | 1.302 | 1.302 | 1.302 | tt | chain, extracted core |
+| Spot position error of one frame, share of half range | at most 5 | % | 1.016 | 1.302 | 1.737 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
+| Output buffer phase margin into 2 pF over the clamp output range | at least 55 | deg | 70.92 | 78.08 / 75.96 | 85.31 | tt, ss_cold, ss_hot, ff_hot | schematic |
+| Clamp reference buffer phase margin into its decoupling | at least 55 | deg | 116.4 | 119.5 | 124.2 | tt, ss_cold, ss_hot, ff_hot | schematic |
+| Model against transistors on conversion gain | at most 5 | % | 0.0547 | 0.3085 | 0.3947 | tt, ss_cold, ss_hot, ff_hot | model against the chain, extracted core |
+| Sequencer self-checking bench, failed checks | at most 0 |  | 0 | 0 | 0 | none (logic) | RTL and kit-cell netlist in Icarus |
+| Sequencer reset test in Icarus, unknown outputs after reset | at most 0 |  | 0 | 0 | 0 | none (logic) | RTL and kit-cell netlist in Icarus |
+| Sequencer through the stock flow, routing and antenna violations | at most 0 |  | 0 | 0 | 0 | the flow's slow and fast Liberty | OpenROAD, routed |
+| Sequencer worst setup or hold slack at the slow corner with 5% derate | at least 0 | ns | 0.7801 | 0.7801 | 0.7801 | the flow's slow and fast Liberty | OpenROAD, routed |
+| Sequencer worst setup or hold slack at the fast corner with 5% derate | at least 0 | ns | 0.1956 | 0.1956 | 0.1956 | the flow's slow and fast Liberty | OpenROAD, routed |
+| Dark-signal shift over 5 us at 85 C | at most 2 (stretch) | mV | 1.016 |  | 1.148 | ss_hot, ff_hot | chain, extracted core |
+| Linear output swing at 1.62 V, slow, both temperature ends | at least 500 (stretch) | mV | 531.6 |  | 569.7 | ss_cold, ss_hot | chain, extracted core |
+| Quadrant lit at 10, 100 and 1000 times full scale against its own full-scale signal | at least 1 |  | 1.188 | 1.319 | 1.464 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
+| Largest change of a steady quadrant's signal while another is over range, and in the frame after | at most 0.5 | % | 0.3334 | 0.346 | 0.3871 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
+| Spot position error in the frame after 1000 times full scale, share of half range | at most 2 | % | 0.6086 | 0.6733 | 0.7347 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
+| Lowest photodiode, column, clamp or hold node of the over-range quadrant | at least 0 | mV | 13.7 | 22.7 | 32.6 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
+
+The drawn core has its own configuration, with one row on the core alone:
+
+| Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
+|---|---|---|---|---|---|---|---|
+| Quadrant conversion-gain mismatch at the columns of the drawn core, sigma of 40 mismatch runs at 1.62 V (extracted array) | at most 1 | % | 0.0204 | 0.02911 | 0.02911 | tt, ss_cold | extracted core with bias and clamp loads |
+
+Figures printed by the same run and judged by no row:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Linear swing, 3% point (transfer bench) | 605.6 mV | 569.7 mV | 531.6 mV | not crossed by 1.6 of full scale |
+| Buffer dc loop gain at out = 0.15 V / at vclamp (loop bench) | 51.6 / 69.9 dB | 61.1 / 69.9 dB | 47.8 / 69.8 dB | 27.5 / 69.7 dB |
+| Buffer unity-gain frequency at 0.15 V / at vclamp (loop bench) | 10.0 / 11.6 MHz | 11.5 / 11.8 MHz | 7.9 / 9.6 MHz | 4.8 / 11.4 MHz |
+| Pin with en low against the reference slot (frame bench) | 1.26 mV | 0.53 mV | 1.83 mV | 1.56 mV |
+
+The power at tt splits into 0.0151 mW for the kit-cell sequencer and 0.2339 mW for the analog
+chain with its control drivers (power bench). The 40 mismatch samples themselves span -0.037% to
++0.024% of gain mismatch at tt (mean -0.015%) and -0.041% to +0.019% at ss_cold (mean -0.008%),
+and -0.23 to +0.17 mV of offset at tt and -0.17 to +0.11 mV at ss_cold (mismatch bench, per-sample
+post logs of the same run).
 
 ## Curves
 
@@ -119,10 +180,18 @@ silent in a transient run.
 
 ## Dark level
 
-With no light a quadrant's signal is not zero. Junction leakage and the clamp's charge injection
-leave a dark level, the reference slot minus the quadrant slot:
+With no light a quadrant's signal is not zero. Charge from the control edges and the junction
+leakage leave a dark level, the reference slot minus the quadrant slot:
 
-@dark_level_table@
+| Corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Dark level, mean of the four quadrants (frame bench, chain, extracted core) | 4.79 mV | 4.20 mV | 6.51 mV | 6.27 mV |
+| Dark level (channel model) | 4.98 mV | 4.05 mV | 7.15 mV | 7.08 mV |
+
+Both rows come from the CI run at commit 36cc3ce. Most of it is charge, not leakage. When the clamp
+opens at t_R the floor bias steps down and couples about -1.9 fC onto pd at tt, after X has started
+to follow the column, so it reads as signal. The hot corners add the junction leakage (about 1 mV
+over 5 us) and the column floor's lift while the clamp is on.
 
 A user removes it by taking one frame with the laser off and subtracting its four signals from
 every later frame. Without that step a dim spot reads its position and its power slightly off,
@@ -135,7 +204,15 @@ and the other three quadrants stay within 0.5% in that frame and the next. Floor
 column keep every node of the lit quadrant above VSS, so no junction is forward biased and no
 switch conducts out of turn. The over-range bench holds this at every corner:
 
-@overrange_table@
+| Row (limit) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Over-range reading against full scale (at least 1) | 1.32 | 1.19 | 1.22 | 1.46 |
+| Largest change of a steady quadrant, that frame and the next (at most 0.5%) | 0.35% | 0.33% | 0.39% | 0.36% |
+| Position error in the frame after 1000 times full scale (at most 2%) | 0.67% | 0.73% | 0.72% | 0.61% |
+| Lowest pd, column, X or H node of the lit quadrant (at least 0 mV) | 22.7 mV | 32.6 mV | 31.5 mV | 13.7 mV |
+
+These are the over-range bench's figures in the CI run at commit 36cc3ce, on the chain with the
+extracted core.
 
 ## Channel model
 
@@ -145,7 +222,34 @@ mismatch and the noise. Its parameters come from block runs at the same corner (
 the extracted core, cds_clamp and output_buffer), which the model bench makes before it compares
 the model with one whole-chain frame on transistors.
 
-@model_table@
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Conversion gain, model | 1993.0 uV/fC | 1985.9 uV/fC | 1922.3 uV/fC | 2020.8 uV/fC |
+| Conversion gain, transistors | 1999.1 uV/fC | 1987.0 uV/fC | 1929.9 uV/fC | 2027.7 uV/fC |
+| Model against transistors (row model_gain, at most 5%) | 0.31% | 0.05% | 0.39% | 0.34% |
+| Deviation from the line over 0 to 1.0 of full scale, model / transistors | 0.48% / 0.50% | 0.53% / 0.56% | 0.53% / 0.53% | 0.38% / 0.42% |
+| Dark level, model / transistors | 4.98 / 4.79 mV | 4.05 / 4.21 mV | 7.15 / 6.51 mV | 7.08 / 6.27 mV |
+| Noise, model, dark / full scale | 68 / 369 uV | 59 / 366 uV | 72 / 357 uV | 82 / 377 uV |
+| Noise, transistors (noise bench, .noise and sampled kT/C, dark) | 319 uV | 289 uV | 354 uV | 362 uV |
+| Gain mismatch sigma, model (modelled sources) | 0.0053% | 0.0067% | 0.0066% | 0.0049% |
+| Gain mismatch sigma, transistors (mismatch bench, 40 samples) | 0.011% | 0.013% | | |
+
+All come from the CI run at commit 36cc3ce. The model bench prints the model's figures and the
+transistor gain, deviation and dark level (largest quadrant) of its own whole-chain run (a dark
+frame and a frame with Q1 to Q4 at 0.25, 0.5, 0.75 and 1.0 of full scale), on the extracted core at
+the same corner. Only the gain row is judged. The noise and mismatch rows of the transistors come
+from the noise and mismatch benches of the same run.
+
+- The model's noise is the sampled kT/C of the clamp, hold and bus capacitances that the clamp
+  bench gives, with the photon and dark-current shot noise. It is an estimate and leaves the
+  follower, sink, buffer and vclamp noise to the noise bench, which is why its dark figure is far
+  below the noise bench's. At full scale the photon shot noise dominates.
+- The model's gain mismatch takes the kit's threshold mismatch of the follower and the area
+  mismatch of the Cc and Ch capacitors (0.47% over the square root of the area in um2). The kit's
+  MOS models carry no current-factor mismatch. Not estimated: the pnp's junction capacitance (the
+  kit gives it no mismatch), the follower's gate capacitance, the drawn pd wiring and the sink's
+  threshold, for which no matching coefficient is cited. The modelled sources give about half of
+  the transistors' sigma, and the rest is not assigned.
 
 ## Sequencer
 
@@ -158,7 +262,19 @@ over a frame whose integration was cut. A reset test (tb/sequencer_reset_tb.sv) 
 with the clock stopped and en unknown and counts unknown outputs from then on. Both run on the RTL
 and on the Yosys netlist of kit cells.
 
-@logic_table@
+| Row (limit) | Figure | Source |
+|---|---|---|
+| Testbench, failed checks (0) | 0 of 19,180 checks on the RTL and 0 of 19,180 on the netlist | sequencer bench, Icarus |
+| Reset test, unknown outputs (0) | 0 of 1,183 checks on each view | sequencer bench, Icarus |
+| Routing and antenna violations (0) | 0 | flow bench, OpenROAD-flow-scripts on sky130hd |
+| Worst slack at the slow corner, ss 100 C 1.60 V, 5% derate (at least 0) | 0.780 ns (hold), setup 9.09 ns | flow bench |
+| Worst slack at the fast corner, ff -40 C 1.95 V, 5% derate (at least 0) | 0.196 ns (hold), setup 9.64 ns | flow bench |
+
+All come from the CI run at commit 36cc3ce. The flow reads the RTL, places 1,793 um2 of cells at 36%
+utilisation, builds the clock tree, routes, and repairs hold to a 0.2 ns margin, so the fast
+corner's worst hold slack sits near that margin. The clock is 20 MHz (50 ns) with 10 ns input and
+output delays. rst_n and en are asynchronous, so each has a 20 ns bound and no hold check, for the
+reasons written in flow/constraint.sdc.
 
 ![Routed sequencer](sequencer_layout.png)
 
@@ -167,10 +283,10 @@ and on the Yosys netlist of kit cells.
 ![detector_core](detector_core.png)
 
 detector_core (the four quadrants of 64 pnp cells, their reset, gate, follower and floor devices,
-and the column sinks) is drawn by layout/detector_core.py. It is @core_area@ and clean in Magic
-and KLayout DRC and in netgen LVS in the run named below. Its extraction (capacitance only) is
-simulated in every chain bench. The clamps, the buffer and the bias block are not drawn yet and
-are simulated from their schematics with estimated wire loads.
+and the column sinks) is drawn by layout/detector_core.py. It is 106.1 um x 75.6 um (8015 um2), and
+clean in Magic and KLayout DRC and in netgen LVS in the CI run at commit 36cc3ce. Its extraction
+(capacitance only) is simulated in every chain bench. The clamps, the buffer and the bias block are
+not drawn yet and are simulated from their schematics with estimated wire loads.
 
 ## Not simulated
 
@@ -188,4 +304,12 @@ are simulated from their schematics with estimated wire loads.
 
 ## Source of the figures
 
-@sources@
+| Figures | Run | Simulated |
+|---|---|---|
+| Electrical table, dark level, over range, model, sequencer | the CI run at commit 36cc3ce, 2026-12-24 | as each table says |
+| Pixel headroom table | `python3 -m model.pixel` | analytic pixel model, no circuit simulation |
+| Thresholds of nfet_01v8 and nfet_01v8_lvt | gm/ID tables in design/gmid/ (`make gmid`) | ngspice sweeps of single devices |
+| Transfer curve | `make datasheet`, transfer bench at every corner | chain, extracted core |
+| Settling, loop gain, noise spectra | `make datasheet`, settle, loop and noise benches at tt | schematic |
+| Frame timing | `make datasheet`, sequencer testbench | RTL in Icarus |
+| Layout pictures | `make layout` (detector_core), `make flow` (sequencer) | drawn core, routed sequencer |
