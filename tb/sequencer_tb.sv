@@ -141,22 +141,24 @@ module sequencer_tb;
     end while (edges_enabled < PRIME_LENGTH || (edges_enabled - PRIME_LENGTH) % FRAME_LENGTH != cycle);
   endtask
 
-  task automatic enable_gap(int cycle, int gap);
+  // Pulls en (or rst_n) low at a random phase of the given frame cycle, for the given cycles.
+  task automatic pulse_low(bit reset, int cycle, int length);
     wait_frame_cycle(cycle);
     #(1 + $urandom_range(PERIOD - 3));
-    en = 1'b0;
-    wait_cycles(gap);
+    if (reset) rst_n = 1'b0;
+    else en = 1'b0;
+    wait_cycles(length);
     at_random_phase();
-    en = 1'b1;
+    if (reset) rst_n = 1'b1;
+    else en = 1'b1;
+  endtask
+
+  task automatic enable_gap(int cycle, int gap);
+    pulse_low(1'b0, cycle, gap);
   endtask
 
   task automatic reset_pulse(int cycle, int length);
-    wait_frame_cycle(cycle);
-    #(1 + $urandom_range(PERIOD - 3));
-    rst_n = 1'b0;
-    wait_cycles(length);
-    at_random_phase();
-    rst_n = 1'b1;
+    pulse_low(1'b1, cycle, length);
   endtask
 
   // The datasheet draws its timing diagram from this dump.
