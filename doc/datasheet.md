@@ -153,7 +153,10 @@ post logs of the same run).
 ## Curves
 
 The curves are drawn by `make datasheet` (doc/plots.py) from `signoff sim` runs of this project
-on the extracted core and the schematic of the other blocks.
+on the extracted core and the schematic of the other blocks. The PNGs in doc/figures/ were drawn
+on 2026-12-24 at commit 1960117, whose blocks, layout script and transfer, settle, loop and noise
+benches are those of the CI run at commit 7848cfd. The transfer bench's figures in that run and
+in the CI run agree to the last printed digit.
 
 ![Transfer](figures/transfer.png)
 
