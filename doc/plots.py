@@ -17,11 +17,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from post.column import spice_value  # noqa: E402
 from post.measures import MeasureError, parse_measures  # noqa: E402
 from post.transfer import LEVELS, inl_pct, measure_names, quadrant_signals  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 CORNER_STYLE = {"tt": "-", "ss_cold": "--", "ss_hot": "-.", "ff_hot": ":"}
 WAVES = {
     "settle": "wrdata settle_out v(out)",
@@ -34,8 +34,8 @@ def full_scale_charge_fc(text):
     values = {}
     for line in text.splitlines():
         if line.lower().startswith(".param"):
-            for name, number, prefix in re.findall(r"(\w+)=([0-9.]+(?:e-?\d+)?)([fpnum]?)\b", line):
-                values[name] = float(number) * SCALE[prefix]
+            for name, number in re.findall(r"(\w+)=([0-9.]\S*)", line):
+                values[name] = spice_value(number)
     try:
         integration = (values["cycle_sample"] - values["cycle_reference"]) * values["tclk"]
         return values["ifs"] * integration * 1e15

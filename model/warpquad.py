@@ -3,15 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# PHYSICAL CONSTANTS
-BOLTZMANN = 1.380649e-23
-ELECTRON = 1.602176634e-19
-ZERO_CELSIUS = 273.15
+from model.pixel import BOLTZMANN, CYCLE, ELECTRON, INTEGRATION, RELEASE_TO_REFERENCE, ZERO_CELSIUS
 
-# FRAME
-CYCLE = 50e-9
-RELEASE_TO_REFERENCE = 2 * CYCLE     # release to t_R
-INTEGRATION = 100 * CYCLE            # t_R to t_S
 QUADRANTS = (1, 2, 3, 4)
 
 # KIT MATCHING CONSTANTS
