@@ -193,6 +193,6 @@ Open
 - The buffer's loop gain at out = 0.15 V is 51.6 dB at tt, 61.1 dB at ss_cold, 47.8 dB at ss_hot
   and 27.5 dB at ff_hot (loop bench, last CI run), below the 66 dB of the budget. The lowest real
   output is 0.2 to 0.29 V, where the follower error is at most 1.3 mV from its mid-range value.
-- The kit-cell sequencer deck of the power bench is the longest run of CI (399 s in the last
+- The kit-cell sequencer deck of the power bench is the longest run of CI (508 s in the last
   run, beside the OpenROAD flow on two cores); it keeps trtol=1, since every looser setting
   tried miscounted.

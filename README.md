@@ -79,7 +79,7 @@ at every corner (rows overrange_reading, overrange_crosstalk, overrange_recovery
 ## Results
 
 Every figure below comes from the `signoff run` of the last whole CI run (`.ci/run` on a clean
-clone with an empty HOME, 2026-12-24, at commit 7848cfd). Both configurations ended SIGNOFF PASS,
+clone with an empty HOME, 2026-12-24, at commit b56525c). Both configurations ended SIGNOFF PASS,
 and signoff/pending is empty. detector_core (pixels, gates, followers and column sinks) is
 simulated from its extracted layout (capacitance only) in every chain bench; the clamps, the
 buffer, the bias block and the kit-cell drivers are simulated from their schematics with
@@ -161,11 +161,11 @@ Python packages when they are missing, and stops with one line naming a missing 
 | `make gmid` | regenerates the gm/ID tables in design/gmid/ from ngspice sweeps |
 | `.ci/run` | installs what CI needs, builds from source, runs `make test` and prints signoff/pending |
 
-One whole-chain frame (8.7 us) costs 4.6 CPU seconds at ss_cold: the frame bench's 67.7 us took
-35.6 s there in the last whole CI run, under the load of eight runs on eight cores. That run
-(`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24) took 10.7 minutes (643 s).
+One whole-chain frame (8.7 us) costs 5.9 CPU seconds at ss_cold: the frame bench's 67.7 us took
+45.8 s there in the last whole CI run, under the load of eight runs on eight cores. That run
+(`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24) took 13.1 minutes (785 s).
 Its longest single run is the power bench, whose kit-cell sequencer at transistor level took
-399 s. The OpenROAD flow took 84 s on two cores, and the model bench 16 to 27 s a corner.
+508 s. The OpenROAD flow took 88 s on two cores, and the model bench 18 to 30 s a corner.
 
 ## Layout of the project
 

@@ -60,7 +60,7 @@ linear swing at 1.62 V, slow, 85 C.
 Each quadrant is 64 pnp_05v5 cells in parallel with base and emitter on the photodiode node pd.
 The n-well to substrate junction of each cell is the detector, and the photocurrent integrates
 on the junction capacitance with the follower gate and the drawn wiring. In the model bench's
-sweep of one extracted quadrant at tt (the CI run at commit 7848cfd) that is 364 fF at the reset
+sweep of one extracted quadrant at tt (the CI run at commit b56525c) that is 364 fF at the reset
 level and 390 fF near full scale, where the junction's reverse bias is lower. A pfet_01v8 resets
 pd, an nfet_01v8_lvt follower drives the column, and a pfet_01v8 in the follower's drain gates
 the column.
@@ -89,7 +89,7 @@ and a follower fitted to the kit's model), not from a circuit simulation.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run at commit 7848cfd (`.ci/run` on a clean clone with an
+Every figure below comes from the CI run at commit b56525c (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-24), which ran `signoff run` whole on signoff/warpquad.toml and
 signoff/detector_core.toml and ended SIGNOFF PASS on both. The table was printed by
 doc/electrical_table.py from that run's values. Minimum and maximum span the corners of each row
@@ -155,7 +155,7 @@ post logs of the same run).
 The curves are drawn by `make datasheet` (doc/plots.py) from `signoff sim` runs of this project
 on the extracted core and the schematic of the other blocks. The PNGs in doc/figures/ were drawn
 on 2026-12-24 at commit 1960117, whose blocks, layout script and transfer, settle, loop and noise
-benches are those of the CI run at commit 7848cfd. The transfer bench's figures in that run and
+benches are those of the CI run at commit b56525c. The transfer bench's figures in that run and
 in the CI run agree to the last printed digit.
 
 ![Transfer](figures/transfer.png)
@@ -191,7 +191,7 @@ leakage leave a dark level, the reference slot minus the quadrant slot:
 | Dark level, mean of the four quadrants (frame bench, chain, extracted core) | 4.79 mV | 4.20 mV | 6.51 mV | 6.27 mV |
 | Dark level (channel model) | 4.98 mV | 4.05 mV | 7.15 mV | 7.08 mV |
 
-Both rows come from the CI run at commit 7848cfd. Most of it is charge, not leakage. When the clamp
+Both rows come from the CI run at commit b56525c. Most of it is charge, not leakage. When the clamp
 opens at t_R the floor bias steps down and couples about -1.9 fC onto pd at tt, after X has started
 to follow the column, so it reads as signal. The hot corners add the junction leakage (about 1 mV
 over 5 us) and the column floor's lift while the clamp is on.
@@ -214,7 +214,7 @@ switch conducts out of turn. The over-range bench holds this at every corner:
 | Position error in the frame after 1000 times full scale (at most 2%) | 0.67% | 0.73% | 0.72% | 0.61% |
 | Lowest pd, column, X or H node of the lit quadrant (at least 0 mV) | 22.7 mV | 32.6 mV | 31.5 mV | 13.7 mV |
 
-These are the over-range bench's figures in the CI run at commit 7848cfd, on the chain with the
+These are the over-range bench's figures in the CI run at commit b56525c, on the chain with the
 extracted core.
 
 ## Channel model
@@ -237,7 +237,7 @@ the model with one whole-chain frame on transistors.
 | Gain mismatch sigma, model (modelled sources) | 0.0053% | 0.0067% | 0.0066% | 0.0049% |
 | Gain mismatch sigma, transistors (mismatch bench, 40 samples) | 0.011% | 0.013% | | |
 
-All come from the CI run at commit 7848cfd. The model bench prints the model's figures and the
+All come from the CI run at commit b56525c. The model bench prints the model's figures and the
 transistor gain, deviation and dark level (largest quadrant) of its own whole-chain run (a dark
 frame and a frame with Q1 to Q4 at 0.25, 0.5, 0.75 and 1.0 of full scale), on the extracted core at
 the same corner. Only the gain row is judged. The noise and mismatch rows of the transistors come
@@ -273,7 +273,7 @@ and on the Yosys netlist of kit cells.
 | Worst slack at the slow corner, ss 100 C 1.60 V, 5% derate (at least 0) | 0.780 ns (hold), setup 9.09 ns | flow bench |
 | Worst slack at the fast corner, ff -40 C 1.95 V, 5% derate (at least 0) | 0.196 ns (hold), setup 9.64 ns | flow bench |
 
-All come from the CI run at commit 7848cfd. The flow reads the RTL, places 1,793 um2 of cells at 36%
+All come from the CI run at commit b56525c. The flow reads the RTL, places 1,793 um2 of cells at 36%
 utilisation, builds the clock tree, routes, and repairs hold to a 0.2 ns margin, so the fast
 corner's worst hold slack sits near that margin. The clock is 20 MHz (50 ns) with 10 ns input and
 output delays. rst_n and en are asynchronous, so each has a 20 ns bound and no hold check, for the
@@ -287,7 +287,7 @@ reasons written in flow/constraint.sdc.
 
 detector_core (the four quadrants of 64 pnp cells, their reset, gate, follower and floor devices,
 and the column sinks) is drawn by layout/detector_core.py. It is 106.1 um x 75.6 um (8015 um2), and
-clean in Magic and KLayout DRC and in netgen LVS in the CI run at commit 7848cfd. Its extraction
+clean in Magic and KLayout DRC and in netgen LVS in the CI run at commit b56525c. Its extraction
 (capacitance only) is simulated in every chain bench. The clamps, the buffer and the bias block are
 not drawn yet and are simulated from their schematics with estimated wire loads.
 
@@ -309,7 +309,7 @@ not drawn yet and are simulated from their schematics with estimated wire loads.
 
 | Figures | Run | Simulated |
 |---|---|---|
-| Electrical table, dark level, over range, model, sequencer | the CI run at commit 7848cfd, 2026-12-24 | as each table says |
+| Electrical table, dark level, over range, model, sequencer | the CI run at commit b56525c, 2026-12-24 | as each table says |
 | Pixel headroom table | `python3 -m model.pixel` | analytic pixel model, no circuit simulation |
 | Thresholds of nfet_01v8 and nfet_01v8_lvt | gm/ID tables in design/gmid/ (`make gmid`) | ngspice sweeps of single devices |
 | Transfer curve | `make datasheet`, transfer bench at every corner | chain, extracted core |
