@@ -7,7 +7,7 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
-xbias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor bias
+xbias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
 
 * CONTROLS
 vclamp_control clamp_source 0 0

@@ -21,7 +21,7 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
-xbias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor bias
+xbias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
 
 * COLUMN
 vcolumn column_source 0 pwl 0 {column_top}

@@ -7,7 +7,7 @@ output buffer settling on the bus, both directions, through the real clamp and r
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 ibench vdd ibias 5u
-xbias vdd 0 ibias clamp vbn vcn vbp vclamp vfloor bias
+xbias vdd 0 ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
 
 * COLUMNS
 * The 10 kOhm source stands for the pixel follower. Column 1 falls after the clamp releases, so

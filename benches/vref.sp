@@ -3,13 +3,11 @@ vclamp reference buffer loop gain
 * SUPPLY AND BIAS
 vsupply VDD 0 {vdd}
 ibench VDD ibias 5u
-xbias VDD 0 ibias VDD vbn vcn vbp vclamp_spare vfloor bias
 
 * BUFFER UNDER TEST
-* The loop is broken by voltage injection between the output and the inverting input.
-* The gate input is far higher in impedance than the output, so the ratio is the loop gain.
-vinp inp 0 {0.37*vdd}
-xota VDD 0 vbp inp fed vclamp vref_ota
+* The loop is broken by voltage injection between the output and the sense input, whose gate is
+* far higher in impedance than the output, so the ratio is the loop gain.
+xbias VDD 0 ibias VDD vbn vcn vbp vclamp vfloor fed bias
 vinject fed vclamp dc 0 ac 1
 
 * CLAMP LOADS

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor
+.subckt bias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor vsense
 
 * MASTER SINK
 * A replica of the column sink takes the bench current. The lower gate is tied to the
@@ -82,7 +82,9 @@ xcfloor_low1 floor_low VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 2 pF
 xcfloor_low2 floor_low VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * VCLAMP BUFFER
-xota VDD VSS vbp vdiv vclamp vclamp vref_ota
+* The follower senses vclamp on its own port, which the top ties to vclamp at the clamps. The loop
+* can then be opened outside the drawn block, in series with a gate.
+xota VDD VSS vbp vdiv vsense vclamp vref_ota
 
 .ends bias
 
