@@ -10,6 +10,8 @@ STYLE = [
     ("68/20", 0x3070ff, 3),   # met1
     ("69/20", 0xff60c0, 3),   # met2
     ("70/20", 0x30d0d0, 3),   # met3
+    ("89/44", 0xffa040, 2),   # capm
+    ("71/20", 0x808080, 3),   # met4
 ]
 
 view = pya.LayoutView()
