@@ -58,11 +58,15 @@ pytest: setup build
 signoff: setup-signoff build layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# DETECTOR CORE LAYOUT
-layout:
+# LAYOUT
+# Each drawn block has its own script, and layout-NAME draws that block alone.
+LAYOUTS := detector_core cds_clamp output_buffer bias
+layout: $(addprefix layout-,$(LAYOUTS))
+
+layout-%:
 	@mkdir -p build/layout
-	@$(PYTHON) layout/detector_core.py build/layout/detector_core.gds > build/layout/draw.log
-	@klayout -zz -r layout/render.py -rd gds=build/layout/detector_core.gds -rd png=doc/detector_core.png
+	@$(PYTHON) layout/$*.py build/layout/$*.gds > build/layout/$*.log
+	@klayout -zz -r layout/render.py -rd gds=build/layout/$*.gds -rd png=doc/$*.png
 
 # GM/ID TABLES
 gmid:
