@@ -18,18 +18,19 @@ vcol2 col2_source 0 {coltop}
 rcol2 col2_source col2 10k
 
 * CONTROLS
-* Every control passes a standard-cell buffer, so the switches see real edges.
+* Every control passes a standard-cell buffer, so the switches see real edges. Each slot is the
+* sequencer's two cycles of precharge and then a read, but the read holds its level for 1.2 us,
+* far past the 200 ns slot, so that the final value and the last exit from the band are taken
+* well after any slow tail. The low level is read first (falling step from its read edge), then
+* the bus is precharged and the high level read (rising step from the precharge edge).
+.param t_fall=1700n t_rise=2900n t_hold=1200n
 vclamp_in clamp_source 0 pwl(0 {vdd} 1000n {vdd} 1000.3n 0)
 vsample_in sample_source 0 pwl(0 {vdd} 1500n {vdd} 1500.3n 0)
-* Two cycles of precharge and four of read in each slot, as the sequencer gives them
 vpre_in pre_source 0 pwl(0 {vdd} 1000n {vdd} 1000.3n 0
-+ 1600n 0 1600.3n {vdd} 1700n {vdd} 1700.3n 0
-+ 1900n 0 1900.3n {vdd} 2000n {vdd} 2000.3n 0
-+ 2200n 0 2200.3n {vdd} 2300n {vdd} 2300.3n 0)
-vread1_in read1_source 0 pwl(0 0
-+ 1700n 0 1700.3n {vdd} 1900n {vdd} 1900.3n 0
-+ 2300n 0 2300.3n {vdd} 2500n {vdd} 2500.3n 0)
-vread2_in read2_source 0 pwl(0 0 2000n 0 2000.3n {vdd} 2200n {vdd} 2200.3n 0)
++ {t_fall-100n} 0 {t_fall-99.7n} {vdd} {t_fall} {vdd} {t_fall+0.3n} 0
++ {t_rise} 0 {t_rise+0.3n} {vdd} {t_rise+100n} {vdd} {t_rise+100.3n} 0)
+vread1_in read1_source 0 pwl(0 0 {t_fall} 0 {t_fall+0.3n} {vdd} {t_rise} {vdd} {t_rise+0.3n} 0)
+vread2_in read2_source 0 pwl(0 0 {t_rise+100n} 0 {t_rise+100.3n} {vdd} {t_rise+t_hold} {vdd} {t_rise+t_hold+0.3n} 0)
 rclamp_in clamp_source clamp_a 1k
 rsample_in sample_source sample_a 1k
 rpre_in pre_source pre_a 1k
@@ -49,30 +50,11 @@ cbus bus 0 15f
 cpin out 0 2p
 cwire out 0 30f
 
+* The waveform goes to post/settle.py, which finds the last exit from the band after each edge.
 .control
-tran 0.1n 2500n
-
-* RISING STEP, FROM THE PRECHARGE BEFORE THE HIGH READ
-meas tran rise_start find v(out) at=1900n
-meas tran rise_final find v(out) at=2199.5n
-let rise_error = abs(v(out) - rise_final)
-meas tran rise_last when rise_error=0.4m cross=last from=1900n to=2199.5n
-
-* FALLING STEP, FROM THE READ EDGE OF THE LOW LEVEL
-meas tran fall_start find v(out) at=2300n
-meas tran fall_final find v(out) at=2499.5n
-let fall_error = abs(v(out) - fall_final)
-meas tran fall_last when fall_error=0.4m cross=last from=2300n to=2499.5n
-
-* FIGURES
-let rise_ns = (rise_last - 1900e-9)*1e9
-let fall_ns = (fall_last - 2300e-9)*1e9
-let rise_mv = abs(rise_final - rise_start)*1e3
-let fall_mv = abs(fall_start - fall_final)*1e3
-echo "settle_ns = $&rise_ns"
-echo "settle_ns = $&fall_ns"
-echo "step_mv = $&rise_mv"
-echo "step_mv = $&fall_mv"
+save v(out)
+tran 0.1n 4200n 0 0.5n
+wrdata settle_out v(out)
 .endc
 
 .end

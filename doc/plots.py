@@ -18,13 +18,13 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from post.column import spice_value  # noqa: E402
+from post import settle  # noqa: E402
 from post.measures import MeasureError, parse_measures  # noqa: E402
 from post.transfer import LEVELS, inl_pct, measure_names, quadrant_signals  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER_STYLE = {"tt": "-", "ss_cold": "--", "ss_hot": "-.", "ff_hot": ":"}
 WAVES = {
-    "settle": "wrdata settle_out v(out)",
     "loop": "wrdata loop_bode mag_low phase_low mag_high phase_high",
 }
 
@@ -133,18 +133,18 @@ def transfer(runs, output):
 # SETTLING
 
 def settling(runs, work, output):
-    time, values = waveform(runs, "settle", "tt", work)
+    time, values = read_columns(run_folder(runs, "settle", "tt") / "settle_out")
     out = values[:, 0]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.2), sharex=True)
-    window = (time > 1.85e-6) & (time < 2.5e-6)
+    window = (time > settle.FALL_EDGE_S - 150e-9) & (time < settle.RISE_EDGE_S + 600e-9)
     top.plot(1e9 * time[window], out[window])
     top.set_ylabel("out (V)")
-    top.set_title("Buffer into 2 pF, read of the high and the low level, tt")
-    for start, end in ((1.9e-6, 2.1995e-6), (2.3e-6, 2.4995e-6)):
-        span = (time >= start) & (time <= end)
-        final = np.interp(end, time, out)
+    top.set_title("Buffer into 2 pF, read of the low and the high level, tt")
+    for edge, end in settle.STEPS.values():
+        span = (time >= edge) & (time <= min(end, edge + 600e-9))
+        final = np.interp(end - settle.FINAL_BEFORE_END_S, time, out)
         bottom.semilogy(1e9 * time[span], 1e3 * np.abs(out[span] - final) + 1e-4)
-    bottom.axhline(0.4, color="red", linewidth=0.8)
+    bottom.axhline(1e3 * settle.BAND_V, color="red", linewidth=0.8)
     bottom.set_ylim(1e-3, 1e3)
     bottom.set_ylabel("|out - final| (mV)")
     bottom.set_xlabel("time (ns)")
