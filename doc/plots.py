@@ -17,9 +17,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from post.column import spice_value  # noqa: E402
 from post import settle  # noqa: E402
-from post.measures import MeasureError, parse_measures  # noqa: E402
+from post.measures import MeasureError, full_scale_charge, parse_measures  # noqa: E402
 from post.transfer import LEVELS, inl_pct, measure_names, quadrant_signals  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,17 +29,7 @@ WAVES = {
 
 
 def full_scale_charge_fc(text):
-    """ifs times the time from t_R to t_S, from the frame timing of the benches, in fC."""
-    values = {}
-    for line in text.splitlines():
-        if line.lower().startswith(".param"):
-            for name, number in re.findall(r"(\w+)=([0-9.]\S*)", line):
-                values[name] = spice_value(number)
-    try:
-        integration = (values["cycle_sample"] - values["cycle_reference"]) * values["tclk"]
-        return values["ifs"] * integration * 1e15
-    except KeyError as error:
-        raise MeasureError(f"frame timing lacks {error}") from error
+    return 1e15 * full_scale_charge(text)
 
 
 def run_folder(runs, bench, corner):

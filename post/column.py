@@ -1,14 +1,11 @@
 """Column gains of the drawn core and the extracted capacitance on its photodiodes."""
 
-import re
 import sys
 
-from post.measures import MeasureError, print_figure, read_run_log, run_folder, run_post
+from post.measures import MeasureError, print_figure, read_run_log, run_folder, run_post, spice_value
 
 QUADRANTS = (1, 2, 3, 4)
 CORE = "detector_core"
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
 
 def gains(readings):
@@ -30,13 +27,6 @@ def spread_pct(values):
     if min(values) <= 0:
         raise ValueError(f"spread of values that are not all positive: {values}")
     return 100.0 * (max(values) / min(values) - 1.0)
-
-
-def spice_value(text):
-    match = NUMBER.match(text.lower())
-    if not match:
-        raise MeasureError(f"'{text}' is not a SPICE value")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def subcircuit_lines(text, name):

@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
 
 class MeasureError(RuntimeError):
@@ -34,6 +36,26 @@ def parse_measures(text, names):
     if missing:
         raise MeasureError("missing measurements: " + ", ".join(missing))
     return found
+
+
+def spice_value(text):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise MeasureError(f"'{text}' is not a SPICE value")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def full_scale_charge(text):
+    """ifs times the time from t_R to t_S, in coulombs, from the frame timing of the benches."""
+    values = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, number in re.findall(r"(\w+)=([0-9.]\S*)", line):
+                values[name] = spice_value(number)
+    try:
+        return values["ifs"] * (values["cycle_sample"] - values["cycle_reference"]) * values["tclk"]
+    except KeyError as error:
+        raise MeasureError(f"frame timing lacks {error}") from error
 
 
 def run_folder():

@@ -7,23 +7,24 @@ The estimate is conservative in two ways. The pin spectra carry the vclamp noise
 quadrant-slot spectrum the column noise, so those sources are counted twice. The column spectrum
 is taken with the pixel in reset, so it also holds the reset transistor's kT/C, which the double
 sampling cancels.
+
+The figure is the dark read noise. The photon shot noise at full scale is printed beside it with
+the total, unjudged: its charge is the full-scale photocurrent's over the integration, and its
+gain is the pixel model's at mid-swing times the clamp's coupling and sharing.
 """
 
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from post.measures import MeasureError, print_figure, run_folder, run_post
+from model import pixel
+from post.measures import MeasureError, full_scale_charge, print_figure, read_run_log, run_folder, run_post
 
 BOLTZMANN = 1.380649e-23
-COUPLING_F = 6e-12          # Cc
-HOLD_F = 1e-12              # Ch
-BUS_F = 40e-15              # bus at the buffer input, budget
-COUPLING_RATIO = 0.85       # Cc / (Cc + Ch + Cx), column to X
-SHARING = HOLD_F / (HOLD_F + BUS_F)
 BAND_HZ = (1.0, 1e9)        # the deck's .noise sweep
 
 # FRAME
@@ -98,13 +99,65 @@ def double_sampled_rms(frequency, density, interval):
     return math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * steps))
 
 
-def sampled_ktc_rms(temperature_c):
-    """kT/C at the output from the clamp opening on Cc + Ch, the sample switch on Ch and the bus precharge."""
+# CLAMP CAPACITANCES
+
+@dataclass(frozen=True)
+class Clamp:
+    """Capacitances of one clamp and the bus, from the bench's AC fixture at the corner."""
+    coupling_f: float       # Cc, column to X
+    node_f: float           # X with the hold node, sample closed
+    hold_f: float           # hold node alone
+    bus_f: float            # bus at the buffer input, every read open
+
+    @property
+    def coupling_ratio(self):
+        """Column to X with X floating: Cc over everything on X."""
+        return self.coupling_f / self.node_f
+
+    @property
+    def sharing(self):
+        return self.hold_f / (self.hold_f + self.bus_f)
+
+
+CAPACITANCE_NAMES = ("cap_cc_ff", "cap_x_ff", "cap_h_ff", "cap_bus_ff")
+
+
+def clamp_from_readings(readings):
+    values = [1e-15 * readings[name] for name in CAPACITANCE_NAMES]
+    clamp = Clamp(*values)
+    if min(values) <= 0 or not clamp.hold_f < clamp.node_f or not clamp.coupling_f < clamp.node_f:
+        raise MeasureError(f"clamp capacitances out of order: {dict(zip(CAPACITANCE_NAMES, values))}")
+    return clamp
+
+
+def sampled_ktc_rms(temperature_c, clamp):
+    """kT/C at the output from the clamp opening on X, the sample switch on the hold node and the bus precharge."""
     kt = BOLTZMANN * (temperature_c + 273.15)
-    clamp = math.sqrt(kt / (COUPLING_F + HOLD_F))
-    hold = math.sqrt(kt / HOLD_F)
-    bus = math.sqrt(kt * BUS_F) / (BUS_F + HOLD_F)
-    return math.sqrt((SHARING * clamp) ** 2 + (SHARING * hold) ** 2 + bus ** 2)
+    node = math.sqrt(kt / clamp.node_f)
+    hold = math.sqrt(kt / clamp.hold_f)
+    bus = math.sqrt(kt * clamp.bus_f) / (clamp.bus_f + clamp.hold_f)
+    return math.sqrt((clamp.sharing * node) ** 2 + (clamp.sharing * hold) ** 2 + bus ** 2)
+
+
+# PHOTON SHOT NOISE
+
+def follower_process(process):
+    """The follower is an nfet, so a skewed corner takes the nfet's letter."""
+    if not process or process[0] not in "tsf":
+        raise MeasureError(f"process {process!r} is not one of tt, ss, ff, sf, fs")
+    return process[0] * 2
+
+
+def photon_shot_rms(charge, clamp, supply, temperature_c, process):
+    """Output rms of the shot noise of the given photocharge, with the model's gain at mid-swing."""
+    if charge <= 0:
+        raise MeasureError(f"full-scale charge {charge} C is not positive")
+    pd_reference = pixel.pd_after(charge * pixel.RELEASE_TO_REFERENCE / pixel.INTEGRATION, supply, temperature_c)
+    pd_signal = pixel.pd_after(charge, pd_reference, temperature_c)
+    middle = 0.5 * (pd_reference + pd_signal)
+    to_column = pixel.conversion_gain_column(middle, supply, temperature_c, follower_process(process))
+    electrons = charge / pixel.ELECTRON
+    return math.sqrt(electrons) * to_column * clamp.coupling_ratio * clamp.sharing
 
 
 def mean_spectrum(first, second):
@@ -114,13 +167,13 @@ def mean_spectrum(first, second):
     return first[0], np.sqrt(0.5 * (first[1] ** 2 + second[1] ** 2))
 
 
-def estimate_uv(column, vclamp, reference, read, temperature_c, intervals=INTERVALS_S):
+def estimate_uv(column, vclamp, reference, read, temperature_c, clamp, intervals=INTERVALS_S):
     """Total output noise in uV rms and its parts in V rms, from the four spectra."""
     parts = {
-        "column": COUPLING_RATIO * SHARING * double_sampled_rms(*column, intervals["column"]),
+        "column": clamp.coupling_ratio * clamp.sharing * double_sampled_rms(*column, intervals["column"]),
         "vclamp": double_sampled_rms(*vclamp, intervals["vclamp"]),
         "buffer": double_sampled_rms(*mean_spectrum(reference, read), intervals["buffer"]),
-        "kTC": sampled_ktc_rms(temperature_c),
+        "kTC": sampled_ktc_rms(temperature_c, clamp),
     }
     return 1e6 * math.sqrt(sum(value ** 2 for value in parts.values())), parts
 
@@ -132,16 +185,29 @@ def find_data(folder, stem):
     raise MeasureError(f"{stem} was not written in {folder}")
 
 
+def corner_setting(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
 def report():
     folder = run_folder()
-    temperature = os.environ.get("SIGNOFF_TEMP")
-    if temperature is None:
-        raise MeasureError("SIGNOFF_TEMP is not set")
+    temperature = float(corner_setting("SIGNOFF_TEMP"))
+    supply = float(corner_setting("SIGNOFF_VDD"))
+    process = corner_setting("SIGNOFF_PROCESS")
+    clamp = clamp_from_readings(read_run_log(CAPACITANCE_NAMES, folder))
     spectra = [read_spectrum(find_data(folder, stem))
                for stem in ("column_noise", "vclamp_noise", "reference_noise", "read_noise")]
-    total, parts = estimate_uv(*spectra, float(temperature))
+    total, parts = estimate_uv(*spectra, temperature, clamp)
+    charge = full_scale_charge((Path(__file__).resolve().parent.parent / "benches" / "frame.inc").read_text())
+    photon = photon_shot_rms(charge, clamp, supply, temperature, process)
 
-    print("estimate from .noise and sampled kT/C, not a periodic noise analysis, uV rms:")
+    print(f"clamp from the fixture: Cc {1e15 * clamp.coupling_f:.0f} fF, X {1e15 * clamp.node_f:.0f} fF, "
+          f"hold {1e15 * clamp.hold_f:.0f} fF, bus {1e15 * clamp.bus_f:.1f} fF, "
+          f"coupling {clamp.coupling_ratio:.4f}, sharing {clamp.sharing:.4f}")
+    print("dark read noise, estimate from .noise and sampled kT/C, not a periodic noise analysis, uV rms:")
     for name, value in parts.items():
         interval = INTERVALS_S.get(name)
         over = f" (double sampled over {1e6 * interval:.2f} us)" if interval else ""
@@ -150,6 +216,8 @@ def report():
           "the quadrant slot the column noise. The column spectrum, taken with the pixel in reset, "
           "holds the reset transistor's kT/C, which the double sampling cancels.")
     print_figure("noise_uv", total, digits=2)
+    print_figure("photon_shot_uv", 1e6 * photon, digits=2)
+    print_figure("full_scale_noise_uv", math.sqrt(total ** 2 + (1e6 * photon) ** 2), digits=2)
 
 
 def main():

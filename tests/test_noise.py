@@ -17,6 +17,11 @@ def white_band_power(density, low, high, interval):
     return density ** 2 * (2 * (high - low) - sines / (math.pi * interval))
 
 
+# Cc, X, hold and bus as the fixture gives them: coupling 0.85, sharing 1/1.04
+CLAMP = noise.Clamp(coupling_f=5.95e-12, node_f=7e-12, hold_f=1e-12, bus_f=40e-15)
+CAPACITANCE_LOG = "cap_x_ff = 7000\ncap_cc_ff = 5950\ncap_h_ff = 1000\ncap_bus_ff = 40\n"
+
+
 def write_spectrum(path, frequency, density):
     path.write_text("".join(f" {f:.9e}\t{d:.9e}\n" for f, d in zip(frequency, density)))
 
@@ -99,7 +104,7 @@ def expected_parts(intervals):
     buffer_power = 0.5 * (SOURCE_DENSITIES["reference"] ** 2 + SOURCE_DENSITIES["read"] ** 2)
     column = math.sqrt(white_band_power(SOURCE_DENSITIES["column"], *LOW_BAND, intervals["column"]))
     return {
-        "column": noise.COUPLING_RATIO * noise.SHARING * column,
+        "column": 0.85 / 1.04 * column,
         "vclamp": math.sqrt(white_band_power(SOURCE_DENSITIES["vclamp"], *LOW_BAND, intervals["vclamp"])),
         "buffer": math.sqrt(white_band_power(math.sqrt(buffer_power), *LOW_BAND, intervals["buffer"])),
     }
@@ -111,10 +116,10 @@ def parts_match(parts, expected):
 
 def test_each_source_takes_its_own_interval():
     frame = {"column": 5.0e-6, "vclamp": 5.39e-6, "buffer": 1.2e-6}
-    total, parts = noise.estimate_uv(*source_spectra(), 27)
+    total, parts = noise.estimate_uv(*source_spectra(), 27, CLAMP)
     expected = expected_parts(frame)
     assert parts_match(parts, expected)
-    ktc = noise.sampled_ktc_rms(27)
+    ktc = noise.sampled_ktc_rms(27, CLAMP)
     assert total == pytest.approx(1e6 * math.sqrt(sum(v ** 2 for v in expected.values()) + ktc ** 2))
 
 
@@ -129,7 +134,7 @@ def test_each_source_takes_its_own_interval():
 ])
 def test_a_wrong_interval_misses_the_known_answer(mistake):
     wrong = dict(noise.INTERVALS_S, **mistake)
-    _, parts = noise.estimate_uv(*source_spectra(), 27, intervals=wrong)
+    _, parts = noise.estimate_uv(*source_spectra(), 27, CLAMP, intervals=wrong)
     assert not parts_match(parts, expected_parts({"column": 5.0e-6, "vclamp": 5.39e-6, "buffer": 1.2e-6}))
 
 
@@ -139,8 +144,62 @@ def test_ktc_at_room_temperature():
     hold = math.sqrt(kt / 1e-12)
     bus = math.sqrt(kt * 40e-15) / 1.04e-12
     expected = math.sqrt((clamp / 1.04) ** 2 + (hold / 1.04) ** 2 + bus ** 2)
-    assert noise.sampled_ktc_rms(27) == pytest.approx(expected)
-    assert noise.sampled_ktc_rms(85) > noise.sampled_ktc_rms(-20)
+    assert noise.sampled_ktc_rms(27, CLAMP) == pytest.approx(expected)
+    assert noise.sampled_ktc_rms(85, CLAMP) > noise.sampled_ktc_rms(-20, CLAMP)
+
+
+# CLAMP FROM THE FIXTURE
+
+
+def test_clamp_from_the_fixture_readings():
+    clamp = noise.clamp_from_readings({"cap_cc_ff": 5950, "cap_x_ff": 7000, "cap_h_ff": 1000, "cap_bus_ff": 40})
+    assert clamp.coupling_ratio == pytest.approx(0.85)
+    assert clamp.sharing == pytest.approx(1 / 1.04)
+
+
+@pytest.mark.parametrize("readings", [
+    {"cap_cc_ff": 7000, "cap_x_ff": 5950, "cap_h_ff": 1000, "cap_bus_ff": 40},
+    {"cap_cc_ff": 5950, "cap_x_ff": 1000, "cap_h_ff": 7000, "cap_bus_ff": 40},
+    {"cap_cc_ff": 5950, "cap_x_ff": 7000, "cap_h_ff": 1000, "cap_bus_ff": 0},
+])
+def test_clamp_capacitances_out_of_order_fail(readings):
+    with pytest.raises(MeasureError):
+        noise.clamp_from_readings(readings)
+
+
+def test_a_larger_bus_shares_less_and_samples_less_kt_c_on_the_hold():
+    wider = noise.Clamp(5.95e-12, 7e-12, 1e-12, 80e-15)
+    assert wider.sharing == pytest.approx(1 / 1.08)
+    assert noise.sampled_ktc_rms(27, wider) != pytest.approx(noise.sampled_ktc_rms(27, CLAMP), rel=1e-3)
+
+
+# PHOTON SHOT NOISE
+
+FULL_SCALE_C = 41.4e-9 * 5e-6
+
+
+def test_photon_shot_noise_at_full_scale():
+    # 1137 electrons rms at 0.50 uV each on 321 fF at mid-swing, 0.88 through the follower and
+    # 0.82 through the clamp: 407 uV
+    value = noise.photon_shot_rms(FULL_SCALE_C, CLAMP, 1.8, 27, "tt")
+    assert value == pytest.approx(407e-6, rel=0.03)
+
+
+def test_photon_shot_noise_grows_with_the_root_of_the_charge_and_the_clamp_ratio():
+    quarter = noise.photon_shot_rms(FULL_SCALE_C / 4, CLAMP, 1.8, 27, "tt")
+    full = noise.photon_shot_rms(FULL_SCALE_C, CLAMP, 1.8, 27, "tt")
+    assert 1.8 < full / quarter < 2.2
+    halved = noise.Clamp(2.975e-12, 7e-12, 1e-12, 40e-15)
+    assert noise.photon_shot_rms(FULL_SCALE_C, halved, 1.8, 27, "tt") == pytest.approx(full / 2)
+
+
+def test_skewed_corners_take_the_follower_letter():
+    assert noise.follower_process("sf") == "ss"
+    assert noise.follower_process("fs") == "ff"
+    with pytest.raises(MeasureError):
+        noise.follower_process("xx")
+    with pytest.raises(MeasureError):
+        noise.photon_shot_rms(0.0, CLAMP, 1.8, 27, "tt")
 
 
 def test_mean_spectrum_adds_in_power():
@@ -190,7 +249,8 @@ def test_missing_spectrum_fails(tmp_path):
         noise.read_spectrum(tmp_path / "absent")
 
 
-def write_run(folder, skip=()):
+def write_run(folder, skip=(), log=CAPACITANCE_LOG):
+    (folder / "run.log").write_text(log)
     for stem in ("column_noise", "vclamp_noise", "reference_noise", "read_noise"):
         if stem not in skip:
             write_spectrum(folder / stem, FULL_BAND, np.full_like(FULL_BAND, 1e-9))
@@ -198,18 +258,39 @@ def write_run(folder, skip=()):
 
 def test_main_prints_the_estimate(tmp_path, monkeypatch, capsys):
     write_run(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    set_corner(monkeypatch, tmp_path)
     assert noise.main() == 0
     printed = capsys.readouterr().out
     spectrum = (FULL_BAND, np.full_like(FULL_BAND, 1e-9))
-    total, _ = noise.estimate_uv(spectrum, spectrum, spectrum, spectrum, 27)
+    total, _ = noise.estimate_uv(spectrum, spectrum, spectrum, spectrum, 27, CLAMP)
+    photon = 1e6 * noise.photon_shot_rms(FULL_SCALE_C, CLAMP, 1.8, 27, "tt")
     assert f"noise_uv = {total:.2f}" in printed
+    assert f"photon_shot_uv = {photon:.2f}" in printed
+    assert f"full_scale_noise_uv = {math.hypot(total, photon):.2f}" in printed
     assert "second time" in printed and "reset transistor's kT/C" in printed
+
+
+def set_corner(monkeypatch, folder):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
 
 
 def test_main_fails_without_the_vclamp_spectrum(tmp_path, monkeypatch):
     write_run(tmp_path, skip=("vclamp_noise",))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    set_corner(monkeypatch, tmp_path)
+    assert noise.main() == 1
+
+
+def test_main_fails_without_a_capacitance(tmp_path, monkeypatch):
+    write_run(tmp_path, log=CAPACITANCE_LOG.replace("cap_h_ff = 1000\n", ""))
+    set_corner(monkeypatch, tmp_path)
+    assert noise.main() == 1
+
+
+def test_main_fails_without_the_corner(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    set_corner(monkeypatch, tmp_path)
+    monkeypatch.delenv("SIGNOFF_PROCESS")
     assert noise.main() == 1
