@@ -60,7 +60,7 @@ signoff: setup-signoff build layout
 
 # LAYOUT
 # Each drawn block has its own script, and layout-NAME draws that block alone.
-LAYOUTS := detector_core cds_clamp output_buffer bias
+LAYOUTS := detector_core
 layout: $(addprefix layout-,$(LAYOUTS))
 
 layout-%:
