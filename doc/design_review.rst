@@ -198,3 +198,56 @@ each failing case, its severity, the fix and the test or run in this project tha
      - The frame's cycle numbers, its full-scale current and the functions frame_at, read_at and
        light_at live in benches/frame.inc, and a test holds them equal to the sequencer's.
      - every chain bench; tests/test_frame_timing.py.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - W1
+     - high
+     - The settle bench took each final value at the end of its own 200 ns read slot and searched
+       only that slot, so the settling row could not fail.
+     - Each level is held for 1.2 us. post/settle.py takes the final value at the end of the hold
+       and the last exit from the 0.4 mV band over the whole hold.
+     - settle bench at tt on the schematic (111.2 ns rising, 77.8 ns falling);
+       tests/test_settle.py (a tail that settles at 250 ns reads 250 ns and fails the row).
+   * - W2
+     - medium
+     - A supply change between t_R and the read-out moves every signal by about 0.34 of the change.
+     - Open. A shielded reference channel read in the reference slot is the next piece of work.
+     - none yet.
+   * - W3
+     - medium
+     - The noise row is the dark read noise but was not named so, and post/noise.py typed the clamp
+       and bus capacitances.
+     - The noise bench measures Cc, X, the hold node and the bus with an AC fixture of clamp and
+       buffer cells, and the post script prints the photon shot noise at full scale and the total
+       beside the dark read noise, unjudged.
+     - noise bench at tt on the schematic (dark read noise 320.8 uV, photon shot 418.3 uV, total
+       527.1 uV unjudged); tests/test_noise.py.
+   * - W4
+     - low
+     - The main figure holds only the kit's smaller MIM mismatch coefficient and no pnp junction
+       mismatch.
+     - Open, for the next piece of work.
+     - none yet.
+   * - W5
+     - low
+     - No signed-off corner or crossing ran a skewed process.
+     - sf and fs at 1.62 V, -20 and 85 C are in the crossings configuration.
+     - make crossings; not yet rerun with the new corners, so doc/crossings.rst still shows the
+       earlier six.
+   * - W6
+     - medium
+     - The extracted core carries Magic's n-well area capacitance on each pd on top of the pnp
+       model's junction, and the pd nets of neighbouring quadrants couple by 0.41 fF.
+     - Open. Not started.
+     - none yet.
