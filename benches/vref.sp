@@ -1,4 +1,5 @@
 vclamp reference buffer loop gain
+.include $ROOT/blocks/cds_clamp.spice
 
 * SUPPLY AND BIAS
 vsupply VDD 0 {vdd}
