@@ -94,8 +94,11 @@ signoff/warpquad.toml settle` and `noise`, 2026-12-24), settling reads 111.2 ns 
 falling, and the dark read noise 320.8 uV. The photon shot noise at full scale is 418.3 uV there,
 so the total at full scale is 527.1 uV. That total is printed beside the row and not judged,
 because the row is the dark read noise. The other corners of these two benches were not rerun
-before the whole CI run that closes this change. The clamps, the buffer and the bias block are
-not drawn yet, and signoff/pending lists them.
+before the whole CI run that closes this change. The bias block is drawn (layout/bias.py, 18,416
+um2) and signed off alone in signoff/bias.toml: its vclamp follower's phase margin on the
+extraction is 118.5, 123.2, 120.5 and 115.5 degrees at tt, ss_cold, ss_hot and ff_hot. The chain
+benches still simulate its schematic. The clamps and the buffer are not drawn yet, and
+signoff/pending lists them.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
