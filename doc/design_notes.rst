@@ -78,6 +78,19 @@ Clamp and bias
 - A scratch testbench with a free-running precharge of six cycles drifted into the read slots,
   because 148 is not a multiple of six. Benches take every control from the sequencer.
 
+- The first drawing of the bias block split the vbp diode and the buffer tail units into 2 um
+  fingers, which moved vbn, vcn and vbp by 10 to 16 mV on the extraction, because the kit's pfet
+  changes with width. They are drawn in the schematic's own 4 um units now, and the three levels
+  match the schematic at tt.
+- In that drawing every poly resistor extracted open, because the met1 stub to its track stopped
+  25 nm short of the head's met1. The stub now starts inside the head.
+- A rail with a single connection broke the met3 minimum area in both DRC decks. Rails are at
+  least 1 um long.
+- The floor divider is drawn as 108 units of 6.5 um, the longest unit that puts both taps on a
+  unit boundary. Each unit adds the model's head resistance, so the string draws about 2.2 uA
+  instead of 2.5 uA, and the taps sit within 1.4 mV of the schematic's at tt (op run on the
+  extraction against the schematic).
+
 Output buffer
 -------------
 
