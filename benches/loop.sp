@@ -1,42 +1,37 @@
-output buffer loop gain in follower connection, at 0.15 V and at vclamp
+output buffer loop gain as a closed unity follower, at 0.15 V and at vclamp
 
 .param vtop={0.37*vdd}
 .param vbottom=0.15
 
-* SUPPLY AND BIAS
+* SUPPLY
 vsupply vdd 0 {vdd}
-ibias vbp 0 5u
-xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BOTTOM OF THE RANGE
 * The input sees its held level through the read gate onto the 1 pF hold capacitor.
-vlow held_low 0 {vbottom}
+ibias_low vbp_low 0 5u
+xdiode_low vbp_low vbp_low vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vlow held_low 0 dc {vbottom} ac 1
 rlow held_low in_low 10k
 chold_low in_low 0 1p
-xamp_low vdd 0 vbp in_low fb_low out_low buffer_amp
-lbreak_low out_low fb_low 1e9
-cbreak_low fb_low drive_low 1
-vtest_low drive_low 0 dc 0 ac 1
+vpre_low pre_source_low 0 0
+rpre_low pre_source_low pre_low 1k
+vref_low ref_source_low 0 {vtop}
+rref_low ref_source_low ref_low 1k
+xbuffer_low vdd 0 vbp_low in_low out_low pre_low ref_low output_buffer
 cpin_low out_low 0 2p
 cwire_low out_low 0 0.1p
 
-* CLOSED FOLLOWER
-* The cell is instanced whole as well, because only that loads buffer_amp from its file.
-vpre pre_source 0 0
-rpre pre_source pre_follower 1k
-vref ref_source 0 {vtop}
-rref ref_source ref_follower 1k
-xfollower vdd 0 vbp in_high out_follower pre_follower ref_follower output_buffer
-cpin_follower out_follower 0 2p
-
 * TOP OF THE RANGE
-vhigh held_high 0 {vtop}
+ibias_high vbp_high 0 5u
+xdiode_high vbp_high vbp_high vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vhigh held_high 0 dc {vtop} ac 1
 rhigh held_high in_high 10k
 chold_high in_high 0 1p
-xamp_high vdd 0 vbp in_high fb_high out_high buffer_amp
-lbreak_high out_high fb_high 1e9
-cbreak_high fb_high drive_high 1
-vtest_high drive_high 0 dc 0 ac 1
+vpre_high pre_source_high 0 0
+rpre_high pre_source_high pre_high 1k
+vref_high ref_source_high 0 {vtop}
+rref_high ref_source_high ref_high 1k
+xbuffer_high vdd 0 vbp_high in_high out_high pre_high ref_high output_buffer
 cpin_high out_high 0 2p
 cwire_high out_high 0 0.1p
 
@@ -44,8 +39,12 @@ cwire_high out_high 0 0.1p
 ac dec 50 1 1g
 
 * LOOP GAIN
-let loop_low = -v(out_low)/v(fb_low)
-let loop_high = -v(out_high)/v(fb_high)
+* The follower feeds its whole output back, so the closed-loop ratio H taken at the cell's own
+* input gives the loop gain exactly as H/(1 - H).
+let closed_low = v(out_low)/v(in_low)
+let closed_high = v(out_high)/v(in_high)
+let loop_low = closed_low/(1 - closed_low)
+let loop_high = closed_high/(1 - closed_high)
 let mag_low = db(loop_low)
 let mag_high = db(loop_high)
 let phase_low = 180/pi*cph(loop_low)
