@@ -1,0 +1,516 @@
+"""Layout of output_buffer: the two-stage Miller follower, its bias filter and the bus precharge gate."""
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLY_RES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+RPM = (86, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# RULE-DRIVEN DIMENSIONS
+SD = 0.34  # source and drain region between gates
+CUT_PITCH = 0.36
+PAD = 0.40  # gate contact centre beyond the diffusion
+TRACK = 0.32  # met2 track width
+RAIL = 0.4  # met3 rail width
+RING = 0.4  # guard ring tap width
+MARGIN = 1.0  # diffusion to the inside of its guard ring
+RES_PITCH = 0.83  # poly resistor bars side by side
+RES_HEAD = 2.08  # poly beyond the resistor body at each end, contact included
+MIM_ENCLOSURE = 0.2  # met3 bottom plate around capm
+
+# DEVICE SIZES
+PAIR_W, PAIR_L = 4.0, 1.0  # finger of the input pair, four a side
+MIRROR_W, MIRROR_L = 5.0, 1.0  # finger of the mirror load, two a side
+DRIVE_W, DRIVE_L = 10.0, 1.0  # one finger a drive unit
+SOURCE_W, SOURCE_L = 4.0, 1.0  # one finger a source or tail unit
+DEGEN_L = 3.0
+NULL_L = 3.0
+FILTER_L = 25.0  # each 50 um filter resistor in two straight bars
+FILTER_CAP = 32.0
+MILLER_CAP = 20.0
+
+# FLOOR PLAN
+# The first stage is on the left, the second stage in the middle and the Miller capacitor on the
+# right, with the bias filter above. Resistor rings share their top side with the ring above.
+LOAD_X, DRIVE_X = 0.58, 20.38  # n rows, lower diffusion edges at y = 0
+ISLAND_GAP = 0.5
+PAIR_X, PAIR_Y = 0.0, 8.8
+SOURCE_X, SOURCE_Y = 19.04, 13.8
+RESISTOR_Y = -5.46
+DEGEN_X, NULL_X = 6.455, 33.5
+MILLER_X = 38.2
+FILTER_X, FILTER_Y = -7.6, 20.0
+CHAIN_X, CHAIN_Y = 27.0, 35.5
+BIAS_VIA_X = 26.1  # filtered bias up to met4, clear of the filter capacitor
+INVERTER_X, PRECHARGE_X = -7.6, -5.6
+PRECHARGE_N_Y, PRECHARGE_P_Y = 2.0, 6.0
+MIRROR_RAIL, FIRST_RAIL, TAIL_RAIL, FEEDBACK_RAIL = 0.13, 14.2, 15.7, 16.5  # met3, by x
+VDD_RAIL, OUT_RAIL, SUPPLY_RAIL = 17.3, 36.1, -6.0
+GROUND_Y = 4.4
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        xa, xb = sorted((snap(x0), snap(x1)))
+        ya, yb = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((xa, ya), (xb, yb), layer=layer[0], datatype=layer[1]))
+
+    def box(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, text, layer, x, y):
+        number, kind = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
+
+    def hline(self, layer, xa, xb, y, width=TRACK):
+        self.rect(layer, min(xa, xb), y - width / 2, max(xa, xb), y + width / 2)
+
+    def vline(self, layer, x, ya, yb, width=RAIL):
+        self.rect(layer, x - width / 2, min(ya, yb), x + width / 2, max(ya, yb))
+
+    # VIAS
+    def via1(self, x, y):
+        self.box(VIA1, x, y, 0.15)
+        self.box(MET1, x, y, 0.32)
+        self.box(MET2, x, y, 0.32)
+
+    def via2(self, x, y):
+        self.box(VIA2, x, y, 0.2)
+        self.box(MET2, x, y, 0.37)
+        self.box(MET3, x, y, 0.4, 0.6)
+
+    def via3(self, x, y):
+        self.box(VIA3, x, y, 0.2)
+        self.box(MET3, x, y, 0.4, 0.6)
+        self.box(MET4, x, y, 0.5, 0.5)
+
+    def stack(self, x, y, top=MET3):
+        """Vias from met1 up to top, all at one point."""
+        self.via1(x, y)
+        self.via2(x, y)
+        if top == MET4:
+            self.via3(x, y)
+
+    def cuts(self, x, ya, yb):
+        """Licon and mcon column centred on x, inside ya..yb of diffusion."""
+        count = max(1, int((yb - ya - 0.12 - 0.17) / CUT_PITCH + 1e-9) + 1)
+        span = (count - 1) * CUT_PITCH + 0.17
+        first = ya + (yb - ya - span) / 2 + 0.085
+        for k in range(count):
+            self.box(LICON, x, first + k * CUT_PITCH, 0.17)
+            self.box(MCON, x, first + k * CUT_PITCH, 0.17)
+        return first - 0.085, first + span - 0.085
+
+    # GUARD RING
+    def ring(self, xa, ya, xb, yb, kind, skip=()):
+        """Tap ring on li around the inner box xa..xb by ya..yb; an n ring gets its well. A side in
+        skip is left out where the ring abuts the side of another ring, which stands in for it."""
+        implant = PSDM if kind == "p" else NSDM
+        outer = (xa - RING, ya - RING, xb + RING, yb + RING)
+        left = xa if "left" in skip else outer[0]
+        right = xb if "right" in skip else outer[2]
+        low = ya if "bottom" in skip else outer[1]
+        high = yb if "top" in skip else outer[3]
+        sides = {
+            "bottom": (left, outer[1], right, ya),
+            "top": (left, yb, right, outer[3]),
+            "left": (outer[0], low, xa, high),
+            "right": (xb, low, outer[2], high),
+        }
+        for name, (x0, y0, x1, y1) in sides.items():
+            if name in skip:
+                continue
+            self.rect(TAP, x0, y0, x1, y1)
+            self.rect(LI, x0, y0, x1, y1)
+            self.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+            if name in ("bottom", "top"):
+                for k in range(int((x1 - x0 - 0.3) / 0.5)):
+                    self.box(LICON, x0 + 0.335 + k * 0.5, (y0 + y1) / 2, 0.17)
+            else:
+                for k in range(int((yb - ya - 0.3) / 0.5)):
+                    self.box(LICON, (x0 + x1) / 2, ya + 0.335 + k * 0.5, 0.17)
+        if kind == "n":
+            self.rect(NWELL, outer[0] - 0.2, outer[1] - 0.2, outer[2] + 0.2, outer[3] + 0.2)
+        return outer
+
+    def ring_tie(self, x, y):
+        """Ring to a met2 track that crosses it."""
+        self.box(MCON, x, y, 0.17)
+        self.via1(x, y)
+
+
+class Row:
+    """One diffusion with vertical gates. Every gate net has its contacts on one side, joined by a
+    met1 bar; source and drain leave on met2 tracks laid over the diffusion. Gates named in tied
+    are shorted dummies, tied on li to the outer region beside them."""
+
+    def __init__(self, canvas, x0, y0, width, length, gates, regions, sides, kind, lvt=False, tied=()):
+        self.canvas = canvas
+        self.y0, self.y1 = y0, y0 + width
+        self.regions = []
+        spans = []
+        x = x0
+        for index, net in enumerate(regions):
+            self.regions.append((net, x + SD / 2))
+            if index < len(gates):
+                spans.append((gates[index], x + SD, x + SD + length))
+                x += SD + length
+        self.x0, self.x1 = x0, x + SD
+        canvas.rect(DIFF, self.x0, self.y0, self.x1, self.y1)
+        canvas.rect(NSDM if kind == "n" else PSDM, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
+        if lvt:
+            canvas.rect(LVTN, self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + 0.18)
+
+        # SOURCE AND DRAIN
+        self.strips = {}
+        for net, x in self.regions:
+            low, high = canvas.cuts(x, self.y0, self.y1)
+            canvas.rect(LI, x - 0.085, low - 0.08, x + 0.085, high + 0.08)
+            self.strips[x] = [low - 0.06, high + 0.06]
+            canvas.rect(MET1, x - 0.13, low - 0.06, x + 0.13, high + 0.06)
+
+        # GATES
+        self.bars = {}
+        for index, (net, left, right) in enumerate(spans):
+            top = sides.get(net, "top") == "top"
+            edge = self.y1 if top else self.y0
+            y = edge + PAD if top else edge - PAD
+            centre = (left + right) / 2
+            canvas.rect(POLY, left, self.y0 - 0.13, right, self.y1 + 0.13)
+            canvas.rect(POLY, left, edge, right, y)
+            canvas.box(POLY, centre, y, max(right - left, 0.37), 0.33)
+            canvas.box(LICON, centre, y, 0.17)
+            canvas.box(NPC, centre, y, 0.37)
+            canvas.box(LI, centre, y, 0.33)
+            if index in tied:
+                region = self.regions[0][1] if index == 0 else self.regions[-1][1]
+                canvas.rect(LI, region - 0.085, edge - (0.3 if top else -0.3), region + 0.085, y)
+                canvas.rect(LI, min(region, centre) - 0.085, y - 0.165, max(region, centre) + 0.085, y + 0.165)
+                continue
+            canvas.box(MCON, centre, y, 0.17)
+            bar = self.bars.setdefault(net, [centre, centre, y])
+            bar[0], bar[1] = min(bar[0], centre), max(bar[1], centre)
+        for net, (xa, xb, y) in self.bars.items():
+            canvas.hline(MET1, xa - 0.16, xb + 0.16, y)
+
+    def xs(self, net):
+        return [x for name, x in self.regions if name == net]
+
+    def via(self, x, y):
+        """Via1 on the region at x, its met1 strip stretched to reach y."""
+        self.canvas.via1(x, y)
+        strip = self.strips[x]
+        strip[0], strip[1] = min(strip[0], y - 0.16), max(strip[1], y + 0.16)
+        self.canvas.rect(MET1, x - 0.13, strip[0], x + 0.13, strip[1])
+
+    def bar(self, net, reach):
+        """The gate bar of net, stretched to x = reach."""
+        xa, xb, y = self.bars[net]
+        self.canvas.hline(MET1, min(xa, reach) - 0.16, max(xb, reach) + 0.16, y)
+        return y
+
+    def guard(self, kind, side=0.8, end=MARGIN):
+        return self.canvas.ring(self.x0 - side, self.y0 - end, self.x1 + side, self.y1 + end, kind)
+
+
+def track(rows, net, y, reach=(), width=TRACK):
+    """Met2 track at y with a via on every region of net in rows, stretched to the x values in reach."""
+    xs = []
+    for row in rows:
+        for x in row.xs(net):
+            row.via(x, y)
+            xs.append(x)
+    span = xs + list(reach)
+    rows[0].canvas.hline(MET2, min(span) - 0.16, max(span) + 0.16, y, width)
+    return y
+
+
+class Resistors:
+    """Straight res_high_po_0p35 bars side by side, with their implants and a p tap ring."""
+
+    def __init__(self, canvas, x0, y_centre, length, count, skip=()):
+        self.canvas = canvas
+        self.xs = [x0 + k * RES_PITCH for k in range(count)]
+        half = length / 2
+        self.top_y = y_centre + half + 1.0  # on the met1 of each head
+        self.bottom_y = y_centre - half - 1.0
+        for x in self.xs:
+            canvas.rect(POLY, x - 0.175, y_centre - half - RES_HEAD, x + 0.175, y_centre + half + RES_HEAD)
+            canvas.rect(POLY_RES, x - 0.175, y_centre - half, x + 0.175, y_centre + half)
+            canvas.rect(NPC, x - 0.27, y_centre - half - 2.175, x + 0.27, y_centre + half + 2.175)
+            for sign in (-1, 1):
+                inner = y_centre + sign * half
+                outer = y_centre + sign * (half + 2.0)
+                canvas.rect(LICON, x - 0.095, inner, x + 0.095, outer)
+                canvas.rect(LI, x - 0.175, inner - sign * 0.08, x + 0.175, y_centre + sign * (half + RES_HEAD))
+                canvas.rect(MET1, x - 0.125, inner - sign * 0.055, x + 0.125, y_centre + sign * (half + 2.05))
+                for k in range(6):
+                    canvas.box(MCON, x, inner + sign * (0.095 + k * 0.36), 0.17)
+        xa, xb = self.xs[0] - 0.175 - 0.46, self.xs[-1] + 0.175 + 0.46
+        ya, yb = y_centre - half - RES_HEAD - 0.2, y_centre + half + RES_HEAD + 0.2
+        canvas.rect(RPM, xa, ya, xb, yb)
+        self.outer = canvas.ring(xa - 0.02, ya - 0.28, xb + 0.02, yb + 0.28, "p", skip)
+        canvas.rect(PSDM, self.outer[0] - 0.125, self.outer[1] - 0.125, self.outer[2] + 0.125, self.outer[3] + 0.125)
+
+    def join(self, a, b, end):
+        """Met1 between the heads of bars a and b at the top or the bottom end."""
+        y = self.top_y if end == "top" else self.bottom_y
+        self.canvas.hline(MET1, self.xs[a], self.xs[b], y, 0.5)
+
+    def to_ring(self, index, end):
+        """Head of bar index to the tap ring on li."""
+        x = self.xs[index]
+        y = self.outer[3] if end == "top" else self.outer[1]
+        head = self.top_y if end == "top" else self.bottom_y
+        self.canvas.rect(LI, x - 0.175, head, x + 0.175, y)
+
+
+def mim(canvas, x0, y0, side):
+    """cap_mim_m3_1 of side x side um with its lower left capm corner at x0, y0: met3 bottom plate,
+    via3 over the whole capm and a met4 top plate. Returns the met3 plate."""
+    canvas.rect(CAPM, x0, y0, x0 + side, y0 + side)
+    plate = (x0 - MIM_ENCLOSURE, y0 - MIM_ENCLOSURE, x0 + side + MIM_ENCLOSURE, y0 + side + MIM_ENCLOSURE)
+    canvas.rect(MET3, *plate)
+    canvas.rect(MET4, x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + side - 0.2)
+    count = int((side - 0.6) / 0.4)
+    start = (side - (count - 1) * 0.4) / 2
+    for i in range(count):
+        for j in range(count):
+            canvas.box(VIA3, x0 + start + i * 0.4, y0 + start + j * 0.4, 0.2)
+    return plate
+
+
+def build():
+    library = gdstk.Library("output_buffer")
+    top = library.new_cell("output_buffer")
+    canvas = Canvas(top)
+
+    # MIRROR LOAD
+    # Two islands a side in the order A B B A, with a shorted dummy island at each end. The
+    # lower diffusion edges line up with the drive row, so the first-stage node leaves straight.
+    islands = [
+        ("VSS", "VSS", "VSS"),
+        ("degen1", "mirror", "mirror"),
+        ("degen2", "mirror", "first"),
+        ("first", "mirror", "degen2"),
+        ("mirror", "mirror", "degen1"),
+        ("VSS", "VSS", "VSS"),
+    ]
+    load = []
+    for index, (left, gate, right) in enumerate(islands):
+        tied = (0,) if gate == "VSS" else ()
+        load.append(Row(canvas, LOAD_X + index * (2 * SD + MIRROR_L + ISLAND_GAP), 0.0, MIRROR_W, MIRROR_L, [gate],
+                        [left, right], {"mirror": "bottom"}, "n", lvt=True, tied=tied))
+    canvas.rect(NSDM, load[0].x0 - 0.125, -0.125, load[-1].x1 + 0.125, MIRROR_W + 0.125)
+    canvas.rect(LVTN, load[0].x0 - 0.18, -0.18, load[-1].x1 + 0.18, MIRROR_W + 0.18)
+    load_ring = canvas.ring(load[0].x0 - 0.8, -MARGIN, load[-1].x1 + 0.8, MIRROR_W + MARGIN, "p")
+
+    # DRIVE UNITS
+    drive_gates = ["VSS"] + ["first"] * 8 + ["VSS"]
+    drive_regions = ["VSS"] + ["VSS" if index % 2 == 0 else "out" for index in range(9)] + ["VSS"]
+    drive = Row(canvas, DRIVE_X, 0.0, DRIVE_W, DRIVE_L, drive_gates, drive_regions, {"first": "bottom"}, "n",
+                lvt=True, tied=(0, 9))
+    drive_ring = drive.guard("p")
+
+    # INPUT PAIR
+    # A (gate on out) and B (gate on in) in pairs of fingers as A B B A, with shorted dummies on
+    # tail at the ends, in a well of their own on tail.
+    pair_gates = ["tail", "out", "out", "in", "in", "in", "in", "out", "out", "tail"]
+    pair_regions = ["tail", "tail", "mirror", "tail", "first", "tail", "first", "tail", "mirror", "tail", "tail"]
+    pair = Row(canvas, PAIR_X, PAIR_Y, PAIR_W, PAIR_L, pair_gates, pair_regions, {"out": "bottom"}, "p", lvt=True,
+               tied=(0, 9))
+    pair_ring = pair.guard("n")
+
+    # TAIL AND SOURCE UNITS
+    # One row on the filtered bias: the two tail units next to the pair, then the eight source units.
+    source_gates = ["VDD"] + ["vbp_filtered"] * 10 + ["VDD"]
+    source_regions = ["VDD", "VDD", "tail", "VDD"] + ["out" if index % 2 == 0 else "VDD" for index in range(8)]
+    source = Row(canvas, SOURCE_X, SOURCE_Y, SOURCE_W, SOURCE_L, source_gates, source_regions + ["VDD"],
+                 {"VDD": "bottom"}, "p", tied=(0, 11))
+    source_ring = source.guard("n")
+
+    # FIRST STAGE WIRING
+    mirror_y = track(load, "mirror", 0.6, [MIRROR_RAIL])
+    first_y = track(load, "first", 1.6, [FIRST_RAIL])
+    degen_y = {net: track(load, net, dy) for net, dy in (("degen1", 2.6), ("degen2", 3.6))}
+    canvas.hline(MET1, MIRROR_RAIL - 0.16, max(row.bars["mirror"][1] for row in load[1:5]) + 0.16, -PAD)
+    canvas.stack(MIRROR_RAIL, -PAD)
+    canvas.via2(MIRROR_RAIL, mirror_y)
+    pair_mirror_y = track([pair], "mirror", 0.9 + pair.y0, [MIRROR_RAIL])
+    canvas.via2(MIRROR_RAIL, pair_mirror_y)
+    canvas.vline(MET3, MIRROR_RAIL, -PAD, pair_mirror_y)
+
+    pair_first_y = track([pair], "first", 2.0 + pair.y0, [FIRST_RAIL])
+    canvas.via2(FIRST_RAIL, first_y)
+    canvas.via2(FIRST_RAIL, pair_first_y)
+    canvas.stack(FIRST_RAIL, -PAD)
+    canvas.vline(MET3, FIRST_RAIL, -PAD, pair_first_y)
+    canvas.hline(MET1, FIRST_RAIL, drive.bars["first"][0], -PAD)
+
+    # TAIL
+    pair_tail_y = track([pair], "tail", 3.1 + pair.y0, [pair_ring[0] + RING / 2, TAIL_RAIL])
+    source_tail_y = track([source], "tail", 3.1 + source.y0, [TAIL_RAIL])
+    for x in (pair_ring[0] + RING / 2, pair_ring[2] - RING / 2):
+        canvas.ring_tie(x, pair_tail_y)
+    canvas.via2(TAIL_RAIL, pair_tail_y)
+    canvas.via2(TAIL_RAIL, source_tail_y)
+    canvas.vline(MET3, TAIL_RAIL, pair_tail_y, source_tail_y)
+
+    # GROUND
+    # One met2 line ties the load and drive rings and the drive sources. The resistor and
+    # precharge rings abut these two.
+    track(load, "VSS", GROUND_Y)
+    track([drive], "VSS", 1.2, [drive_ring[0] + RING / 2, drive_ring[2] - RING / 2])
+    track([drive], "VSS", GROUND_Y)
+    for x in (drive_ring[0] + RING / 2, drive_ring[2] - RING / 2):
+        canvas.ring_tie(x, 1.2)
+        canvas.ring_tie(x, GROUND_Y)
+    for x in (load_ring[0] + RING / 2, load_ring[2] - RING / 2):
+        canvas.ring_tie(x, GROUND_Y)
+    canvas.hline(MET2, load_ring[0] + RING / 2, drive_ring[2] - RING / 2, GROUND_Y)
+    canvas.label("VSS", MET2, (load_ring[2] + drive_ring[0]) / 2, GROUND_Y)
+
+    # OUTPUT
+    # The output leaves both rows on wide tracks to a short met3 strap, joined to the Miller
+    # capacitor's bottom plate. Only the feedback to the pair runs back to the left.
+    drive_out = [track([drive], "out", dy, [OUT_RAIL], 0.6) for dy in (6.6, 8.6)]
+    source_out = track([source], "out", 0.9 + source.y0, [FEEDBACK_RAIL, OUT_RAIL], 0.6)
+    for y in drive_out + [source_out]:
+        canvas.via2(OUT_RAIL, y)
+    canvas.via2(FEEDBACK_RAIL, source_out)
+    feedback_y = pair.bar("out", FEEDBACK_RAIL)
+    canvas.stack(FEEDBACK_RAIL, feedback_y)
+    canvas.vline(MET3, FEEDBACK_RAIL, feedback_y, source_out)
+
+    # MILLER CAPACITOR AND NULLING RESISTOR
+    miller = mim(canvas, MILLER_X, 0.0, MILLER_CAP)
+    canvas.rect(MET3, OUT_RAIL - 0.5, drive_out[0] - 0.3, OUT_RAIL + 0.5, source_out + 0.3)
+    canvas.rect(MET3, OUT_RAIL, drive_out[0] - 0.3, miller[0], source_out + 0.3)
+    canvas.label("out", MET3, OUT_RAIL, (drive_out[1] + source_out) / 2)
+
+    null = Resistors(canvas, NULL_X, RESISTOR_Y, NULL_L, 1, skip=("top",))
+    canvas.hline(MET1, drive.bars["first"][1], null.xs[0], -PAD)
+    canvas.vline(MET1, null.xs[0], -PAD, null.top_y, 0.3)
+    canvas.stack(null.xs[0], null.bottom_y, MET4)
+    canvas.hline(MET4, null.xs[0], miller[0] + 1.0, null.bottom_y, 0.8)
+    canvas.vline(MET4, miller[0] + 1.0, null.bottom_y - 0.4, miller[1] + 1.5, 0.8)
+
+    # DEGENERATION RESISTORS
+    degen = Resistors(canvas, DEGEN_X, RESISTOR_Y, DEGEN_L, 2, skip=("top",))
+    for index, net in enumerate(("degen1", "degen2")):
+        x = degen.xs[index]
+        canvas.stack(x, degen.top_y)
+        canvas.via2(x, degen_y[net])
+        canvas.vline(MET3, x, degen.top_y, degen_y[net])
+        degen.to_ring(index, "bottom")
+
+    # SUPPLY
+    vdd_y = track([source], "VDD", 2.0 + source.y0, [VDD_RAIL, source_ring[0] + RING / 2, source_ring[2] - RING / 2])
+    for x in (source_ring[0] + RING / 2, source_ring[2] - RING / 2):
+        canvas.ring_tie(x, vdd_y)
+    canvas.via2(VDD_RAIL, vdd_y)
+
+    # BIAS FILTER
+    # The capacitor's bottom plate is VDD, the reference of the pfet gates it holds.
+    filter_plate = mim(canvas, FILTER_X, FILTER_Y, FILTER_CAP)
+    canvas.vline(MET3, VDD_RAIL, vdd_y, filter_plate[1] + 0.5)
+    canvas.label("VDD", MET3, VDD_RAIL, (vdd_y + filter_plate[1]) / 2)
+
+    chain = Resistors(canvas, CHAIN_X, CHAIN_Y, FILTER_L, 8)
+    for a in range(7):
+        chain.join(a, a + 1, "top" if a % 2 == 0 else "bottom")
+    bias_y = source.bars["vbp_filtered"][2]
+    canvas.vline(MET1, chain.xs[0], bias_y, chain.bottom_y, 0.3)
+    canvas.stack(BIAS_VIA_X, bias_y, MET4)
+    canvas.vline(MET4, BIAS_VIA_X, bias_y - 0.25, filter_plate[1] + 1.7, 0.8)
+    canvas.hline(MET4, filter_plate[2] - 1.0, BIAS_VIA_X + 0.4, filter_plate[1] + 1.3, 0.8)
+    canvas.label("vbp", MET1, chain.xs[-1], chain.bottom_y)
+
+    # PRECHARGE GATE AND ITS INVERTER
+    # The pfet side sits in a VDD well of its own, far enough from the pair's well on tail.
+    invn = Row(canvas, INVERTER_X, PRECHARGE_N_Y, 0.42, 0.15, ["pre"], ["VSS", "preb"], {}, "n")
+    pren = Row(canvas, PRECHARGE_X, PRECHARGE_N_Y, 0.42, 0.35, ["pre"], ["vclamp", "in"], {}, "n", lvt=True)
+    invp = Row(canvas, INVERTER_X, PRECHARGE_P_Y, 0.84, 0.15, ["pre"], ["VDD", "preb"], {"pre": "bottom"}, "p")
+    prep = Row(canvas, PRECHARGE_X, PRECHARGE_P_Y, 0.42, 0.35, ["preb"], ["vclamp", "in"], {}, "p", lvt=True)
+    n_ring = canvas.ring(invn.x0 - 0.8, invn.y0 - MARGIN, load_ring[0], pren.y1 + MARGIN, "p", skip=("right",))
+    p_ring = canvas.ring(invp.x0 - 0.8, invp.y0 - MARGIN, prep.x1 + 0.8, invp.y1 + MARGIN, "n")
+
+    pre_y = invn.bars["pre"][2]
+    canvas.hline(MET1, invn.bars["pre"][0] - 0.16, pren.bars["pre"][1] + 0.16, pre_y)
+    canvas.vline(MET1, invn.bars["pre"][0], pre_y, invp.bars["pre"][2], 0.32)
+    canvas.label("pre", MET1, invn.bars["pre"][0], (pre_y + invp.bars["pre"][2]) / 2)
+
+    middle_n = invn.y0 + 0.21
+    middle_p = {row: row.y0 + (row.y1 - row.y0) / 2 for row in (invp, prep)}
+    for net in ("preb", "VSS"):
+        invn.via(invn.xs(net)[0], middle_n)
+    invp.via(invp.xs("preb")[0], middle_p[invp])
+    invp.via(invp.xs("VDD")[0], middle_p[invp])
+    canvas.vline(MET2, invn.xs("preb")[0], middle_n, middle_p[invp], 0.32)
+    canvas.hline(MET1, invp.xs("preb")[0] - 0.16, prep.bars["preb"][1] + 0.16, prep.bars["preb"][2])
+    canvas.vline(MET1, invp.xs("preb")[0], middle_p[invp], prep.bars["preb"][2], 0.32)
+
+    for net in ("vclamp", "in"):
+        x = pren.xs(net)[0]
+        pren.via(x, middle_n)
+        prep.via(x, middle_p[prep])
+    canvas.vline(MET2, pren.xs("vclamp")[0], middle_n, middle_p[prep], 0.32)
+    canvas.label("vclamp", MET2, pren.xs("vclamp")[0], (middle_n + middle_p[prep]) / 2)
+    in_x = pren.xs("in")[0]
+    in_y = pair.bar("in", in_x)
+    canvas.vline(MET2, in_x, middle_n, in_y, 0.32)
+    canvas.via1(in_x, in_y)
+    canvas.label("in", MET2, in_x, (middle_p[prep] + in_y) / 2)
+
+    canvas.hline(MET2, n_ring[0] + RING / 2, invn.xs("VSS")[0], middle_n)
+    canvas.ring_tie(n_ring[0] + RING / 2, middle_n)
+    canvas.hline(MET2, p_ring[0] + RING / 2, invp.xs("VDD")[0], middle_p[invp])
+    canvas.ring_tie(p_ring[0] + RING / 2, middle_p[invp])
+    canvas.ring_tie(SUPPLY_RAIL, p_ring[3] - RING / 2)
+    canvas.via2(SUPPLY_RAIL, p_ring[3] - RING / 2)
+    canvas.vline(MET3, SUPPLY_RAIL, p_ring[3] - RING / 2, filter_plate[1] + 0.5)
+    return library
+
+
+def main():
+    output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/output_buffer.gds")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library = build()
+    library.write_gds(output)
+    (x0, y0), (x1, y1) = library["output_buffer"].bounding_box()
+    print(f"{output}: {x1 - x0:.2f} um x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
