@@ -456,6 +456,11 @@ def build():
     canvas.vline(MET4, BIAS_VIA_X, bias_y - 0.25, filter_plate[1] + 1.7, 0.8)
     canvas.hline(MET4, filter_plate[2] - 1.0, BIAS_VIA_X + 0.4, filter_plate[1] + 1.3, 0.8)
     canvas.label("vbp", MET1, chain.xs[-1], chain.bottom_y)
+    ring_x = chain.outer[2] - 0.5
+    for y in (chain.outer[1] + RING / 2, drive_ring[3] - RING / 2):
+        canvas.ring_tie(ring_x, y)
+        canvas.via2(ring_x, y)
+    canvas.vline(MET3, ring_x, drive_ring[3] - RING / 2, chain.outer[1] + RING / 2)
 
     # PRECHARGE GATE AND ITS INVERTER
     # The pfet side sits in a VDD well of its own, far enough from the pair's well on tail.
