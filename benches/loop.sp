@@ -40,7 +40,9 @@ ac dec 50 1 1g
 
 * LOOP GAIN
 * The follower feeds its whole output back, so the closed-loop ratio H taken at the cell's own
-* input gives the loop gain exactly as H/(1 - H).
+* input gives the loop gain as H/(1 - H). That holds for an amplifier that answers to the input
+* difference alone. Near 0.15 V the pair's common-mode gain enters H as well, so dc_gain_db at
+* the bottom of the range is not the open-loop gain.
 let closed_low = v(out_low)/v(in_low)
 let closed_high = v(out_high)/v(in_high)
 let loop_low = closed_low/(1 - closed_low)
