@@ -96,8 +96,13 @@ so the total at full scale is 527.1 uV. That total is printed beside the row and
 because the row is the dark read noise. The other corners of these two benches were not rerun
 before the whole CI run that closes this change. The bias block is drawn (layout/bias.py, 18,416
 um2) and signed off alone in signoff/bias.toml: its vclamp follower's phase margin on the
-extraction is 118.5, 123.2, 120.5 and 115.5 degrees at tt, ss_cold, ss_hot and ff_hot. The chain
-benches still simulate its schematic. The clamps and the buffer are not drawn yet, and
+extraction is 118.5, 123.2, 120.5 and 115.5 degrees at tt, ss_cold, ss_hot and ff_hot. The output
+buffer is drawn (layout/output_buffer.py, 4,195 um2) and signed off alone in
+signoff/output_buffer.toml: its phase margin on the extraction, at 0.15 V and at vclamp, is
+78.1 / 77.2 degrees at tt, 81.8 / 81.7 at ss_cold, 79.8 / 79.5 at ss_hot and 76.4 / 72.3 at ff_hot,
+and the Miller capacitor on VSS (now planted in both the schematic and the layout script) is
+caught there. The loop bench now takes the loop gain from the closed follower cell as H/(1-H). The
+chain benches still simulate both blocks' schematics. The clamps are not drawn yet, and
 signoff/pending lists them.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
