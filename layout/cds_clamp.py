@@ -50,8 +50,11 @@ ROWS = len(INNER) + 2
 # CHANNEL
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
-TRACKS = ["vcr", "x", "VSS", "h", "VDD", "bus", "feed_node", "vclamp", "read", "read_b",
+# The bus runs apart from the other tracks, because the other three clamps hang on it too. Quiet
+# tracks sit between x, h and vcr.
+TRACKS = ["bus", "vcr", "VSS", "x", "VDD", "h", "vclamp", "feed_node", "read", "read_b",
           "sample", "sample_b", "clamp", "clamp_b", "rstb", "feed", "feed_b"]
+BUS_SPACE = 1.2
 PORTS = ["VSS", "VDD", "bus", "vclamp", "read", "sample", "clamp", "rstb"]
 SHARED = ["VSS", "VDD", "bus", "vclamp", "sample", "clamp", "rstb"]  # run to both edges, for the clamp beside
 TRACK_TOP = -3.3
@@ -412,7 +415,8 @@ def feed_resistor(canvas, x0, y, terminals):
 
 
 def track_y(net):
-    return TRACK_TOP - TRACKS.index(net) * TRACK_PITCH
+    index = TRACKS.index(net)
+    return TRACK_TOP - index * TRACK_PITCH - (BUS_SPACE - TRACK_PITCH) * (index > 0)
 
 
 def draw_strip(canvas, wires, left, right):
@@ -445,7 +449,8 @@ def draw_strip(canvas, wires, left, right):
     for net in TRACKS:
         xa, xb = (left, right) if net in SHARED else (spans[net][0] - 0.16, spans[net][1] + 0.16)
         y = track_y(net)
-        canvas.rect(MET2, xa, y - TRACK_WIDTH / 2, xb, y + TRACK_WIDTH / 2)
+        width = 0.2 if net == "bus" else TRACK_WIDTH
+        canvas.rect(MET2, xa, y - width / 2, xb, y + width / 2)
         if net in PORTS:
             canvas.label(net, MET2, xa + 0.3, y)
     return min(nmos[1], pmos[1], resistor[1]) - 0.2
