@@ -259,8 +259,7 @@ def draw_array(canvas, unit):
             if kind == "D":
                 ground_dummy(canvas, column, row)
             for neighbour in ((column + 1, row), (column, row + 1)):
-                other = unit_kind(*neighbour)
-                if neighbour[0] < COLUMNS and neighbour[1] < ROWS and kind == other and kind in "AB" + "R":
+                if kind in "ABR" and unit_kind(*neighbour) == kind:
                     strap(canvas, (column, row), neighbour)
 
     # COUPLING GROUPS JOINED AT THE HOLD UNIT'S UPPER LEFT CORNER
@@ -354,9 +353,7 @@ def device(canvas, x0, ytop, segments, width, terminals):
             for k in range(count):
                 canvas.box(LICON, centre, first + k * 0.36, 0.17)
                 canvas.box(MCON, centre, first + k * 0.36, 0.17)
-            canvas.rect(LI, centre - 0.085, first - 0.085 - 0.08 * (count > 1), centre + 0.085, first + span - 0.085 + 0.08 * (count > 1))
-            if count == 1:
-                canvas.rect(LI, centre - 0.085, first - 0.165, centre + 0.085, first + 0.165)
+            canvas.rect(LI, centre - 0.085, first - 0.165, centre + 0.085, first + span - 0.005)
             canvas.rect(MET1, centre - 0.13, first - 0.085 - 0.06, centre + 0.13, ytop)
             terminals.append((item, centre, ytop))
     return x1
@@ -403,15 +400,12 @@ def feed_resistor(canvas, x0, y, terminals):
         for k in range(6):
             canvas.box(MCON, xc + sign * (half + 0.095 + k * 0.36), y, 0.17)
         canvas.rect(MET1, xc + sign * (half - 0.055), y - 0.125, xc + sign * (half + 2.05), y + 0.125)
-        stub = xc + sign * (half + 1.0)
-        canvas.rect(MET1, stub - 0.13, y - 0.125, stub + 0.13, y + 0.125)
-        terminals.append((net, stub, y))
+        terminals.append((net, xc + sign * (half + 1.0), y))
     inner = (xc - half - RES_HEAD - 1.0, y - 1.6, xc + half + RES_HEAD + 1.0, y + 1.6)
-    outer = canvas.ring(*inner, "p")
+    canvas.ring(*inner, "p")
     stub = inner[0] - RING / 2
     canvas.mcon(stub, inner[3] + RING / 2)
     terminals.append(("VSS", stub, inner[3] + RING / 2))
-    return outer
 
 
 def track_y(net):
@@ -427,10 +421,10 @@ def draw_strip(canvas, wires, left, right):
     # SWITCHES, GATES AND FEED
     nmos = device_row(canvas, 3.0, ytop, NMOS, "n", terminals)
     pmos = device_row(canvas, nmos[2] + 2.2, ytop, PMOS, "p", terminals)
-    resistor = feed_resistor(canvas, pmos[2] + 2.6, ytop - 1.0, terminals)
+    feed_resistor(canvas, pmos[2] + 2.6, ytop - 1.0, terminals)
 
     # STUBS TO THE CHANNEL
-    spans = {net: [x, x] for net, x in ((net, wires[net]) for net in wires)}
+    spans = {net: [x, x] for net, x in wires.items()}
     for net, x, y in terminals:
         canvas.rect(MET1, x - 0.13, y, x + 0.13, track_y(net) + 0.16)
         canvas.via1(x, track_y(net))
@@ -453,7 +447,6 @@ def draw_strip(canvas, wires, left, right):
         canvas.rect(MET2, xa, y - width / 2, xb, y + width / 2)
         if net in PORTS:
             canvas.label(net, MET2, xa + 0.3, y)
-    return min(nmos[1], pmos[1], resistor[1]) - 0.2
 
 
 def build():
