@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/warpquad.toml
-CONFIGS := signoff/detector_core.toml signoff/output_buffer.toml signoff/bias.toml $(CONFIG)
+CONFIGS := signoff/detector_core.toml signoff/cds_clamp.toml signoff/output_buffer.toml signoff/bias.toml $(CONFIG)
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
@@ -60,7 +60,7 @@ signoff: setup-signoff build layout
 
 # LAYOUT
 # Each drawn block has its own script, and layout-NAME draws that block alone.
-LAYOUTS := detector_core output_buffer bias
+LAYOUTS := detector_core cds_clamp output_buffer bias
 layout: $(addprefix layout-,$(LAYOUTS))
 
 layout-%:

@@ -101,9 +101,13 @@ buffer is drawn (layout/output_buffer.py, 4,195 um2) and signed off alone in
 signoff/output_buffer.toml: its phase margin on the extraction, at 0.15 V and at vclamp, is
 78.1 / 77.2 degrees at tt, 81.8 / 81.7 at ss_cold, 79.8 / 79.5 at ss_hot and 76.4 / 72.3 at ff_hot,
 and the Miller capacitor on VSS (now planted in both the schematic and the layout script) is
-caught there. The loop bench now takes the loop gain from the closed follower cell as H/(1-H). The
-chain benches still simulate both blocks' schematics. The clamps are not drawn yet, and
-signoff/pending lists them.
+caught there. The loop bench now takes the loop gain from the closed follower cell as H/(1-H). The clamp
+is drawn (layout/cds_clamp.py, 25,851 um2, one array of Cc, Ch and Cr units with Ch at the
+centroid of Cc and a ring of dummies) and signed off alone in signoff/cds_clamp.toml: the clamp
+bench's gain mismatch through four extracted clamps, sigma of 40 samples at 1.62 V, is 0.0138% at
+tt and 0.0104% at ss_cold, and a hold capacitor's bottom plate drawn on the column is caught by
+LVS. The chain benches still simulate the schematics of these three blocks, and
+signoff/pending says so.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
