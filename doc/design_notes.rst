@@ -91,9 +91,34 @@ Clamp and bias
   instead of 2.5 uA, and the taps sit within 1.4 mV of the schematic's at tt (op run on the
   extraction against the schematic).
 
+- The clamp's first drawing ran the bus at 0.6 um pitch beside VDD and the feed node, which put
+  23 fF on the bus in each clamp and brought the clamp bench's gain to 0.763. The bus now runs
+  1.2 um clear of other tracks at 0.2 um width and carries 16 fF a clamp, and the gain is 0.783.
+  Four abutted clamps make a bus about 486 um long, so the top's 15 fF estimate must go once the
+  chain simulates the clamps from their extraction.
+- Magic's sky130A rules extract met4 over met3 (84 aF/um2) across every MIM unit on top of the
+  cap_mim_m3_1 device, about 44 fF a unit: 264 fF more between col and X over Cc's six units,
+  and 56 fF on Ch. Both grow by nearly the same ratio, so the gain mismatch hardly moves, but
+  the extracted clamp gain (0.783 at tt) is below the schematic's (0.840) partly for this reason.
+- pre and read switch on the same clock edge, so while both conduct vclamp drives charge into H
+  by an amount set by the read nfet's threshold. On the schematic this makes the clamp bench's
+  gain-mismatch sigma 0.090 to 0.100%, seven to ten times the extraction's (0.014 and 0.010%),
+  whose read wiring delays the gate by tens of picoseconds. Nothing was changed, because the row
+  is met tenfold even on the schematic. Turning pre off before read turns on would remove it.
+- KLayout's npc.2 rule failed between the NAND's two gate contacts at 0.6 um pitch. One npc
+  shape now covers all gate contacts of a device.
+
 Output buffer
 -------------
 
+- In the buffer's first drawing the mirror's lvt islands stood 0.5 um apart, which broke lvtn.2
+  and nsdm.1. One LVTN and one NSDM shape now cover the whole load group.
+- Where two guard rings share a side, their licons fell on different grids (licon.1, licon.2).
+  The shared side is drawn once.
+- A 0.08 um notch between two met1 shapes of preb failed met1.2 and is filled.
+- Each 50 um filter resistor of the buffer is two 25 um bars, which adds one end resistance, about
+  1% of 225 kOhm. The degeneration and nulling resistors stay single bars, because halving an
+  l = 3 um bar adds about 15% in simulation.
 - The loop gain at the top of the range was 61 dB with an lvt mirror (gm/gds about 90). The
   mirror and the drive are nfet_01v8 at 0.5 uA/um (gm/gds 167), giving 67 to 69 dB.
 - At out = 0.15 V the pair went into triode at tt and the hot corners. Halving the pair width
