@@ -185,7 +185,11 @@ Python packages when they are missing, and stops with one line naming a missing 
 
 One whole-chain frame (8.7 us) costs 5.9 CPU seconds at ss_cold: the frame bench's 67.7 us took
 45.8 s there in the last whole CI run, under the load of eight runs on eight cores. That run
-(`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24) took 13.1 minutes (785 s).
+(`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24) took 13.1 minutes (785 s). With the
+clamp, the buffer and the bias block drawn and signed off alone, `.ci/run` on a clean clone at
+commit 9779f5a with an empty HOME took 19.0 minutes (1141 s) on 8 cores, and all five
+configurations ended SIGNOFF PASS; the clamp's 80 mismatch runs on its extraction add about
+four minutes.
 Its longest single run is the power bench, whose kit-cell sequencer at transistor level took
 508 s. The OpenROAD flow took 88 s on two cores, and the model bench 18 to 30 s a corner.
 
