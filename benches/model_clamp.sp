@@ -83,9 +83,16 @@ xdrive_pre pre_in VSS VSS VDD VDD pre sky130_fd_sc_hd__buf_2
 xdrive_read read_in VSS VSS VDD VDD read sky130_fd_sc_hd__buf_2
 
 * CLAMP, BUS AND BUFFER
-* 15 fF is the bus wire estimate across the four clamps. The buffer's input and precharge gate load
-* the bus as on chip, and the buffer drives the pin load.
+* 15 fF is the bus wire estimate between the clamps. The three other clamps hang on the bus with
+* their read gates open, because their own bus wiring (about 16 fF a clamp when drawn) is part of
+* what the hold capacitor shares with. The buffer's input and precharge gate load the bus as on
+* chip, and the buffer drives the pin load.
 xclamp VDD VSS col vclamp rstb clamp sample read bus cds_clamp
+vidle_column idle_source 0 {column_top}
+ridle_column idle_source idle_col 10k
+xidle2 VDD VSS idle_col vclamp rstb clamp sample VSS bus cds_clamp
+xidle3 VDD VSS idle_col vclamp rstb clamp sample VSS bus cds_clamp
+xidle4 VDD VSS idle_col vclamp rstb clamp sample VSS bus cds_clamp
 cbus bus VSS 15f
 xbuffer VDD VSS vbp bus out pre vclamp output_buffer
 cpin out VSS 2p
