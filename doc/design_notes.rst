@@ -214,6 +214,14 @@ These come from the model bench (`signoff sim` at tt, on the extracted core, 202
   lift reads as signal once it falls away. The pixel bench now sweeps the column with the clamp on
   as well, and the model takes that transfer up to t_R.
 
+- With every block simulated from its extraction, the model read 4.4 to 5.3% above the
+  transistors (5.26% at ff_hot, over the 5% row), from a whole CI run of the chain on the
+  extracted blocks. The model's clamp bench had one clamp on its bus, while the chain's bus also
+  carries the bus wiring of the three other drawn clamps (about 16 fF each), so the model's read
+  sharing was about 0.965 where the chain's is lower. The clamp bench now hangs the three other
+  clamps on the bus with their read gates open, and the model reads 0.10% off at ff_hot
+  (`signoff sim` of the model bench, extracted blocks).
+
 Open
 ----
 
