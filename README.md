@@ -79,63 +79,66 @@ at every corner (rows overrange_reading, overrange_crosstalk, overrange_recovery
 ## Results
 
 Every figure below comes from the `signoff run` of the last whole CI run (`.ci/run` on a clean
-clone with an empty HOME, 2026-12-24, at commit b56525c). Both configurations ended SIGNOFF PASS,
-and signoff/pending is empty. detector_core (pixels, gates, followers and column sinks) is
-simulated from its extracted layout (capacitance only) in every chain bench; the clamps, the
-buffer, the bias block and the kit-cell drivers are simulated from their schematics with
-estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
-85 C) and ff_hot (1.98 V, 85 C). doc/datasheet.md gives the same run's figures with their
-minimum, typical and maximum, and its curves.
+clone with an empty HOME, 2026-12-24, at commit cb07e2b). All five configurations ended SIGNOFF
+PASS, and signoff/pending is empty. Every analog block (detector_core, the four clamps, the buffer
+and the bias block) is simulated from its extracted layout (capacitance only) in every chain
+bench, and the kit-cell drivers from their schematics. The wire loads between the blocks are
+estimates in blocks/warpquad.spice. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C),
+ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). doc/datasheet.md gives the figures of the run
+before the blocks were drawn (b56525c), with their minimum, typical and maximum, and its curves.
 
-Since that run the settle bench holds each level for 1.2 us and judges the last exit from the
-0.4 mV band over the whole hold (post/settle.py), and the noise bench measures the clamp and bus
-capacitances that its estimate uses instead of typing them. At tt, on the schematic (`signoff sim
-signoff/warpquad.toml settle` and `noise`, 2026-12-24), settling reads 111.2 ns rising and 77.8 ns
-falling, and the dark read noise 320.8 uV. The photon shot noise at full scale is 418.3 uV there,
-so the total at full scale is 527.1 uV. That total is printed beside the row and not judged,
-because the row is the dark read noise. The other corners of these two benches were not rerun
-before the whole CI run that closes this change. The bias block is drawn (layout/bias.py, 18,416
-um2) and signed off alone in signoff/bias.toml: its vclamp follower's phase margin on the
-extraction is 118.5, 123.2, 120.5 and 115.5 degrees at tt, ss_cold, ss_hot and ff_hot. The output
-buffer is drawn (layout/output_buffer.py, 4,195 um2) and signed off alone in
-signoff/output_buffer.toml: its phase margin on the extraction, at 0.15 V and at vclamp, is
-78.1 / 77.2 degrees at tt, 81.8 / 81.7 at ss_cold, 79.8 / 79.5 at ss_hot and 76.4 / 72.3 at ff_hot,
-and the Miller capacitor on VSS (now planted in both the schematic and the layout script) is
-caught there. The loop bench now takes the loop gain from the closed follower cell as H/(1-H). The clamp
-is drawn (layout/cds_clamp.py, 25,851 um2, one array of Cc, Ch and Cr units with Ch at the
-centroid of Cc and a ring of dummies) and signed off alone in signoff/cds_clamp.toml: the clamp
-bench's gain mismatch through four extracted clamps, sigma of 40 samples at 1.62 V, is 0.0138% at
-tt and 0.0104% at ss_cold, and a hold capacitor's bottom plate drawn on the column is caught by
-LVS. The chain benches still simulate the schematics of these three blocks, and
-signoff/pending says so.
+Magic's extraction counts two capacitances twice, so the extracted conversion gain is below the
+IP's. The first is the n-well area capacitance under each pnp cell (about 0.8 fF a cell, already
+in the pnp model's junction). The second is the met4-over-met3 overlap across every MIM unit, about
+44 fF a unit, already in the cap_mim_m3_1 device. At tt the transistors give 1859 uV/fC on the
+extraction. The gain without the two terms has not been computed yet. The schematic, which
+holds neither term, read about 479 mV at full scale at tt in the runs before the blocks were
+drawn.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Spot position error, one frame (2% at tt, 5% at every corner) | 1.30% | 1.64% | 1.74% | 1.02% |
-| Linear output swing, 3% point (at least 400 mV at 1.62 V, slow; stretch 500 mV) | 605.6 mV (unjudged) | 569.7 mV | 531.6 mV | not crossed by 1.6 of full scale |
-| Deviation from the best straight line (at most 3% of span) | 0.45% | 0.50% | 0.47% | 0.38% |
-| Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.092 mV | 0.070 mV | | |
-| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.011% | 0.013% | | |
-| Buffer settling to 0.4 mV, rising / falling (at most 200 ns) | 111.3 / 77.2 ns | 106.1 / 88.4 ns | 107.5 / 102.3 ns | 113.4 / 65.9 ns |
-| Dark read noise at the output, estimate from .noise and sampled kT/C (at most 500 uV) | 318.9 uV | 288.5 uV | 354.1 uV | 362.3 uV |
-| Power at 1.8 V (at most 0.3 mW): sequencer 0.0151 mW, chain 0.2339 mW | 0.249 mW | | | |
-| Buffer phase margin at 0.15 V / at vclamp (at least 55 degrees) | 78.1 / 76.0 | 80.8 / 80.5 | 80.8 / 78.6 | 85.3 / 70.9 |
-| vclamp follower phase margin (at least 55 degrees) | 119.5 | 124.2 | 121.5 | 116.4 |
-| Model against transistors on conversion gain (at most 5%) | 0.31% | 0.05% | 0.39% | 0.34% |
-| Conversion gain, model / transistors (unjudged) | 1993 / 1999 uV/fC | 1986 / 1987 uV/fC | 1922 / 1930 uV/fC | 2021 / 2028 uV/fC |
-| Dark-signal shift over 5 us (stretch, at most 2 mV at 85 C) | | | 1.02 mV | 1.15 mV |
-| Over-range quadrant at 10 to 1000 times full scale, against its full-scale signal (at least 1) | 1.32 | 1.19 | 1.22 | 1.46 |
-| Largest change of a steady quadrant while another is over range, that frame and the next (at most 0.5%) | 0.35% | 0.33% | 0.39% | 0.36% |
-| Spot position error in the frame after 1000 times full scale (at most 2%) | 0.67% | 0.73% | 0.72% | 0.61% |
-| Lowest pd, column, X or H node of the over-range quadrant (at least 0 mV) | 22.7 mV | 32.6 mV | 31.5 mV | 13.7 mV |
-| Dark level, reference minus quadrant slot with no light (printed, unjudged) | 4.79 mV | 4.20 mV | 6.51 mV | 6.27 mV |
-| Pin with en low against the reference slot (printed, unjudged) | 1.26 mV | 0.53 mV | 1.83 mV | 1.56 mV |
+| Spot position error, one frame (2% at tt, 5% at every corner) | 1.34% | 1.70% | 1.73% | 1.09% |
+| Linear output swing, 3% point (at least 400 mV at 1.62 V, slow; stretch 500 mV) | 577.7 mV (unjudged) | 536.9 mV | 511.2 mV | not crossed by 1.6 of full scale |
+| Deviation from the best straight line (at most 3% of span) | 0.44% | 0.49% | 0.45% | 0.38% |
+| Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.084 mV | 0.063 mV | | |
+| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.010% | 0.009% | | |
+| Buffer settling to 0.4 mV, rising / falling, level held 1.2 us (at most 200 ns) | 112.2 / 83.7 ns | 108.5 / 94.7 ns | 108.6 / 110.5 ns | 113.7 / 74.3 ns |
+| Dark read noise at the output, estimate from .noise and sampled kT/C (at most 500 uV) | 304.8 uV | 272.6 uV | 331.9 uV | 348.0 uV |
+| Photon shot noise at full scale / total at full scale (printed, unjudged) | 390.7 / 495.5 uV | 392.2 / 477.6 uV | 379.6 / 504.2 uV | 392.6 / 524.6 uV |
+| Power at 1.8 V (at most 0.3 mW): sequencer 0.0151 mW, chain 0.2337 mW | 0.249 mW | | | |
+| Buffer phase margin at 0.15 V / at vclamp (at least 55 degrees) | 78.1 / 77.2 | 81.8 / 81.6 | 79.8 / 79.5 | 76.4 / 72.3 |
+| vclamp follower phase margin (at least 55 degrees) | 119.1 | 123.8 | 121.0 | 116.0 |
+| Model against transistors on conversion gain (at most 5%) | 0.20% | 0.27% | 0.30% | 0.10% |
+| Conversion gain, model / transistors (unjudged) | 1863 / 1859 uV/fC | 1865 / 1860 uV/fC | 1812 / 1807 uV/fC | 1872 / 1870 uV/fC |
+| Dark-signal shift over 5 us (stretch, at most 2 mV at 85 C) | | | 1.13 mV | 1.32 mV |
+| Over-range quadrant at 10 to 1000 times full scale, against its full-scale signal (at least 1) | 1.32 | 1.19 | 1.22 | 1.45 |
+| Largest change of a steady quadrant while another is over range, that frame and the next (at most 0.5%) | 0.37% | 0.37% | 0.40% | 0.36% |
+| Spot position error in the frame after 1000 times full scale (at most 2%) | 0.67% | 0.73% | 0.69% | 0.63% |
+| Lowest pd, column, X or H node of the over-range quadrant (at least 0 mV) | 32.9 mV | 39.6 mV | 39.5 mV | 26.8 mV |
+| Dark level, reference minus quadrant slot with no light (printed, unjudged) | 4.75 mV | 4.18 mV | 6.41 mV | 6.12 mV |
+| Pin with en low against the reference slot (printed, unjudged) | 1.33 mV | 0.47 mV | 1.87 mV | 1.69 mV |
 
-The model bench also prints the model's deviation from the line (0.48% at tt against 0.50% on
-transistors), its dark level (4.98 mV against 4.79 mV), its noise from sampled kT/C and shot noise
-(68 uV dark, 369 uV at full scale, an estimate) and its gain-mismatch sigma from the modelled
-sources (0.0053% at tt, about half of the mismatch bench's figure). The datasheet lists them at
-every corner.
+The settle bench holds each level for 1.2 us and judges the last exit from the 0.4 mV band over
+the whole hold (post/settle.py). The noise bench measures the clamp and bus capacitances that its
+estimate uses with a fixture of clamp and buffer cells. The noise row is the dark read noise, and
+the total at full scale with the photon shot noise is printed beside it, unjudged. The loop bench
+takes the buffer's loop gain from the closed follower cell as H/(1-H). At 0.15 V the pair's
+common-mode gain enters H, so there the figure is an approximation.
+
+Each drawn block is also signed off alone, on its extraction, in the same CI run:
+
+| Block (configuration) | Area | Row (limit) | Figure | Planted fault |
+|---|---|---|---|---|
+| detector_core | 8015 um2 | quadrant gain mismatch at the columns, sigma of 40 at 1.62 V (at most 1%) | 0.029% tt, 0.020% ss_cold | column rails mirrored, caught by lvs |
+| cds_clamp | 25,851 um2 | gain mismatch through four clamps on the bus, sigma of 40 at 1.62 V (at most 1%) | 0.0138% tt, 0.0104% ss_cold | hold capacitor's bottom plate on the column, caught by lvs |
+| output_buffer | 4,195 um2 | phase margin at 0.15 V / at vclamp (at least 55 degrees) | 78.1 / 77.2 tt, 81.8 / 81.7 ss_cold, 79.8 / 79.5 ss_hot, 76.4 / 72.3 ff_hot | Miller capacitor on VSS, caught by buffer_phase_margin |
+| bias | 18,416 um2 | vclamp follower phase margin (at least 55 degrees) | 118.5 tt, 123.2 ss_cold, 120.5 ss_hot, 115.5 ff_hot | none |
+
+The model bench also prints the model's deviation from the line (0.45% at tt, the same as on
+transistors), its dark level (4.99 mV against 4.75 mV), its noise from sampled kT/C and shot noise
+(60 uV dark, 345 uV at full scale, an estimate) and its gain-mismatch sigma from the modelled
+sources (0.0048% at tt, about half of the mismatch bench's figure). Its clamp bench hangs the three
+other clamps on the bus, as the top does.
 
 The sequencer's rows are judged at no corner of the channel:
 
@@ -183,15 +186,14 @@ Python packages when they are missing, and stops with one line naming a missing 
 | `make gmid` | regenerates the gm/ID tables in design/gmid/ from ngspice sweeps |
 | `.ci/run` | installs what CI needs, builds from source, runs `make test` and prints signoff/pending |
 
-One whole-chain frame (8.7 us) costs 5.9 CPU seconds at ss_cold: the frame bench's 67.7 us took
-45.8 s there in the last whole CI run, under the load of eight runs on eight cores. That run
-(`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24) took 13.1 minutes (785 s). With the
-clamp, the buffer and the bias block drawn and signed off alone, `.ci/run` on a clean clone at
-commit 9779f5a with an empty HOME took 19.0 minutes (1141 s) on 8 cores, and all five
-configurations ended SIGNOFF PASS; the clamp's 80 mismatch runs on its extraction add about
-four minutes.
-Its longest single run is the power bench, whose kit-cell sequencer at transistor level took
-508 s. The OpenROAD flow took 88 s on two cores, and the model bench 18 to 30 s a corner.
+With every analog block extracted, one whole-chain frame (8.7 us) costs about 10.7 CPU seconds
+at tt: the frame bench's 67.7 us took 83 CPU seconds in one `signoff sim` run on an otherwise
+idle machine. The last whole CI run (`.ci/run` on a clean clone at cb07e2b with an empty HOME,
+8 cores, 2026-12-24) took 23.1 minutes (1387 s), against 13.1 minutes before the blocks were
+drawn. The clamp's 80 mismatch runs on its extraction take about four minutes of that, and the
+chain benches on the extracted blocks the rest of the rise. The power bench, whose kit-cell
+sequencer runs at transistor level, is the longest single run (508 s before the blocks were
+drawn). The OpenROAD flow takes about 90 s on two cores.
 
 ## Layout of the project
 
