@@ -171,15 +171,15 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with
 OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 with NumPy,
 pytest, gdstk and matplotlib (requirements.txt), the sky130A PDK under `$PDK_ROOT`, and `signoff`,
 the sign-off tool that judges every row of the specification and runs DRC, LVS and extraction of
-the drawn core with Magic, netgen and KLayout. Only a run whose last line is SIGNOFF PASS is signed
+the drawn blocks with Magic, netgen and KLayout. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the list in signoff/pending. `make` installs the
 Python packages when they are missing, and stops with one line naming a missing tool or kit.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for d_cosim and the kit-cell netlist, draws the core, then runs one frame at tt and prints the raw pin levels: the reference and the four quadrant slots and signals, the spot position and the power sum |
-| `make test` | runs the pytest tests, draws the core, then `signoff run` whole on signoff/detector_core.toml and signoff/warpquad.toml |
-| `make layout` | draws detector_core into build/layout/detector_core.gds and its picture doc/detector_core.png |
+| `make` | builds the sequencer for d_cosim and the kit-cell netlist, draws the four analog blocks, then runs one frame at tt and prints the raw pin levels: the reference and the four quadrant slots and signals, the spot position and the power sum |
+| `make test` | runs the pytest tests, draws the blocks, then `signoff run` whole on signoff/detector_core.toml, cds_clamp.toml, output_buffer.toml, bias.toml and warpquad.toml |
+| `make layout` | draws detector_core, cds_clamp, output_buffer and bias into build/layout/NAME.gds and their pictures doc/NAME.png (`make layout-NAME` draws one) |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/orfs/, prints its violations and slack, and copies the flow's picture to doc/sequencer_layout.png |
 | `make datasheet` | runs the transfer bench at every corner and the settle, loop and noise benches at tt with `signoff sim`, and draws the datasheet's curves into doc/figures/ |
 | `make crossings` | runs the block benches, one frame and the over-range bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst |
@@ -200,7 +200,7 @@ drawn). The OpenROAD flow takes about 90 s on two cores.
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a file: pixel_array, column_sinks, detector_core, cds_clamp, output_buffer, bias and the analog top warpquad |
-| layout/ | the gdstk script that draws detector_core and the script that renders its picture |
+| layout/ | one gdstk script a drawn block (detector_core, cds_clamp, output_buffer, bias) and the script that renders their pictures |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | tb/ | the sequencer's self-checking testbench and reset test (Icarus) |
 | flow/ | synthesis of the sequencer to sky130_fd_sc_hd and the netlist conversion for ngspice, and its stock OpenROAD flow (openroad.sh, config.mk, constraint.sdc) |
@@ -208,7 +208,7 @@ drawn). The OpenROAD flow takes about 90 s on two cores.
 | post/ | measurement scripts that turn bench output into figures, and the sequencer and flow command benches |
 | model/ | the pixel's analytic DC and noise model, the channel model and its command bench |
 | design/gmid/ | the gm/ID sweep and the tables it wrote |
-| signoff/ | the locked limits, the two sign-off configurations and the pending list |
+| signoff/ | the locked limits, the five sign-off configurations (one a drawn block, and warpquad for the whole chain) and the pending list |
 | crossings/ | the crossings configuration, kept outside signoff/ so that CI does not run it, and its report script |
 | doc/ | datasheet, design review, design notes, the crossings report, the layout pictures, and the curves in doc/figures/ with their generator doc/plots.py |
 | tests/ | pytest tests of the post scripts, the models, the frame timing and the doc generators; tests/faults/ holds the planted faults and tests/cases/ the flow report excerpts |
