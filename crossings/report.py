@@ -56,7 +56,8 @@ def netlist_text(folder):
     extracted = extracted_cells(folder)
     if not extracted:
         return "schematics of every block (transistors, estimated wire loads)"
-    return (f"{', '.join(extracted)} from its extracted layout, the other blocks from their "
+    layout = "its extracted layout" if len(extracted) == 1 else "their extracted layouts"
+    return (f"{', '.join(extracted)} from {layout}, the other blocks from their "
             "schematics (transistors, estimated wire loads)")
 
 

@@ -225,6 +225,11 @@ These come from the model bench (`signoff sim` at tt, on the extracted core, 202
 Open
 ----
 
+- At the crossing fs_hot (1.62 V, 85 C, nfet fast and pfet slow) the falling step of the settle
+  bench takes 202.3 ns to stay within 0.4 mV, against the 200 ns limit (make crossings, every block
+  extracted, 2026-12-24). The rising step takes 75.1 ns there, and every signed-off corner settles
+  within 114 ns. The old bench could not have shown this, because it searched only the 200 ns slot.
+  The cause is not found yet; the crossing stands as a listed miss in doc/crossings.rst.
 - The frame bench's figure is 1.30% at tt on the extracted core (row function_tt, at most 2%),
   set by the dim spot (0.16, 0.12, 0.04 and 0.08 of full scale), whose y reads 0.387 against
   0.400. Its signals after the dark frame is subtracted are 69.0, 52.1, 18.3 and 35.3 mV; scaled

@@ -217,8 +217,9 @@ Review of the drawn core, the model and the logic
        only that slot, so the settling row could not fail.
      - Each level is held for 1.2 us. post/settle.py takes the final value at the end of the hold
        and the last exit from the 0.4 mV band over the whole hold.
-     - settle bench at tt on the schematic (111.2 ns rising, 77.8 ns falling);
-       tests/test_settle.py (a tail that settles at 250 ns reads 250 ns and fails the row).
+     - settle bench at every corner in the last CI run, every block extracted (worst 113.7 ns);
+       tests/test_settle.py (a tail that settles at 250 ns reads 250 ns and fails the row). At the
+       crossing fs_hot the falling step now reads 202.3 ns, a listed miss in doc/crossings.rst.
    * - W2
      - medium
      - A supply change between t_R and the read-out moves every signal by about 0.34 of the change.
@@ -231,8 +232,8 @@ Review of the drawn core, the model and the logic
      - The noise bench measures Cc, X, the hold node and the bus with an AC fixture of clamp and
        buffer cells, and the post script prints the photon shot noise at full scale and the total
        beside the dark read noise, unjudged.
-     - noise bench at tt on the schematic (dark read noise 320.8 uV, photon shot 418.3 uV, total
-       527.1 uV unjudged); tests/test_noise.py.
+     - noise bench at every corner in the last CI run, every block extracted (dark read noise
+       272.6 to 348.0 uV, total at full scale 477.6 to 524.6 uV, unjudged); tests/test_noise.py.
    * - W4
      - low
      - The main figure holds only the kit's smaller MIM mismatch coefficient and no pnp junction
@@ -243,8 +244,8 @@ Review of the drawn core, the model and the logic
      - low
      - No signed-off corner or crossing ran a skewed process.
      - sf and fs at 1.62 V, -20 and 85 C are in the crossings configuration.
-     - make crossings; not yet rerun with the new corners, so doc/crossings.rst still shows the
-       earlier six.
+     - make crossings (doc/crossings.rst), every block extracted: every row holds at sf and fs
+       but the settling at fs_hot (202.3 ns), which stands as a listed miss.
    * - W6
      - medium
      - The extracted core carries Magic's n-well area capacitance on each pd on top of the pnp
