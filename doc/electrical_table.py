@@ -15,17 +15,18 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 # What each bench simulates
 SOURCES = {
-    "frame": "chain, extracted core",
-    "transfer": "chain, extracted core",
-    "mismatch": "chain, extracted core",
-    "power": "chain, extracted core, kit-cell sequencer",
-    "overrange": "chain, extracted core",
-    "model": "model against the chain, extracted core",
+    "frame": "chain, every block extracted",
+    "transfer": "chain, every block extracted",
+    "mismatch": "chain, every block extracted",
+    "power": "chain, every block extracted, kit-cell sequencer",
+    "overrange": "chain, every block extracted",
+    "model": "model against the chain, every block extracted",
     "column": "extracted core with bias and clamp loads",
-    "settle": "schematic",
-    "loop": "schematic",
-    "vref": "schematic",
-    "noise": "schematic, .noise estimate",
+    "clamp": "four extracted clamps with buffer and bias loads",
+    "settle": "extracted clamps, buffer and bias",
+    "loop": "extracted buffer",
+    "vref": "extracted bias with clamp loads",
+    "noise": "extracted blocks, .noise estimate",
     "sequencer": "RTL and kit-cell netlist in Icarus",
     "flow": "OpenROAD, routed",
 }

@@ -22,7 +22,7 @@ def values_file(tmp_path, rows):
                                   [("ff_hot", 113.4), ("ss_cold", 88.4), ("tt", 111.3)]])
 def test_least_typical_and_greatest_in_either_order(tmp_path, rows):
     line = electrical_table.table(LIMITS, electrical_table.read_values(values_file(tmp_path, rows))).splitlines()[2]
-    assert "| 88.4 | 111.3 | 113.4 | tt, ss_cold, ff_hot | schematic |" in line
+    assert "| 88.4 | 111.3 | 113.4 | tt, ss_cold, ff_hot | extracted clamps, buffer and bias |" in line
 
 
 def test_two_values_at_one_corner_are_kept(tmp_path):

@@ -84,8 +84,9 @@ PASS, and signoff/pending is empty. Every analog block (detector_core, the four 
 and the bias block) is simulated from its extracted layout (capacitance only) in every chain
 bench, and the kit-cell drivers from their schematics. The wire loads between the blocks are
 estimates in blocks/warpquad.spice. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C),
-ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). doc/datasheet.md gives the figures of the run
-before the blocks were drawn (b56525c), with their minimum, typical and maximum, and its curves.
+ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). doc/datasheet.md gives the same run's figures
+with their minimum, typical and maximum, and the curves and sections of the run before the blocks
+were drawn (b56525c).
 
 Magic's extraction counts two capacitances twice, so the extracted conversion gain is below the
 IP's. The first is the n-well area capacitance under each pnp cell (about 0.8 fF a cell, already

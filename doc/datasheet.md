@@ -89,53 +89,68 @@ and a follower fitted to the kit's model), not from a circuit simulation.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run at commit b56525c (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-24), which ran `signoff run` whole on signoff/warpquad.toml and
-signoff/detector_core.toml and ended SIGNOFF PASS on both. The table was printed by
-doc/electrical_table.py from that run's values. Minimum and maximum span the corners of each row
-(tt 1.8 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C). For the mismatch
-rows they span the sigma of 40 samples at each of the two corners. Where a bench prints two
-values at a corner (rising and falling edge, output at 0.15 V and at vclamp), both are given.
+Every figure below comes from the CI run at commit cb07e2b (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-24), which ran `signoff run` whole on signoff/warpquad.toml and on the four
+configurations of the drawn blocks, and ended SIGNOFF PASS on all five. The tables were printed
+by doc/electrical_table.py from that run's values. Minimum and maximum span the corners of each
+row (tt 1.8 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C). For the
+mismatch rows they span the sigma of 40 samples at each of the two corners. Where a bench prints
+two values at a corner (rising and falling edge, output at 0.15 V and at vclamp), both are given.
 
-"Chain, extracted core" means a whole-chain transistor simulation in which detector_core (the
-pixels, their gates, followers and floors, and the column sinks) comes from its drawn and
-extracted layout (capacitance only), while the clamps, the buffer, the bias block and the
-kit-cell drivers are schematics with estimated wire loads. "Schematic" means a block bench on
-schematics alone. No figure in this table comes from the model except the model row.
+"Chain, every block extracted" means a whole-chain transistor simulation in which detector_core,
+the four clamps, the buffer and the bias block come from their drawn and extracted layouts
+(capacitance only), and the kit-cell drivers from their schematics, with the wire loads between
+the blocks estimated. The block benches (settle, loop, vref, noise) use the same extractions. No
+figure in these tables comes from the model except the model row. The noise row is the dark read
+noise. At full scale the photon shot noise adds 380 to 393 uV, for a total of 478 to 525 uV
+(noise bench, printed and not judged).
 
 | Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
 |---|---|---|---|---|---|---|---|
-| Linear output swing at 1.62 V, slow, -20 C and 85 C (extracted array) | at least 400 | mV | 531.6 |  | 569.7 | ss_cold, ss_hot | chain, extracted core |
-| Deviation from the best straight line of output against integrated charge, share of span | at most 3 | % | 0.3767 | 0.4493 | 0.4979 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
-| Quadrant offset after double sampling, before trim, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 3 | mV | 0.06987 | 0.09218 | 0.09218 | tt, ss_cold | chain, extracted core |
-| Quadrant conversion-gain mismatch, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 1 | % | 0.01059 | 0.01059 | 0.01273 | tt, ss_cold | chain, extracted core |
-| Buffer settling to 0.1% of a 400 mV step into 2 pF | at most 200 | ns | 65.92 | 111.3 / 77.23 | 113.4 | tt, ss_cold, ss_hot, ff_hot | schematic |
-| Output noise, estimate from .noise plus sampling kTC | at most 500 | uV | 288.5 | 318.9 | 362.3 | tt, ss_cold, ss_hot, ff_hot | schematic, .noise estimate |
-| Power at 1.8 V, typical, 27 C | at most 0.3 | mW | 0.249 | 0.249 | 0.249 | tt | chain, extracted core, kit-cell sequencer |
-| Spot position error of one frame, share of half range, typical corner | at most 2 | % | 1.302 | 1.302 | 1.302 | tt | chain, extracted core |
-| Spot position error of one frame, share of half range | at most 5 | % | 1.016 | 1.302 | 1.737 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
-| Output buffer phase margin into 2 pF over the clamp output range | at least 55 | deg | 70.92 | 78.08 / 75.96 | 85.31 | tt, ss_cold, ss_hot, ff_hot | schematic |
-| Clamp reference buffer phase margin into its decoupling | at least 55 | deg | 116.4 | 119.5 | 124.2 | tt, ss_cold, ss_hot, ff_hot | schematic |
-| Model against transistors on conversion gain | at most 5 | % | 0.0547 | 0.3085 | 0.3947 | tt, ss_cold, ss_hot, ff_hot | model against the chain, extracted core |
+| Linear output swing at 1.62 V, slow, -20 C and 85 C (extracted array) | at least 400 | mV | 511.1 |  | 536.9 | ss_cold, ss_hot | chain, every block extracted |
+| Deviation from the best straight line of output against integrated charge, share of span | at most 3 | % | 0.375 | 0.4406 | 0.4925 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Quadrant offset after double sampling, before trim, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 3 | mV | 0.06332 | 0.08376 | 0.08376 | tt, ss_cold | chain, every block extracted |
+| Quadrant conversion-gain mismatch, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 1 | % | 0.008595 | 0.01016 | 0.01016 | tt, ss_cold | chain, every block extracted |
+| Buffer settling to 0.1% of a 400 mV step into 2 pF | at most 200 | ns | 74.31 | 112.2 / 83.74 | 113.7 | tt, ss_cold, ss_hot, ff_hot | extracted clamps, buffer and bias |
+| Output noise, estimate from .noise plus sampling kTC | at most 500 | uV | 272.6 | 304.8 | 348 | tt, ss_cold, ss_hot, ff_hot | extracted blocks, .noise estimate |
+| Power at 1.8 V, typical, 27 C | at most 0.3 | mW | 0.2488 | 0.2488 | 0.2488 | tt | chain, every block extracted, kit-cell sequencer |
+| Spot position error of one frame, share of half range, typical corner | at most 2 | % | 1.337 | 1.337 | 1.337 | tt | chain, every block extracted |
+| Spot position error of one frame, share of half range | at most 5 | % | 1.093 | 1.337 | 1.732 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Output buffer phase margin into 2 pF over the clamp output range | at least 55 | deg | 72.32 | 78.05 / 77.23 | 81.81 | tt, ss_cold, ss_hot, ff_hot | extracted buffer |
+| Clamp reference buffer phase margin into its decoupling | at least 55 | deg | 116 | 119.1 | 123.8 | tt, ss_cold, ss_hot, ff_hot | extracted bias with clamp loads |
+| Model against transistors on conversion gain | at most 5 | % | 0.096 | 0.195 | 0.2982 | tt, ss_cold, ss_hot, ff_hot | model against the chain, every block extracted |
 | Sequencer self-checking bench, failed checks | at most 0 |  | 0 | 0 | 0 | none (logic) | RTL and kit-cell netlist in Icarus |
 | Sequencer reset test in Icarus, unknown outputs after reset | at most 0 |  | 0 | 0 | 0 | none (logic) | RTL and kit-cell netlist in Icarus |
 | Sequencer through the stock flow, routing and antenna violations | at most 0 |  | 0 | 0 | 0 | the flow's slow and fast Liberty | OpenROAD, routed |
 | Sequencer worst setup or hold slack at the slow corner with 5% derate | at least 0 | ns | 0.7801 | 0.7801 | 0.7801 | the flow's slow and fast Liberty | OpenROAD, routed |
 | Sequencer worst setup or hold slack at the fast corner with 5% derate | at least 0 | ns | 0.1956 | 0.1956 | 0.1956 | the flow's slow and fast Liberty | OpenROAD, routed |
-| Dark-signal shift over 5 us at 85 C | at most 2 (stretch) | mV | 1.016 |  | 1.148 | ss_hot, ff_hot | chain, extracted core |
-| Linear output swing at 1.62 V, slow, both temperature ends | at least 500 (stretch) | mV | 531.6 |  | 569.7 | ss_cold, ss_hot | chain, extracted core |
-| Quadrant lit at 10, 100 and 1000 times full scale against its own full-scale signal | at least 1 |  | 1.188 | 1.319 | 1.464 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
-| Largest change of a steady quadrant's signal while another is over range, and in the frame after | at most 0.5 | % | 0.3334 | 0.346 | 0.3871 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
-| Spot position error in the frame after 1000 times full scale, share of half range | at most 2 | % | 0.6086 | 0.6733 | 0.7347 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
-| Lowest photodiode, column, clamp or hold node of the over-range quadrant | at least 0 | mV | 13.7 | 22.7 | 32.6 | tt, ss_cold, ss_hot, ff_hot | chain, extracted core |
+| Dark-signal shift over 5 us at 85 C | at most 2 (stretch) | mV | 1.133 |  | 1.321 | ss_hot, ff_hot | chain, every block extracted |
+| Linear output swing at 1.62 V, slow, both temperature ends | at least 500 (stretch) | mV | 511.1 |  | 536.9 | ss_cold, ss_hot | chain, every block extracted |
+| Quadrant lit at 10, 100 and 1000 times full scale against its own full-scale signal | at least 1 |  | 1.19 | 1.319 | 1.454 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Largest change of a steady quadrant's signal while another is over range, and in the frame after | at most 0.5 | % | 0.3647 | 0.3712 | 0.4019 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Spot position error in the frame after 1000 times full scale, share of half range | at most 2 | % | 0.629 | 0.6731 | 0.7312 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Lowest photodiode, column, clamp or hold node of the over-range quadrant | at least 0 | mV | 26.8 | 32.9 | 39.6 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
 
-The drawn core has its own configuration, with one row on the core alone:
+Each drawn block has its own configuration, with one row on that block alone:
 
 | Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
 |---|---|---|---|---|---|---|---|
 | Quadrant conversion-gain mismatch at the columns of the drawn core, sigma of 40 mismatch runs at 1.62 V (extracted array) | at most 1 | % | 0.0204 | 0.02911 | 0.02911 | tt, ss_cold | extracted core with bias and clamp loads |
 
-Figures printed by the same run and judged by no row:
+| Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
+|---|---|---|---|---|---|---|---|
+| Quadrant conversion-gain mismatch through four drawn clamps alone, read on the bus, sigma of 40 mismatch runs at 1.62 V (extracted clamp) | at most 1 | % | 0.01043 | 0.01384 | 0.01384 | tt, ss_cold | four extracted clamps with buffer and bias loads |
+
+| Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
+|---|---|---|---|---|---|---|---|
+| Phase margin of the drawn buffer as a unity follower into 2 pF, over the clamp output range (extracted buffer) | at least 55 | deg | 72.32 | 78.05 / 77.23 | 81.81 | tt, ss_cold, ss_hot, ff_hot | extracted buffer |
+
+| Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
+|---|---|---|---|---|---|---|---|
+| Phase margin of the drawn bias block's vclamp follower into its decoupling (extracted bias) | at least 55 | deg | 115.5 | 118.5 | 123.2 | tt, ss_cold, ss_hot, ff_hot | extracted bias with clamp loads |
+
+Figures judged by no row, from the earlier CI run at commit b56525c, before the clamps, the buffer
+and the bias block were drawn:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -144,8 +159,9 @@ Figures printed by the same run and judged by no row:
 | Buffer unity-gain frequency at 0.15 V / at vclamp (loop bench) | 10.0 / 11.6 MHz | 11.5 / 11.8 MHz | 7.9 / 9.6 MHz | 4.8 / 11.4 MHz |
 | Pin with en low against the reference slot (frame bench) | 1.26 mV | 0.53 mV | 1.83 mV | 1.56 mV |
 
-The power at tt splits into 0.0151 mW for the kit-cell sequencer and 0.2339 mW for the analog
-chain with its control drivers (power bench). The 40 mismatch samples themselves span -0.037% to
+In the run at cb07e2b the power at tt splits into 0.0151 mW for the kit-cell sequencer and
+0.2337 mW for the analog chain with its control drivers (power bench). In the run at b56525c the
+40 mismatch samples themselves span -0.037% to
 +0.024% of gain mismatch at tt (mean -0.015%) and -0.041% to +0.019% at ss_cold (mean -0.008%),
 and -0.23 to +0.17 mV of offset at tt and -0.17 to +0.11 mV at ss_cold (mismatch bench, per-sample
 post logs of the same run).
@@ -283,13 +299,29 @@ reasons written in flow/constraint.sdc.
 
 ## Layout
 
+Every analog block is drawn by one gdstk script in layout/, and each is clean in Magic and KLayout
+DRC and in netgen LVS in the CI run at commit cb07e2b. Their extractions (capacitance only) are
+simulated in every chain bench.
+
+| Block | Script | Size | Area |
+|---|---|---|---|
+| detector_core | layout/detector_core.py | 106.1 um x 75.6 um | 8015 um2 |
+| cds_clamp (placed four times) | layout/cds_clamp.py | 121.5 um x 212.8 um | 25,851 um2 |
+| output_buffer | layout/output_buffer.py | 67.4 um x 62.3 um | 4195 um2 |
+| bias | layout/bias.py | 143.2 um x 128.7 um | 18,416 um2 |
+
 ![detector_core](detector_core.png)
 
-detector_core (the four quadrants of 64 pnp cells, their reset, gate, follower and floor devices,
-and the column sinks) is drawn by layout/detector_core.py. It is 106.1 um x 75.6 um (8015 um2), and
-clean in Magic and KLayout DRC and in netgen LVS in the CI run at commit b56525c. Its extraction
-(capacitance only) is simulated in every chain bench. The clamps, the buffer and the bias block are
-not drawn yet and are simulated from their schematics with estimated wire loads.
+![cds_clamp](cds_clamp.png)
+
+![output_buffer](output_buffer.png)
+
+![bias](bias.png)
+
+Magic's extraction counts two capacitances that the kit's device models already hold: the n-well
+area capacitance under each pnp cell (about 0.8 fF a cell) and the met4-over-met3 overlap across
+each MIM unit (about 44 fF a unit). The conversion gain on the extraction (1859 uV/fC at tt) is
+therefore below the IP's. The gain without these two terms is not computed yet.
 
 ## Not simulated
 
@@ -303,16 +335,16 @@ not drawn yet and are simulated from their schematics with estimated wire loads.
   the dark frame and the reference slot removes that step, but a ripple within a frame is not
   covered.
 - Noise in time. The noise figure is an estimate from .noise and the sampled kT/C.
-- Layout of the clamps, the buffer and the bias block.
 
 ## Source of the figures
 
 | Figures | Run | Simulated |
 |---|---|---|
-| Electrical table, dark level, over range, model, sequencer | the CI run at commit b56525c, 2026-12-24 | as each table says |
+| Electrical tables, layout areas | the CI run at commit cb07e2b, 2026-12-24 | as each table says |
+| Dark level, over range, model, sequencer sections | the CI run at commit b56525c, 2026-12-24, before the clamps, the buffer and the bias block were drawn | as each section says |
 | Pixel headroom table | `python3 -m model.pixel` | analytic pixel model, no circuit simulation |
 | Thresholds of nfet_01v8 and nfet_01v8_lvt | gm/ID tables in design/gmid/ (`make gmid`) | ngspice sweeps of single devices |
 | Transfer curve | `make datasheet`, transfer bench at every corner | chain, extracted core |
 | Settling, loop gain, noise spectra | `make datasheet`, settle, loop and noise benches at tt | schematic |
 | Frame timing | `make datasheet`, sequencer testbench | RTL in Icarus |
-| Layout pictures | `make layout` (detector_core), `make flow` (sequencer) | drawn core, routed sequencer |
+| Layout pictures | `make layout` (the four analog blocks), `make flow` (sequencer) | drawn blocks, routed sequencer |
