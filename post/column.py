@@ -71,6 +71,20 @@ def net_capacitance(text, nets, cell=CORE):
     return totals
 
 
+def pair_capacitance(text, nets, cell=CORE):
+    """Capacitance between every pair of the given nets in a subcircuit, in farads, by sorted pair."""
+    pairs = {tuple(sorted((a, b))): 0.0 for index, a in enumerate(nets) for b in nets[index + 1:]}
+    for words in subcircuit_lines(text, cell):
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise MeasureError(f"capacitor line too short: {' '.join(words)}")
+        key = tuple(sorted((words[1], words[2])))
+        if key in pairs:
+            pairs[key] += spice_value(words[3])
+    return pairs
+
+
 def report():
     readings = read_run_log([f"col{q}_{level}" for q in QUADRANTS for level in ("reference", "signal")])
     values = gains(readings)
@@ -86,6 +100,12 @@ def report():
     for quadrant in QUADRANTS:
         print_figure(f"pd_cap_q{quadrant}_ff", 1e15 * capacitance[f"pd{quadrant}"], 3)
     print_figure("pd_cap_spread_pct", spread_pct(list(capacitance.values())))
+
+    # coupling between the quadrants' photodiodes, which lets an over-range quadrant move its neighbours
+    coupling = pair_capacitance(netlist.read_text(errors="replace"), [f"pd{q}" for q in QUADRANTS])
+    for (first, second), value in coupling.items():
+        print_figure(f"pd_coupling_{first}_{second}_ff", 1e15 * value, 3)
+    print_figure("pd_coupling_max_ff", 1e15 * max(coupling.values()), 3)
 
 
 def main():

@@ -114,3 +114,30 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert "gain_spread_pct = 1.0000" in out
     assert "pd_cap_q1_ff = 52.100" in out
     assert "pd_cap_spread_pct = 10.0000" in out
+    assert "pd_coupling_pd1_pd2_ff = 0.100" in out
+    assert "pd_coupling_pd3_pd4_ff = 0.000" in out
+    assert "pd_coupling_max_ff = 0.100" in out
+
+
+# PHOTODIODE COUPLING
+
+
+def test_coupling_adds_both_orders_of_a_pair():
+    netlist = NETLIST.replace("Cw5 VDD col1 3e-15", "Cw5 pd2 pd1 3e-16")
+    pairs = column.pair_capacitance(netlist, ["pd1", "pd2"])
+    assert pairs == {("pd1", "pd2"): pytest.approx(4e-16)}
+
+
+def test_coupling_keeps_pairs_apart():
+    netlist = NETLIST.replace("pd1 pd2 col1", "pd1 pd2 pd3 col1").replace("Cw5 VDD col1 3e-15", "Cw5 pd3 pd2 4.1e-16")
+    pairs = column.pair_capacitance(netlist, ["pd1", "pd2", "pd3"])
+    assert pairs[("pd1", "pd2")] == pytest.approx(1e-16)
+    assert pairs[("pd2", "pd3")] == pytest.approx(4.1e-16)
+    assert pairs[("pd1", "pd3")] == 0.0
+
+
+def test_garbled_coupling_fails():
+    with pytest.raises(MeasureError):
+        column.pair_capacitance(NETLIST.replace("1e-16", "tiny"), ["pd1", "pd2"])
+    with pytest.raises(MeasureError):
+        column.pair_capacitance(NETLIST.replace(".ends detector_core", ""), ["pd1", "pd2"])
