@@ -412,6 +412,19 @@ def build():
             canvas.via2(sign * rail_x("VSS"), y)
         attach["VSS"].add(snap(y))
 
+    # QUADRANT SEAMS
+    # The first pd rows of vertically neighbouring quadrants face each other on met1 across the
+    # seam, which coupled pd1 to pd4 and pd2 to pd3 by 0.41 fF. A ground line on met1 over the
+    # shared substrate rings of each seam, tied to them, stands between the rows.
+    canvas.hline(MET1, -edge, edge, 0.0, 0.3)
+    canvas.vline(MET1, 0.0, -edge, edge, 0.3)
+    for k in range(int(2 * edge / 0.5)):
+        position = -edge + 0.25 + k * 0.5
+        if 0.3 < abs(position) < edge - 0.6:
+            canvas.box(MCON, position, 0.0, 0.17)
+            canvas.box(MCON, 0.0, position, 0.17)
+    canvas.box(MCON, 0.0, 0.0, 0.17)
+
     # ARRAY SHIELD
     # A ground line on met2 runs along the top and the bottom edge of the array, so that the column
     # lines below it couple to no photodiode and the upper quadrants see the same edge as the lower ones.
