@@ -250,5 +250,11 @@ Review of the drawn core, the model and the logic
      - medium
      - The extracted core carries Magic's n-well area capacitance on each pd on top of the pnp
        model's junction, and the pd nets of neighbouring quadrants couple by 0.41 fF.
-     - Open. Not started.
-     - none yet.
+     - The first pd rows of vertically neighbouring quadrants faced each other on met1 across the
+       seam. A met1 ground line tied to the shared substrate rings now runs along both seams, and
+       the largest coupling between two pd nets is 0.012 fF. The duplicated n-well term is stated
+       beside the gain in the README and the datasheet. The gain without it is not computed yet, and
+       that part stays open.
+     - column bench (prints every pd pair's coupling, pd_coupling_max_ff 0.410 fF before and 0.012 fF
+       after, `signoff sim` at tt); overrange bench at tt, every block extracted (crosstalk 0.371%
+       before, in the CI run at cb07e2b, and 0.177% after); tests/test_column.py.
