@@ -55,8 +55,9 @@ Pixel and columns
   on the schematic. The first pd rows of the two quadrants faced each other on met1 across the
   seam, 3.3 um apart over the whole row. A met1 ground line over the shared substrate rings of
   both seams, tied to them, now stands between them. The largest pd-to-pd coupling is 0.012 fF,
-  each pd gains 0.5 fF to ground, and the crosstalk at tt falls to 0.177% (column and overrange
-  benches, `signoff sim` at tt, every block extracted).
+  each pd gains 0.5 fF to ground, and the crosstalk falls from 0.36 to 0.40% to 0.18 to 0.27%
+  over the corners (column bench at tt with `signoff sim`, overrange bench in the CI runs at
+  cb07e2b and 0e7f4ba, every block extracted).
 - The column top at ss_cold came out at 0.93 V with the lvt follower at W/L 10/1, and full scale
   left the column only 45 mV (ss_cold) and 30 mV (ss_hot) above the sink's 98% current point.
   The follower is now W/L 20/1, which leaves about 60 mV at both ends.

@@ -256,5 +256,6 @@ Review of the drawn core, the model and the logic
        beside the gain in the README and the datasheet. The gain without it is not computed yet, and
        that part stays open.
      - column bench (prints every pd pair's coupling, pd_coupling_max_ff 0.410 fF before and 0.012 fF
-       after, `signoff sim` at tt); overrange bench at tt, every block extracted (crosstalk 0.371%
-       before, in the CI run at cb07e2b, and 0.177% after); tests/test_column.py.
+       after, `signoff sim` at tt); overrange bench, every block extracted: crosstalk 0.36 to 0.40%
+       over the corners before (CI run at cb07e2b) and 0.18 to 0.27% after (CI run at 0e7f4ba);
+       tests/test_column.py.

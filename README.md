@@ -79,7 +79,7 @@ at every corner (rows overrange_reading, overrange_crosstalk, overrange_recovery
 ## Results
 
 Every figure below comes from the `signoff run` of the last whole CI run (`.ci/run` on a clean
-clone with an empty HOME, 2026-12-24, at commit cb07e2b). All five configurations ended SIGNOFF
+clone with an empty HOME, 2026-12-24, at commit 0e7f4ba). All five configurations ended SIGNOFF
 PASS, and signoff/pending is empty. Every analog block (detector_core, the four clamps, the buffer
 and the bias block) is simulated from its extracted layout (capacitance only) in every chain
 bench, and the kit-cell drivers from their schematics. The wire loads between the blocks are
@@ -91,32 +91,32 @@ were drawn (b56525c).
 Magic's extraction counts two capacitances twice, so the extracted conversion gain is below the
 IP's. The first is the n-well area capacitance under each pnp cell (about 0.8 fF a cell, already
 in the pnp model's junction). The second is the met4-over-met3 overlap across every MIM unit, about
-44 fF a unit, already in the cap_mim_m3_1 device. At tt the transistors give 1859 uV/fC on the
+44 fF a unit, already in the cap_mim_m3_1 device. At tt the transistors give 1856 uV/fC on the
 extraction. The gain without the two terms has not been computed yet. The schematic, which
 holds neither term, read about 479 mV at full scale at tt in the runs before the blocks were
 drawn.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Spot position error, one frame (2% at tt, 5% at every corner) | 1.34% | 1.70% | 1.73% | 1.09% |
-| Linear output swing, 3% point (at least 400 mV at 1.62 V, slow; stretch 500 mV) | 577.7 mV (unjudged) | 536.9 mV | 511.2 mV | not crossed by 1.6 of full scale |
+| Spot position error, one frame (2% at tt, 5% at every corner) | 1.26% | 1.63% | 1.65% | 1.00% |
+| Linear output swing, 3% point (at least 400 mV at 1.62 V, slow; stretch 500 mV) | 578.4 mV (unjudged) | 536.4 mV | 511.8 mV | not crossed by 1.6 of full scale |
 | Deviation from the best straight line (at most 3% of span) | 0.44% | 0.49% | 0.45% | 0.38% |
 | Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.084 mV | 0.063 mV | | |
-| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.010% | 0.009% | | |
+| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.010% | 0.008% | | |
 | Buffer settling to 0.4 mV, rising / falling, level held 1.2 us (at most 200 ns) | 112.2 / 83.7 ns | 108.5 / 94.7 ns | 108.6 / 110.5 ns | 113.7 / 74.3 ns |
-| Dark read noise at the output, estimate from .noise and sampled kT/C (at most 500 uV) | 304.8 uV | 272.6 uV | 331.9 uV | 348.0 uV |
+| Dark read noise at the output, estimate from .noise and sampled kT/C (at most 500 uV) | 304.8 uV | 272.6 uV | 331.8 uV | 348.0 uV |
 | Photon shot noise at full scale / total at full scale (printed, unjudged) | 390.7 / 495.5 uV | 392.2 / 477.6 uV | 379.6 / 504.2 uV | 392.6 / 524.6 uV |
 | Power at 1.8 V (at most 0.3 mW): sequencer 0.0151 mW, chain 0.2337 mW | 0.249 mW | | | |
 | Buffer phase margin at 0.15 V / at vclamp (at least 55 degrees) | 78.1 / 77.2 | 81.8 / 81.6 | 79.8 / 79.5 | 76.4 / 72.3 |
 | vclamp follower phase margin (at least 55 degrees) | 119.1 | 123.8 | 121.0 | 116.0 |
-| Model against transistors on conversion gain (at most 5%) | 0.20% | 0.27% | 0.30% | 0.10% |
-| Conversion gain, model / transistors (unjudged) | 1863 / 1859 uV/fC | 1865 / 1860 uV/fC | 1812 / 1807 uV/fC | 1872 / 1870 uV/fC |
+| Model against transistors on conversion gain (at most 5%) | 0.22% | 0.30% | 0.32% | 0.12% |
+| Conversion gain, model / transistors (unjudged) | 1860 / 1856 uV/fC | 1863 / 1858 uV/fC | 1810 / 1804 uV/fC | 1869 / 1867 uV/fC |
 | Dark-signal shift over 5 us (stretch, at most 2 mV at 85 C) | | | 1.13 mV | 1.32 mV |
-| Over-range quadrant at 10 to 1000 times full scale, against its full-scale signal (at least 1) | 1.32 | 1.19 | 1.22 | 1.45 |
-| Largest change of a steady quadrant while another is over range, that frame and the next (at most 0.5%) | 0.37% | 0.37% | 0.40% | 0.36% |
-| Spot position error in the frame after 1000 times full scale (at most 2%) | 0.67% | 0.73% | 0.69% | 0.63% |
-| Lowest pd, column, X or H node of the over-range quadrant (at least 0 mV) | 32.9 mV | 39.6 mV | 39.5 mV | 26.8 mV |
-| Dark level, reference minus quadrant slot with no light (printed, unjudged) | 4.75 mV | 4.18 mV | 6.41 mV | 6.12 mV |
+| Over-range quadrant at 10 to 1000 times full scale, against its full-scale signal (at least 1) | 1.32 | 1.19 | 1.22 | 1.46 |
+| Largest change of a steady quadrant while another is over range, that frame and the next (at most 0.5%) | 0.18% | 0.21% | 0.27% | 0.24% |
+| Spot position error in the frame after 1000 times full scale (at most 2%) | 0.61% | 0.67% | 0.63% | 0.56% |
+| Lowest pd, column, X or H node of the over-range quadrant (at least 0 mV) | 33.0 mV | 39.4 mV | 39.3 mV | 27.0 mV |
+| Dark level, reference minus quadrant slot with no light (printed, unjudged) | 4.74 mV | 4.17 mV | 6.40 mV | 6.12 mV |
 | Pin with en low against the reference slot (printed, unjudged) | 1.33 mV | 0.47 mV | 1.87 mV | 1.69 mV |
 
 The settle bench holds each level for 1.2 us and judges the last exit from the 0.4 mV band over
@@ -130,14 +130,14 @@ Each drawn block is also signed off alone, on its extraction, in the same CI run
 
 | Block (configuration) | Area | Row (limit) | Figure | Planted fault |
 |---|---|---|---|---|
-| detector_core | 8015 um2 | quadrant gain mismatch at the columns, sigma of 40 at 1.62 V (at most 1%) | 0.029% tt, 0.020% ss_cold | column rails mirrored, caught by lvs |
+| detector_core | 8015 um2 | quadrant gain mismatch at the columns, sigma of 40 at 1.62 V (at most 1%) | 0.029% tt, 0.0205% ss_cold | column rails mirrored, caught by lvs |
 | cds_clamp | 25,851 um2 | gain mismatch through four clamps on the bus, sigma of 40 at 1.62 V (at most 1%) | 0.0138% tt, 0.0104% ss_cold | hold capacitor's bottom plate on the column, caught by lvs |
 | output_buffer | 4,195 um2 | phase margin at 0.15 V / at vclamp (at least 55 degrees) | 78.1 / 77.2 tt, 81.8 / 81.7 ss_cold, 79.8 / 79.5 ss_hot, 76.4 / 72.3 ff_hot | Miller capacitor on VSS, caught by buffer_phase_margin |
 | bias | 18,416 um2 | vclamp follower phase margin (at least 55 degrees) | 118.5 tt, 123.2 ss_cold, 120.5 ss_hot, 115.5 ff_hot | none |
 
 The model bench also prints the model's deviation from the line (0.45% at tt, the same as on
-transistors), its dark level (4.99 mV against 4.75 mV), its noise from sampled kT/C and shot noise
-(60 uV dark, 345 uV at full scale, an estimate) and its gain-mismatch sigma from the modelled
+transistors), its dark level (4.98 mV against 4.75 mV), its noise from sampled kT/C and shot noise
+(60 uV dark, 344 uV at full scale, an estimate) and its gain-mismatch sigma from the modelled
 sources (0.0048% at tt, about half of the mismatch bench's figure). Its clamp bench hangs the three
 other clamps on the bus, as the top does.
 
@@ -189,8 +189,8 @@ Python packages when they are missing, and stops with one line naming a missing 
 
 With every analog block extracted, one whole-chain frame (8.7 us) costs about 10.7 CPU seconds
 at tt: the frame bench's 67.7 us took 83 CPU seconds in one `signoff sim` run on an otherwise
-idle machine. The last whole CI run (`.ci/run` on a clean clone at cb07e2b with an empty HOME,
-8 cores, 2026-12-24) took 23.1 minutes (1387 s), against 13.1 minutes before the blocks were
+idle machine. The last whole CI run (`.ci/run` on a clean clone at 0e7f4ba with an empty HOME,
+8 cores, 2026-12-24) took 23.8 minutes (1427 s), against 13.1 minutes before the blocks were
 drawn. The clamp's 80 mismatch runs on its extraction take about four minutes of that, and the
 chain benches on the extracted blocks the rest of the rise. The power bench, whose kit-cell
 sequencer runs at transistor level, is the longest single run (508 s before the blocks were

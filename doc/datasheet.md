@@ -89,7 +89,7 @@ and a follower fitted to the kit's model), not from a circuit simulation.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run at commit cb07e2b (`.ci/run` on a clean clone with an
+Every figure below comes from the CI run at commit 0e7f4ba (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-24), which ran `signoff run` whole on signoff/warpquad.toml and on the four
 configurations of the drawn blocks, and ended SIGNOFF PASS on all five. The tables were printed
 by doc/electrical_table.py from that run's values. Minimum and maximum span the corners of each
@@ -107,35 +107,35 @@ noise. At full scale the photon shot noise adds 380 to 393 uV, for a total of 47
 
 | Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
 |---|---|---|---|---|---|---|---|
-| Linear output swing at 1.62 V, slow, -20 C and 85 C (extracted array) | at least 400 | mV | 511.1 |  | 536.9 | ss_cold, ss_hot | chain, every block extracted |
-| Deviation from the best straight line of output against integrated charge, share of span | at most 3 | % | 0.375 | 0.4406 | 0.4925 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
-| Quadrant offset after double sampling, before trim, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 3 | mV | 0.06332 | 0.08376 | 0.08376 | tt, ss_cold | chain, every block extracted |
-| Quadrant conversion-gain mismatch, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 1 | % | 0.008595 | 0.01016 | 0.01016 | tt, ss_cold | chain, every block extracted |
+| Linear output swing at 1.62 V, slow, -20 C and 85 C (extracted array) | at least 400 | mV | 511.8 |  | 536.4 | ss_cold, ss_hot | chain, every block extracted |
+| Deviation from the best straight line of output against integrated charge, share of span | at most 3 | % | 0.3752 | 0.4387 | 0.4897 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Quadrant offset after double sampling, before trim, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 3 | mV | 0.06306 | 0.08427 | 0.08427 | tt, ss_cold | chain, every block extracted |
+| Quadrant conversion-gain mismatch, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 1 | % | 0.008422 | 0.009905 | 0.009905 | tt, ss_cold | chain, every block extracted |
 | Buffer settling to 0.1% of a 400 mV step into 2 pF | at most 200 | ns | 74.31 | 112.2 / 83.74 | 113.7 | tt, ss_cold, ss_hot, ff_hot | extracted clamps, buffer and bias |
 | Output noise, estimate from .noise plus sampling kTC | at most 500 | uV | 272.6 | 304.8 | 348 | tt, ss_cold, ss_hot, ff_hot | extracted blocks, .noise estimate |
 | Power at 1.8 V, typical, 27 C | at most 0.3 | mW | 0.2488 | 0.2488 | 0.2488 | tt | chain, every block extracted, kit-cell sequencer |
-| Spot position error of one frame, share of half range, typical corner | at most 2 | % | 1.337 | 1.337 | 1.337 | tt | chain, every block extracted |
-| Spot position error of one frame, share of half range | at most 5 | % | 1.093 | 1.337 | 1.732 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Spot position error of one frame, share of half range, typical corner | at most 2 | % | 1.257 | 1.257 | 1.257 | tt | chain, every block extracted |
+| Spot position error of one frame, share of half range | at most 5 | % | 1.001 | 1.257 | 1.653 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
 | Output buffer phase margin into 2 pF over the clamp output range | at least 55 | deg | 72.32 | 78.05 / 77.23 | 81.81 | tt, ss_cold, ss_hot, ff_hot | extracted buffer |
 | Clamp reference buffer phase margin into its decoupling | at least 55 | deg | 116 | 119.1 | 123.8 | tt, ss_cold, ss_hot, ff_hot | extracted bias with clamp loads |
-| Model against transistors on conversion gain | at most 5 | % | 0.096 | 0.195 | 0.2982 | tt, ss_cold, ss_hot, ff_hot | model against the chain, every block extracted |
+| Model against transistors on conversion gain | at most 5 | % | 0.1179 | 0.2229 | 0.318 | tt, ss_cold, ss_hot, ff_hot | model against the chain, every block extracted |
 | Sequencer self-checking bench, failed checks | at most 0 |  | 0 | 0 | 0 | none (logic) | RTL and kit-cell netlist in Icarus |
 | Sequencer reset test in Icarus, unknown outputs after reset | at most 0 |  | 0 | 0 | 0 | none (logic) | RTL and kit-cell netlist in Icarus |
 | Sequencer through the stock flow, routing and antenna violations | at most 0 |  | 0 | 0 | 0 | the flow's slow and fast Liberty | OpenROAD, routed |
 | Sequencer worst setup or hold slack at the slow corner with 5% derate | at least 0 | ns | 0.7801 | 0.7801 | 0.7801 | the flow's slow and fast Liberty | OpenROAD, routed |
 | Sequencer worst setup or hold slack at the fast corner with 5% derate | at least 0 | ns | 0.1956 | 0.1956 | 0.1956 | the flow's slow and fast Liberty | OpenROAD, routed |
-| Dark-signal shift over 5 us at 85 C | at most 2 (stretch) | mV | 1.133 |  | 1.321 | ss_hot, ff_hot | chain, every block extracted |
-| Linear output swing at 1.62 V, slow, both temperature ends | at least 500 (stretch) | mV | 511.1 |  | 536.9 | ss_cold, ss_hot | chain, every block extracted |
-| Quadrant lit at 10, 100 and 1000 times full scale against its own full-scale signal | at least 1 |  | 1.19 | 1.319 | 1.454 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
-| Largest change of a steady quadrant's signal while another is over range, and in the frame after | at most 0.5 | % | 0.3647 | 0.3712 | 0.4019 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
-| Spot position error in the frame after 1000 times full scale, share of half range | at most 2 | % | 0.629 | 0.6731 | 0.7312 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
-| Lowest photodiode, column, clamp or hold node of the over-range quadrant | at least 0 | mV | 26.8 | 32.9 | 39.6 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Dark-signal shift over 5 us at 85 C | at most 2 (stretch) | mV | 1.13 |  | 1.317 | ss_hot, ff_hot | chain, every block extracted |
+| Linear output swing at 1.62 V, slow, both temperature ends | at least 500 (stretch) | mV | 511.8 |  | 536.4 | ss_cold, ss_hot | chain, every block extracted |
+| Quadrant lit at 10, 100 and 1000 times full scale against its own full-scale signal | at least 1 |  | 1.192 | 1.322 | 1.457 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Largest change of a steady quadrant's signal while another is over range, and in the frame after | at most 0.5 | % | 0.1773 | 0.1773 | 0.2733 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Spot position error in the frame after 1000 times full scale, share of half range | at most 2 | % | 0.56 | 0.6081 | 0.6663 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Lowest photodiode, column, clamp or hold node of the over-range quadrant | at least 0 | mV | 27 | 33 | 39.4 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
 
 Each drawn block has its own configuration, with one row on that block alone:
 
 | Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
 |---|---|---|---|---|---|---|---|
-| Quadrant conversion-gain mismatch at the columns of the drawn core, sigma of 40 mismatch runs at 1.62 V (extracted array) | at most 1 | % | 0.0204 | 0.02911 | 0.02911 | tt, ss_cold | extracted core with bias and clamp loads |
+| Quadrant conversion-gain mismatch at the columns of the drawn core, sigma of 40 mismatch runs at 1.62 V (extracted array) | at most 1 | % | 0.02047 | 0.02921 | 0.02921 | tt, ss_cold | extracted core with bias and clamp loads |
 
 | Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
 |---|---|---|---|---|---|---|---|
@@ -159,7 +159,7 @@ and the bias block were drawn:
 | Buffer unity-gain frequency at 0.15 V / at vclamp (loop bench) | 10.0 / 11.6 MHz | 11.5 / 11.8 MHz | 7.9 / 9.6 MHz | 4.8 / 11.4 MHz |
 | Pin with en low against the reference slot (frame bench) | 1.26 mV | 0.53 mV | 1.83 mV | 1.56 mV |
 
-In the run at cb07e2b the power at tt splits into 0.0151 mW for the kit-cell sequencer and
+In the run at 0e7f4ba the power at tt splits into 0.0151 mW for the kit-cell sequencer and
 0.2337 mW for the analog chain with its control drivers (power bench). In the run at b56525c the
 40 mismatch samples themselves span -0.037% to
 +0.024% of gain mismatch at tt (mean -0.015%) and -0.041% to +0.019% at ss_cold (mean -0.008%),
@@ -300,7 +300,7 @@ reasons written in flow/constraint.sdc.
 ## Layout
 
 Every analog block is drawn by one gdstk script in layout/, and each is clean in Magic and KLayout
-DRC and in netgen LVS in the CI run at commit cb07e2b. Their extractions (capacitance only) are
+DRC and in netgen LVS in the CI run at commit 0e7f4ba. Their extractions (capacitance only) are
 simulated in every chain bench.
 
 | Block | Script | Size | Area |
@@ -320,7 +320,7 @@ simulated in every chain bench.
 
 Magic's extraction counts two capacitances that the kit's device models already hold: the n-well
 area capacitance under each pnp cell (about 0.8 fF a cell) and the met4-over-met3 overlap across
-each MIM unit (about 44 fF a unit). The conversion gain on the extraction (1859 uV/fC at tt) is
+each MIM unit (about 44 fF a unit). The conversion gain on the extraction (1856 uV/fC at tt) is
 therefore below the IP's. The gain without these two terms is not computed yet.
 
 ## Not simulated
@@ -340,7 +340,7 @@ therefore below the IP's. The gain without these two terms is not computed yet.
 
 | Figures | Run | Simulated |
 |---|---|---|
-| Electrical tables, layout areas | the CI run at commit cb07e2b, 2026-12-24 | as each table says |
+| Electrical tables, layout areas | the CI run at commit 0e7f4ba, 2026-12-24 | as each table says |
 | Dark level, over range, model, sequencer sections | the CI run at commit b56525c, 2026-12-24, before the clamps, the buffer and the bias block were drawn | as each section says |
 | Pixel headroom table | `python3 -m model.pixel` | analytic pixel model, no circuit simulation |
 | Thresholds of nfet_01v8 and nfet_01v8_lvt | gm/ID tables in design/gmid/ (`make gmid`) | ngspice sweeps of single devices |
