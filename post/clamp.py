@@ -2,7 +2,7 @@
 
 import sys
 
-from post.measures import print_figure, read_run_log, run_post
+from post.measures import gain_mismatch_pct, print_figure, read_run_log, run_post
 
 QUADRANTS = (1, 2, 3, 4)
 
@@ -23,12 +23,6 @@ def gains(readings):
     if min(result) <= 0:
         raise ValueError(f"a quadrant shows no signal: {result}")
     return result
-
-
-def gain_mismatch_pct(values):
-    """100 (G1 / mean(G2, G3, G4) - 1), signed."""
-    first, *others = values
-    return 100.0 * (first / (sum(others) / len(others)) - 1.0)
 
 
 def measure_names():

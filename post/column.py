@@ -2,7 +2,8 @@
 
 import sys
 
-from post.measures import MeasureError, print_figure, read_run_log, run_folder, run_post, spice_value
+from post.measures import (MeasureError, gain_mismatch_pct, print_figure, read_run_log, run_folder, run_post,
+                           spice_value)
 
 QUADRANTS = (1, 2, 3, 4)
 CORE = "detector_core"
@@ -14,12 +15,6 @@ def gains(readings):
     if min(result) <= 0:
         raise ValueError(f"a column shows no signal: {result}")
     return result
-
-
-def gain_mismatch_pct(values):
-    """100 (G1 / mean(G2, G3, G4) - 1), signed."""
-    first, *others = values
-    return 100.0 * (first / (sum(others) / len(others)) - 1.0)
 
 
 def spread_pct(values):

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
@@ -56,6 +58,31 @@ def full_scale_charge(text):
         return values["ifs"] * (values["cycle_sample"] - values["cycle_reference"]) * values["tclk"]
     except KeyError as error:
         raise MeasureError(f"frame timing lacks {error}") from error
+
+
+def read_curve(path, minimum_rows):
+    """x and y of a two-column ngspice wrdata file, with x strictly rising and y finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    if path.stat().st_size == 0:
+        raise MeasureError(f"{path} is empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if data.shape[0] < minimum_rows or data.shape[1] != 2:
+        raise MeasureError(f"{path}: expected two columns of at least {minimum_rows} points, got {data.shape}")
+    x, y = data[:, 0], data[:, 1]
+    if np.any(np.diff(x) <= 0) or not np.all(np.isfinite(y)):
+        raise MeasureError(f"{path}: first column not rising or values not finite")
+    return x, y
+
+
+def gain_mismatch_pct(values):
+    """100 (G1 / mean(G2, G3, G4) - 1), signed."""
+    first, *others = values
+    return 100.0 * (first / (sum(others) / len(others)) - 1.0)
 
 
 def run_folder():

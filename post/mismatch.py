@@ -2,6 +2,7 @@
 
 import sys
 
+from post.measures import gain_mismatch_pct as mismatch_of_gains
 from post.measures import print_figure, read_run_log, run_post
 
 QUADRANTS = (1, 2, 3, 4)
@@ -26,9 +27,8 @@ def gains(readings):
 
 
 def gain_mismatch_pct(readings):
-    """100 (G1 / mean(G2, G3, G4) - 1), signed."""
-    first, *others = gains(readings)
-    return 100.0 * (first / (sum(others) / len(others)) - 1.0)
+    """100 (G1 / mean(G2, G3, G4) - 1), signed, from the slot readings."""
+    return mismatch_of_gains(gains(readings))
 
 
 def measure_names():

@@ -22,7 +22,8 @@ from pathlib import Path
 import numpy as np
 
 from model import pixel
-from post.measures import MeasureError, full_scale_charge, print_figure, read_run_log, run_folder, run_post
+from post.measures import (MeasureError, full_scale_charge, print_figure, read_curve, read_run_log, run_folder,
+                           run_post)
 
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (1.0, 1e9)        # the deck's .noise sweep
@@ -54,20 +55,9 @@ INTERVALS_S = {
 
 def read_spectrum(path):
     """Frequency and output noise density (V/sqrt(Hz)) from an ngspice wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    if path.stat().st_size == 0:
-        raise MeasureError(f"{path} is empty")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if data.shape[0] < 10 or data.shape[1] != 2:
-        raise MeasureError(f"{path}: expected two columns of at least 10 points, got {data.shape}")
-    frequency, density = data[:, 0], data[:, 1]
-    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
-        raise MeasureError(f"{path}: frequencies not rising or densities not finite and positive")
+    frequency, density = read_curve(path, 10)
+    if np.any(density < 0):
+        raise MeasureError(f"{path}: densities not positive")
     if frequency[0] > BAND_HZ[0] * 1.001 or frequency[-1] < BAND_HZ[1] * 0.999:
         raise MeasureError(f"{path}: covers {frequency[0]:g} to {frequency[-1]:g} Hz, "
                            f"not {BAND_HZ[0]:g} to {BAND_HZ[1]:g} Hz")

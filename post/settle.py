@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from post.measures import MeasureError, print_figure, run_folder, run_post
+from post.measures import MeasureError, print_figure, read_curve, run_folder, run_post
 
 BAND_V = 0.4e-3             # 0.1% of a 400 mV step
 MIN_STEP_V = 0.3            # a smaller step means the bench did not move the bus
@@ -17,22 +17,6 @@ FALL_EDGE_S = 1700e-9
 RISE_EDGE_S = 2900e-9
 HOLD_S = 1200e-9
 STEPS = {"rise": (RISE_EDGE_S, RISE_EDGE_S + HOLD_S), "fall": (FALL_EDGE_S, RISE_EDGE_S)}
-
-
-def read_waveform(path):
-    """Time and v(out) from the wrdata file of the run."""
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if data.shape[0] < 100 or data.shape[1] != 2:
-        raise MeasureError(f"{path}: expected two columns of at least 100 points, got {data.shape}")
-    time, out = data[:, 0], data[:, 1]
-    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(out)):
-        raise MeasureError(f"{path}: time not rising or values not finite")
-    return time, out
 
 
 def settling_time(time, out, edge, end):
@@ -63,7 +47,7 @@ def settling_time(time, out, edge, end):
 
 
 def report():
-    time, out = read_waveform(run_folder() / "settle_out")
+    time, out = read_curve(run_folder() / "settle_out", 100)
     for name, (edge, end) in STEPS.items():
         settle, step = settling_time(time, out, edge, end)
         if name == "fall" and step > 0 or name == "rise" and step < 0:
