@@ -5,33 +5,12 @@ from pathlib import Path
 
 import gdstk
 
-# LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLYRES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-RPM = (86, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
-LABEL = {MET3: (70, 5)}
+import kit
+from kit import (CAPM, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, POLY_RES,
+                 PSDM, RPM, TAP, VIA3)
 
 # MOS RULES
 SD = 0.34  # source and drain region between gates
-CUT_PITCH = 0.36
 GAP = 0.35  # diffusion to gate bar, leaves 0.21 to the fingers of the other bar
 BAR = 0.37
 PAD = 0.5  # diffusion end to gate contact
@@ -63,75 +42,18 @@ RAILS = ["VSS", "VDD", "ibias", "vbn", "vcn", "vbp", "clamp", "clamp_b", "vfloor
          "vdiv", "vsense", "vclamp", "fold", "tail", "vcn_mid"]
 PORTS = ["VDD", "VSS", "ibias", "clamp", "vbn", "vcn", "vbp", "vclamp", "vfloor", "vsense"]
 RAIL_PITCH = 1.0
-RAIL = 0.5
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Canvas:
+class Canvas(kit.Canvas):
     def __init__(self, cell):
-        self.cell = cell
+        super().__init__(cell)
         self.attach = []  # (net, y, x) where a met2 line leaves for its rail
         self.drops = []  # (net, y, x) where a met4 line leaves for its rail
-
-    def rect(self, layer, x0, y0, x1, y1):
-        xa, xb = sorted((snap(x0), snap(x1)))
-        ya, yb = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((xa, ya), (xb, yb), layer=layer[0], datatype=layer[1]))
-
-    def box(self, layer, x, y, width, height=None):
-        height = width if height is None else height
-        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def label(self, text, layer, x, y):
-        number, kind = LABEL[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
-
-    def hline(self, layer, xa, xb, y, width=0.32):
-        self.rect(layer, min(xa, xb), y - width / 2, max(xa, xb), y + width / 2)
-
-    def vline(self, layer, x, ya, yb, width=RAIL):
-        self.rect(layer, x - width / 2, min(ya, yb), x + width / 2, max(ya, yb))
-
-    # VIA STACKS
-    def mcon(self, x, y):
-        self.box(MCON, x, y, 0.17)
-        self.box(LI, x, y, 0.33)
-        self.box(MET1, x, y, 0.32)
-
-    def via1(self, x, y):
-        self.box(VIA1, x, y, 0.15)
-        self.box(MET1, x, y, 0.32)
-        self.box(MET2, x, y, 0.32)
-
-    def via2(self, x, y):
-        self.box(VIA2, x, y, 0.2)
-        self.box(MET2, x, y, 0.37)
-        self.box(MET3, x, y, 0.4)
 
     def via3(self, x, y):
         self.box(VIA3, x, y, 0.2)
         self.box(MET3, x, y, 0.4)
         self.box(MET4, x, y, 0.4)
-
-    def poly_contact(self, x, y):
-        self.box(POLY, x, y, 0.37)
-        self.box(LICON, x, y, 0.17)
-        self.box(NPC, x, y, 0.37)
-        self.mcon(x, y)
-        self.via1(x, y)
-
-    def cuts(self, x, ya, yb):
-        """Licon and mcon column centred on x, inside ya..yb of diffusion."""
-        count = max(1, int((yb - ya - 0.12 - 0.17) / CUT_PITCH + 1e-9) + 1)
-        span = (count - 1) * CUT_PITCH + 0.17
-        first = ya + (yb - ya - span) / 2 + 0.085
-        for k in range(count):
-            self.box(LICON, x, first + k * CUT_PITCH, 0.17)
-            self.box(MCON, x, first + k * CUT_PITCH, 0.17)
-        return first - 0.085, first + span - 0.085
 
     # TRANSISTOR STRIP
     def strip(self, x0, y0, width, fingers, regions, sides, kind, lvt=False):
@@ -220,7 +142,7 @@ class Canvas:
     def resistor(self, x, y, length):
         """Body from y to y + length, heads below and above."""
         self.rect(POLY, x - 0.175, y - HEAD, x + 0.175, y + length + HEAD)
-        self.rect(POLYRES, x - 0.175, y, x + 0.175, y + length)
+        self.rect(POLY_RES, x - 0.175, y, x + 0.175, y + length)
         for base, direction in ((y, -1), (y + length, 1)):
             self.rect(LICON, x - 0.095, base, x + 0.095, base + direction * 2.0)
             self.rect(LI, x - 0.175, base - direction * 0.08, x + 0.175, base + direction * HEAD)

@@ -5,29 +5,9 @@ from pathlib import Path
 
 import gdstk
 
-# LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLY_RES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-RPM = (86, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
-LABEL = {MET2: (69, 5), MET3: (70, 5)}
+import kit
+from kit import (CAPM, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, POLY_RES,
+                 PSDM, RPM, TAP, VIA3)
 
 # UNIT CAPACITOR
 CAP = 22.2  # capm side, 1 pF
@@ -98,42 +78,7 @@ RES_BODY = 15.0
 RES_HEAD = 2.08
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Canvas:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def rect(self, layer, x0, y0, x1, y1):
-        xa, xb = sorted((snap(x0), snap(x1)))
-        ya, yb = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((xa, ya), (xb, yb), layer=layer[0], datatype=layer[1]))
-
-    def box(self, layer, x, y, width, height=None):
-        height = width if height is None else height
-        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def label(self, text, layer, x, y):
-        number, kind = LABEL[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
-
-    def mcon(self, x, y):
-        self.box(MCON, x, y, 0.17)
-        self.box(LI, x, y, 0.33)
-        self.box(MET1, x, y, 0.32)
-
-    def via1(self, x, y):
-        self.box(VIA1, x, y, 0.15)
-        self.box(MET1, x, y, 0.32)
-        self.box(MET2, x, y, 0.32)
-
-    def via2(self, x, y):
-        self.box(VIA2, x, y, 0.2)
-        self.box(MET2, x, y, 0.37)
-        self.box(MET3, x, y, 0.4)
-
+class Canvas(kit.Canvas):
     def via3_array(self, x, y, columns, rows, pitch=0.4):
         for column in range(columns):
             for row in range(rows):

@@ -6,6 +6,10 @@ from pathlib import Path
 
 import gdstk
 
+import kit
+from kit import (CUT_PITCH, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, TAP,
+                 snap)
+
 # DEVICE SIZES
 FOLLOWER_W, FOLLOWER_L, FOLLOWER_NF = 20.0, 1.0, 4
 COL_FLOOR_W, COL_FLOOR_L, COL_FLOOR_NF = 20.0, 1.0, 4
@@ -16,25 +20,6 @@ SINK_W, SINK_L = 2.0, 4.0
 CASCODE_W, CASCODE_L = 2.0, 1.0
 DIODES = 8  # cells per side of a quadrant
 
-# LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-
 PNP_NAME = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 PNP_GDS = "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/" + PNP_NAME + ".gds"
 PNP_PITCH = 3.72  # outline of the kit cell, rings abut
@@ -42,11 +27,8 @@ PNP_OFFSET = 0.13  # outline corner in the kit cell
 
 # RULE-DRIVEN DIMENSIONS
 SD = 0.34  # source and drain region between gates
-CUT_PITCH = 0.36
 GAP = 0.30  # diffusion to gate bar
 BAR = 0.37  # gate bar height
-LINE = 0.32  # met2 line width
-RAIL = 0.5  # met3 rail width
 RING = 0.4  # guard ring tap width
 
 # FLOOR PLAN
@@ -58,70 +40,8 @@ RAIL_PITCH = 1.0
 RAILS = ["col_top", "col_bottom", "vfloor", "gateb", "rstb", "VDD", "VSS"]
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Canvas:
+class Canvas(kit.Canvas):
     """Draws into the top cell through a mirror, so that every quadrant is an exact image of Q1."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.sx = 1
-        self.sy = 1
-
-    def rect(self, layer, x0, y0, x1, y1):
-        xa, xb = sorted((snap(self.sx * x0), snap(self.sx * x1)))
-        ya, yb = sorted((snap(self.sy * y0), snap(self.sy * y1)))
-        self.cell.add(gdstk.rectangle((xa, ya), (xb, yb), layer=layer[0], datatype=layer[1]))
-
-    def box(self, layer, x, y, width, height=None):
-        height = width if height is None else height
-        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def label(self, text, layer, x, y):
-        number, kind = LABEL[layer]
-        self.cell.add(gdstk.Label(text, (snap(self.sx * x), snap(self.sy * y)), layer=number, texttype=kind))
-
-    def hline(self, layer, xa, xb, y, width=LINE):
-        self.rect(layer, min(xa, xb), y - width / 2, max(xa, xb), y + width / 2)
-
-    def vline(self, layer, x, ya, yb, width=RAIL):
-        self.rect(layer, x - width / 2, min(ya, yb), x + width / 2, max(ya, yb))
-
-    # VIA STACKS
-    def mcon(self, x, y):
-        self.box(MCON, x, y, 0.17)
-        self.box(LI, x, y, 0.33)
-        self.box(MET1, x, y, 0.32)
-
-    def via1(self, x, y):
-        self.box(VIA1, x, y, 0.15)
-        self.box(MET1, x, y, 0.32)
-        self.box(MET2, x, y, 0.32)
-
-    def via2(self, x, y):
-        self.box(VIA2, x, y, 0.2)
-        self.box(MET2, x, y, 0.37)
-        self.box(MET3, x, y, 0.4)
-
-    def poly_contact(self, x, y, via=True):
-        self.box(POLY, x, y, 0.37)
-        self.box(LICON, x, y, 0.17)
-        self.box(NPC, x, y, 0.37)
-        self.mcon(x, y)
-        if via:
-            self.via1(x, y)
-
-    def cuts(self, x, ya, yb):
-        """Licon and mcon column centred on x, inside ya..yb of diffusion."""
-        count = max(1, int((yb - ya - 0.12 - 0.17) / CUT_PITCH + 1e-9) + 1)
-        span = (count - 1) * CUT_PITCH + 0.17
-        first = ya + (yb - ya - span) / 2 + 0.085
-        for k in range(count):
-            self.box(LICON, x, first + k * CUT_PITCH, 0.17)
-            self.box(MCON, x, first + k * CUT_PITCH, 0.17)
-        return first - 0.085, first + span - 0.085
 
     def row_cuts(self, xa, xb, y):
         """Licon and mcon row centred on y, inside xa..xb of diffusion or tap."""

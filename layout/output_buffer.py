@@ -5,33 +5,12 @@ from pathlib import Path
 
 import gdstk
 
-# LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLY_RES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-RPM = (86, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+import kit
+from kit import (CAPM, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, POLY_RES,
+                 PSDM, RPM, TAP, VIA2, VIA3)
 
 # RULE-DRIVEN DIMENSIONS
 SD = 0.34  # source and drain region between gates
-CUT_PITCH = 0.36
 PAD = 0.40  # gate contact centre beyond the diffusion
 TRACK = 0.32  # met2 track width
 RAIL = 0.4  # met3 rail width
@@ -72,39 +51,10 @@ VDD_RAIL, OUT_RAIL, SUPPLY_RAIL = 17.3, 36.1, -6.0
 GROUND_Y = 4.4
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Canvas:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def rect(self, layer, x0, y0, x1, y1):
-        xa, xb = sorted((snap(x0), snap(x1)))
-        ya, yb = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((xa, ya), (xb, yb), layer=layer[0], datatype=layer[1]))
-
-    def box(self, layer, x, y, width, height=None):
-        height = width if height is None else height
-        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def label(self, text, layer, x, y):
-        number, kind = LABEL[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
-
-    def hline(self, layer, xa, xb, y, width=TRACK):
-        self.rect(layer, min(xa, xb), y - width / 2, max(xa, xb), y + width / 2)
-
-    def vline(self, layer, x, ya, yb, width=RAIL):
-        self.rect(layer, x - width / 2, min(ya, yb), x + width / 2, max(ya, yb))
+class Canvas(kit.Canvas):
+    rail = RAIL
 
     # VIAS
-    def via1(self, x, y):
-        self.box(VIA1, x, y, 0.15)
-        self.box(MET1, x, y, 0.32)
-        self.box(MET2, x, y, 0.32)
-
     def via2(self, x, y):
         self.box(VIA2, x, y, 0.2)
         self.box(MET2, x, y, 0.37)
@@ -121,16 +71,6 @@ class Canvas:
         self.via2(x, y)
         if top == MET4:
             self.via3(x, y)
-
-    def cuts(self, x, ya, yb):
-        """Licon and mcon column centred on x, inside ya..yb of diffusion."""
-        count = max(1, int((yb - ya - 0.12 - 0.17) / CUT_PITCH + 1e-9) + 1)
-        span = (count - 1) * CUT_PITCH + 0.17
-        first = ya + (yb - ya - span) / 2 + 0.085
-        for k in range(count):
-            self.box(LICON, x, first + k * CUT_PITCH, 0.17)
-            self.box(MCON, x, first + k * CUT_PITCH, 0.17)
-        return first - 0.085, first + span - 0.085
 
     # GUARD RING
     def ring(self, xa, ya, xb, yb, kind, skip=()):

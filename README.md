@@ -201,7 +201,7 @@ drawn). The OpenROAD flow takes about 90 s on two cores.
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a file: pixel_array, column_sinks, detector_core, cds_clamp, output_buffer, bias and the analog top warpquad |
-| layout/ | one gdstk script a drawn block (detector_core, cds_clamp, output_buffer, bias) and the script that renders their pictures |
+| layout/ | one gdstk script a drawn block (detector_core, cds_clamp, output_buffer, bias), the kit's layers and via stacks that they share (kit.py), and the script that renders their pictures |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | tb/ | the sequencer's self-checking testbench and reset test (Icarus) |
 | flow/ | synthesis of the sequencer to sky130_fd_sc_hd and the netlist conversion for ngspice, and its stock OpenROAD flow (openroad.sh, config.mk, constraint.sdc) |
