@@ -116,6 +116,16 @@ Clamp and bias
 - KLayout's npc.2 rule failed between the NAND's two gate contacts at 0.6 um pitch. One npc
   shape now covers all gate contacts of a device.
 
+- The loop and vref benches instanced the subcircuits inside the buffer and the bias block
+  (buffer_amp, vref_ota), which a flat extraction does not hold, so neither could run on a drawn
+  block. The bias block gives its follower's sense input a port of its own (vsense, tied to vclamp
+  in the top), and the vref bench opens the loop there. The loop bench takes the loop gain from
+  the closed buffer cell as H/(1-H).
+- The noise bench's capacitance fixture first ran its AC analyses before the noise analyses, and
+  the noise plots changed names (setplot noise1 found nothing). ngspice also keeps a vector only
+  in the plot that made it. The fixture now runs last and hands its figures between analyses as
+  shell variables.
+
 Output buffer
 -------------
 

@@ -107,8 +107,8 @@ each failing case, its severity, the fix and the test or run in this project tha
      - medium
      - The plan gave no CPU cost per frame.
      - One frame costs at most 20 CPU seconds at ss_cold, recorded in the README.
-     - README (frame bench at ss_cold in the last CI run, 5.9 CPU s a frame under the full
-       load of CI), and the CI time recorded there (13.1 minutes).
+     - README (frame bench at ss_cold with every block extracted, 11.5 CPU s a frame, `signoff
+       sim` beside a CI run), and the CI time recorded there (23.8 minutes).
    * - S1
      - high
      - With en low the columns sit at 0 V. When en rises, Cc must return 5.1 pC through the
@@ -190,7 +190,8 @@ each failing case, its severity, the fix and the test or run in this project tha
        prints their sum. With the drawn core CI still took about 34 minutes, so the co-simulated
        sequencer in every chain bench now takes a digital clock with a time point before each
        edge, which cuts a chain bench's CPU time about five times.
-     - power bench; the last whole CI run on a clean clone took 13.1 minutes (README);
+     - power bench; the last whole CI run on a clean clone took 23.8 minutes with every block
+       extracted (README);
        tests/test_power.py.
    * - V7
      - low

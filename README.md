@@ -187,9 +187,10 @@ Python packages when they are missing, and stops with one line naming a missing 
 | `make gmid` | regenerates the gm/ID tables in design/gmid/ from ngspice sweeps |
 | `.ci/run` | installs what CI needs, builds from source, runs `make test` and prints signoff/pending |
 
-With every analog block extracted, one whole-chain frame (8.7 us) costs about 10.7 CPU seconds
-at tt: the frame bench's 67.7 us took 83 CPU seconds in one `signoff sim` run on an otherwise
-idle machine. The last whole CI run (`.ci/run` on a clean clone at 0e7f4ba with an empty HOME,
+With every analog block extracted, one whole-chain frame (8.7 us) costs about 11.5 CPU seconds
+at ss_cold: the frame bench's 67.7 us took 89.6 CPU seconds in one `signoff sim` run there, beside
+a whole CI run on the same 8 cores (10.7 CPU seconds a frame at tt on an otherwise idle machine).
+The last whole CI run (`.ci/run` on a clean clone at 0e7f4ba with an empty HOME,
 8 cores, 2026-12-24) took 23.8 minutes (1427 s), against 13.1 minutes before the blocks were
 drawn. The clamp's 80 mismatch runs on its extraction take about four minutes of that, and the
 chain benches on the extracted blocks the rest of the rise. The power bench, whose kit-cell
