@@ -28,7 +28,7 @@ setup-signoff: setup
 	  { echo "make: OpenROAD-flow-scripts is not at FLOW_HOME ('$(FLOW_HOME)'); set FLOW_HOME to its flow folder" >&2; exit 1; }
 
 # BUILD
-build: build/sequencer.vvp build/sequencer_cells.spice
+build: setup build/sequencer.vvp build/sequencer_cells.spice
 
 build/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	@mkdir -p build
@@ -63,18 +63,18 @@ signoff: setup-signoff build layout
 LAYOUTS := detector_core cds_clamp output_buffer bias
 layout: $(addprefix layout-,$(LAYOUTS))
 
-layout-%:
+layout-%: setup
 	@mkdir -p build/layout
 	@$(PYTHON) layout/$*.py build/layout/$*.gds > build/layout/$*.log
 	@klayout -zz -r layout/render.py -rd gds=build/layout/$*.gds -rd png=doc/$*.png
 
 # GM/ID TABLES
-gmid:
+gmid: setup
 	$(PYTHON) design/gmid/sweep.py
 
 # CROSSINGS, OUTSIDE CI
 # The report is written whatever the verdict, so a miss is recorded before make fails.
-crossings: build
+crossings: setup build
 	-$(SIGNOFF) run crossings/warpquad_crossings.toml -j 6
 	$(PYTHON) crossings/report.py
 
