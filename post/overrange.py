@@ -8,6 +8,7 @@ from post.measures import print_figure, read_run_log, run_post
 OVER_FRAMES = ("over10", "over100", "over1000")
 CHECKED_FRAMES = OVER_FRAMES + ("after",)
 AFTER_LEVELS = (0.8, 0.5, 0.3, 0.4)   # Q1 to Q4 in the frame after, of full scale
+FLASH_FRAMES = ("steady", "flash")   # the same spot read without and with a flash in its read-out
 FLOOR_NODES = ("pd1", "col1", "x1", "h1")
 
 
@@ -45,6 +46,15 @@ def recovery_error_pct(readings):
     return 100.0 * max(abs(x - x_true), abs(y - y_true))
 
 
+def flash_shift_pct(readings):
+    """Largest change of a quadrant's signal read while a flash begins, against the same frame read without it."""
+    reference = signals(readings, "steady")
+    if min(reference) <= 0:
+        raise ValueError(f"a quadrant shows no signal in the steady frame: {reference}")
+    flashed = signals(readings, "flash")
+    return 100.0 * max(abs(moved / steady - 1.0) for moved, steady in zip(flashed, reference))
+
+
 def floor_mv(readings):
     """Lowest of the over-range quadrant's photodiode, column, clamp node and hold node."""
     return 1e3 * min(readings[f"{node}_min"] for node in FLOOR_NODES)
@@ -52,14 +62,14 @@ def floor_mv(readings):
 
 def measure_names():
     names = []
-    for frame in ("dark", "full") + CHECKED_FRAMES:
+    for frame in ("dark", "full") + CHECKED_FRAMES + FLASH_FRAMES:
         names += [f"{frame}_q{quadrant}" for quadrant in QUADRANTS] + [f"{frame}_ref"]
     return names + [f"{node}_min" for node in FLOOR_NODES]
 
 
 def report():
     readings = read_run_log(measure_names())
-    for frame in ("full",) + CHECKED_FRAMES:
+    for frame in ("full",) + CHECKED_FRAMES + FLASH_FRAMES:
         print(f"{frame}, signals in mV: "
               + " ".join(f"Q{q} {1e3 * s:.2f}" for q, s in zip(QUADRANTS, signals(readings, frame))))
     print("lowest nodes of Q1 in mV: "
@@ -67,6 +77,7 @@ def report():
     print_figure("reading_ratio", reading_ratio(readings))
     print_figure("crosstalk_pct", crosstalk_pct(readings))
     print_figure("recovery_error_pct", recovery_error_pct(readings))
+    print_figure("flash_shift_pct", flash_shift_pct(readings))
     print_figure("floor_mv", floor_mv(readings), digits=1)
 
 

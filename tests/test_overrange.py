@@ -10,7 +10,8 @@ GAIN = 0.45                # volts at the pin per full scale
 
 def overrange_readings(over_levels=(1.3, 1.2, 1.1), after_q1=0.8, steady_shift=None, floors=0.05):
     """Readings of an ideal chain: each slot is the reference minus gain x level."""
-    frames = {"dark": (0.0, 0.0, 0.0, 0.0), "full": (1.0,) + STEADY, "after": (after_q1,) + STEADY}
+    frames = {"dark": (0.0, 0.0, 0.0, 0.0), "full": (1.0,) + STEADY, "after": (after_q1,) + STEADY,
+              "steady": (0.8,) + STEADY, "flash": (0.8,) + STEADY}
     frames.update({name: (level,) + STEADY for name, level in zip(overrange.OVER_FRAMES, over_levels)})
     readings = {}
     for name, levels in frames.items():
@@ -63,6 +64,39 @@ def test_recovery_error_of_a_memory_in_q1():
     readings = overrange_readings(after_q1=0.9)
     expected = 100.0 * max(abs(0.5 / 2.1 - 0.2), abs(0.6 / 2.1 - 0.3))
     assert overrange.recovery_error_pct(readings) == pytest.approx(expected)
+
+
+def test_flash_shift_of_one_quadrant():
+    assert overrange.flash_shift_pct(overrange_readings()) == pytest.approx(0.0, abs=1e-9)
+    # Q3 reads 0.27 mV low while the flash begins: 0.2% of its 135 mV
+    readings = overrange_readings(steady_shift=("flash", 3, 0.00027))
+    assert overrange.flash_shift_pct(readings) == pytest.approx(0.2)
+    # a rise counts as a fall does, and a shift of the steady frame as one of the flashed frame
+    readings = overrange_readings(steady_shift=("steady", 3, -0.00027))
+    assert overrange.flash_shift_pct(readings) == pytest.approx(0.2 / 0.998, rel=1e-6)
+
+
+def test_flash_shift_picks_the_worst_quadrant_in_either_order():
+    readings = overrange_readings(steady_shift=("flash", 2, 0.000225))   # 0.1% of Q2's 225 mV
+    readings["flash_q4"] -= 0.00036                                      # 0.2% of Q4's 180 mV
+    assert overrange.flash_shift_pct(readings) == pytest.approx(0.2)
+    readings = overrange_readings(steady_shift=("flash", 2, 0.00045))    # 0.2% of Q2
+    readings["flash_q4"] -= 0.00018                                      # 0.1% of Q4
+    assert overrange.flash_shift_pct(readings) == pytest.approx(0.2)
+
+
+def test_flash_shift_reference_reading_counts():
+    # a reference slot that moves by 0.45 mV moves every signal, Q3's most: 0.33% of 135 mV
+    readings = overrange_readings()
+    readings["flash_ref"] += 0.00045
+    assert overrange.flash_shift_pct(readings) == pytest.approx(100 * 0.00045 / 0.135)
+
+
+def test_flash_shift_needs_a_steady_signal():
+    readings = overrange_readings()
+    readings["steady_q2"] = readings["steady_ref"]
+    with pytest.raises(ValueError):
+        overrange.flash_shift_pct(readings)
 
 
 def test_floor_is_the_lowest_node():
