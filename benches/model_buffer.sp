@@ -1,6 +1,14 @@
 warpquad model: output buffer as a follower into the pin load, DC transfer over the clamp output range
-* The bus is driven through 10 kOhm with the precharge gate open, as in a read slot, from 0.1 V to
-* 50 mV above the top of the clamp range (vclamp, 0.37 VDD).
+* The bus is driven through 10 kOhm with the precharge gate open, as in a read slot. The sweep
+* runs from sweep_bottom up to sweep_over above the corner's own vclamp, which an operating point
+* gives first: vclamp is the top of the clamp range, and it sits above 0.37 VDD by what the bias
+* block's follower leaves (0.662 V, 0.41 VDD, at fs_hot).
+
+* SWEEP RANGE
+.param sweep_bottom=0.1 sweep_over=0.05 sweep_step=5m
+.csparam sweep_bottom={sweep_bottom}
+.csparam sweep_over={sweep_over}
+.csparam sweep_step={sweep_step}
 
 * SUPPLY AND BIAS
 vsupply vdd_src 0 {vdd}
@@ -26,10 +34,12 @@ cbus bus VSS 15f
 xbuffer VDD VSS vbp bus out pre vclamp output_buffer
 cpin out VSS 2p
 
-.dc vin 0.1 {0.37*vdd+0.05} 5m
-
 .control
-run
+op
+let reference = v(vclamp)
+let top = reference + sweep_over
+echo "buffer_vclamp = $&reference"
+dc vin $&sweep_bottom $&top $&sweep_step
 let input = v(bus)
 let output = v(out)
 let points = length(input)

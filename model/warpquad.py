@@ -105,8 +105,17 @@ class Pixel:
             if not math.isfinite(value) or abs(value) > 1e-13:
                 raise ModelError(f"{name} {value:g} C is not the charge of a control step")
 
+    def _swept(self, pd):
+        """pd itself, if the sweep holds it: a level outside is never extrapolated."""
+        low, high = float(np.min(pd)), float(np.max(pd))
+        if low < self.pd[0] or high > self.pd[-1]:
+            side, level = ("below", low) if low < self.pd[0] else ("above", high)
+            raise ModelError(f"pd {level:.4f} V is {side} the swept range from {self.pd[0]:.3f} "
+                             f"to {self.pd[-1]:.3f} V")
+        return pd
+
     def column_at(self, pd):
-        return np.interp(pd, self.pd, self.column)
+        return np.interp(self._swept(pd), self.pd, self.column)
 
     def clamped_column_at(self, pd):
         if not self.pd_clamped[0] <= pd <= self.pd_clamped[-1]:
@@ -115,10 +124,10 @@ class Pixel:
         return float(np.interp(pd, self.pd_clamped, self.column_clamped))
 
     def capacitance_at(self, pd):
-        return np.interp(pd, self.pd, self.capacitance)
+        return np.interp(self._swept(pd), self.pd, self.capacitance)
 
     def leakage_at(self, pd):
-        return np.interp(pd, self.pd, self.leakage)
+        return np.interp(self._swept(pd), self.pd, self.leakage)
 
     def follower_slope(self, pd):
         """d col / d pd, below one by the body effect and the sink's output conductance."""

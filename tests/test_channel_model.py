@@ -123,8 +123,26 @@ def test_read_transfer_is_interpolated_between_frames():
 
 
 def test_release_above_the_clamped_sweep_fails():
+    # pd at release is 1.8375 V, inside the plain sweep and above the clamped one
+    short = PD[PD <= 1.825 + 1e-9]
+    column = SLOPE * (PD - 0.45)
+    pixel = warpquad.Pixel(PD, column, np.full(len(PD), CAPACITANCE), np.zeros(len(PD)), 15e-15, 0.0,
+                           short, SLOPE * (short - 0.45))
     with pytest.raises(ModelError, match="clamp on"):
+        make_channel(pixel).levels(0.0)
+
+
+def test_release_above_the_sweep_fails():
+    with pytest.raises(ModelError, match="above the swept range"):
         make_channel(make_pixel(release=30e-15)).levels(0.0)
+
+
+@pytest.mark.parametrize("level", [0.9 - 1e-4, 1.85 + 1e-4])
+def test_pixel_is_never_extrapolated(level):
+    pixel = make_pixel()
+    for read in (pixel.column_at, pixel.capacitance_at, pixel.leakage_at):
+        with pytest.raises(ModelError, match="swept range"):
+            read(level)
 
 
 def test_pd_below_the_sweep_fails():
@@ -421,3 +439,14 @@ def test_frame_timing_matches_the_frame_include():
 def test_block_decks_do_not_read_the_top_level():
     for part in bench.BLOCKS:
         assert "warpquad.spice" not in deck(part)
+
+
+def test_buffer_sweep_starts_from_the_corner_vclamp():
+    text = deck("buffer")
+    sweep = dict(re.findall(r"(sweep_\w+)=(\S+)", re.search(r"^\.param sweep_.*$", text, re.M).group(0)))
+    assert float(sweep["sweep_over"]) >= 0.02
+    assert re.search(r"^op$", text, re.M)
+    assert re.search(r"^let reference = v\(vclamp\)$", text, re.M)
+    assert re.search(r"^let top = reference \+ sweep_over$", text, re.M)
+    assert re.search(r"^dc vin \$&sweep_bottom \$&top \$&sweep_step$", text, re.M)
+    assert not re.search(r"^\.dc ", text, re.M)
