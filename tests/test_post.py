@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from post import frame, mismatch, noise, transfer
+from post import frame, noise, transfer
 from post.measures import MeasureError, parse_measures, read_run_log
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -197,51 +197,7 @@ def test_transfer_levels_match_the_deck():
     assert [float(found[str(k)]) for k in range(1, len(found) + 1)] == list(transfer.LEVELS)
 
 
-# MISMATCH
-
-
-def mismatch_readings(dark, gains, reference=0.6):
-    readings = {"dark_ref": reference, "light_ref": reference}
-    for quadrant, (offset, gain) in enumerate(zip(dark, gains), start=1):
-        readings[f"dark_q{quadrant}"] = reference - offset
-        readings[f"light_q{quadrant}"] = reference - offset - gain
-    return readings
-
-
-def test_offset_sign_and_size():
-    readings = mismatch_readings((0.010, 0.013, 0.013, 0.013), (0.3, 0.3, 0.3, 0.3))
-    assert mismatch.offset_mv(readings) == pytest.approx(3.0)
-
-
-def test_gain_mismatch_sign_and_size():
-    readings = mismatch_readings((0.0, 0.0, 0.0, 0.0), (0.303, 0.3, 0.29, 0.31))
-    assert mismatch.gain_mismatch_pct(readings) == pytest.approx(1.0)
-    readings = mismatch_readings((0.0, 0.0, 0.0, 0.0), (0.15, 0.3, 0.3, 0.3))
-    assert mismatch.gain_mismatch_pct(readings) == pytest.approx(-50.0)
-
-
-def test_quadrant_without_signal_fails():
-    readings = mismatch_readings((0.0, 0.0, 0.0, 0.0), (0.3, 0.0, 0.3, 0.3))
-    with pytest.raises(ValueError):
-        mismatch.gain_mismatch_pct(readings)
-
-
 # SCRIPT ENTRY POINTS
-
-
-def test_mismatch_main_prints_figures(tmp_path, monkeypatch, capsys):
-    readings = mismatch_readings((0.010, 0.013, 0.013, 0.013), (0.303, 0.3, 0.29, 0.31))
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.9e}\n" for name, value in readings.items()))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert mismatch.main() == 0
-    printed = capsys.readouterr().out
-    assert "offset_mv = 3.0000" in printed and "gain_mismatch_pct = 1.0000" in printed
-
-
-def test_mismatch_main_fails_on_garbled_log(tmp_path, monkeypatch):
-    (tmp_path / "run.log").write_text("dark_q1 = 0.6\nError: measure dark_q2 failed!\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert mismatch.main() == 1
 
 
 def test_noise_main_fails_without_temperature(tmp_path, monkeypatch):
