@@ -197,6 +197,13 @@ def report():
     noise_full = channel.noise(full_scale, model_gain)
     terms = channel.mismatch_terms(full_scale, area)
 
+    # IP WITHOUT THE DUPLICATED CAPACITANCES
+    # The extracted gain above holds Magic's n-well term on pd and its metal4-over-metal3 overlap on
+    # every MIM unit. The first lowers the gain, the second raises it a little through the read share.
+    ip_gain = warpquad.without_duplicates(channel).gain(currents)
+    nwell_only = warpquad.without_duplicates(channel, unit_overlap=0.0).gain(currents)
+    overlap_only = warpquad.without_duplicates(channel, pd_capacitance=0.0).gain(currents)
+
     print(f"pixel: C_pd {1e15 * pixel.capacitance_at(vdd):.1f} fF at the supply, "
           f"{1e15 * pixel.capacitance_at(middle):.1f} fF at {middle:.3f} V; follower slope "
           f"{pixel.follower_slope(full.pd_reference):.4f} to {pixel.follower_slope(full.pd_signal):.4f}, "
@@ -219,11 +226,15 @@ def report():
           + ", ".join(f"{name} {100 * value:.4f}" for name, value in terms.items())
           + f" (follower gate {area:.1f} um2); not estimated: pnp junction capacitance, follower gate "
             "capacitance, pd wiring, sink current")
+    print(f"gain without Magic's duplicated capacitances, uV/fC: {1e-9 * ip_gain:.1f}; without the pd n-well term "
+          f"alone ({1e15 * warpquad.CELLS * warpquad.NWELL_CELL_CAPACITANCE:.1f} fF) {1e-9 * nwell_only:.1f}, without the MIM overlap alone "
+          f"({1e15 * warpquad.MIM_UNIT_OVERLAP:.0f} fF a unit) {1e-9 * overlap_only:.1f}")
     print(f"transistor dark level is the largest of the four quadrants, Q{warpquad.QUADRANTS[darkest]}")
 
     print_figure("gain_error_pct", warpquad.gain_error_pct(model_gain, transistor_gain))
-    print_figure("gain_model_uv_per_fc", model_gain * 1e6 * 1e-15, 3)
+    print_figure("gain_model_uv_per_fc", model_gain * 1e6 * 1e-15, 3)                 # as extracted
     print_figure("gain_transistor_uv_per_fc", transistor_gain * 1e6 * 1e-15, 3)
+    print_figure("gain_without_duplicates_uv_per_fc", ip_gain * 1e6 * 1e-15, 3)   # the IP's, model only
     print_figure("model_inl_pct", channel.inl_pct(currents))
     print_figure("inl_pct", transistor_inl)
     print_figure("model_dark_level_mv", 1e3 * channel.dark_level(), 3)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.pixel import BOLTZMANN, CYCLE, ELECTRON, INTEGRATION, RELEASE_TO_REFERENCE, ZERO_CELSIUS
+from model.pixel import BOLTZMANN, CELLS, CYCLE, ELECTRON, INTEGRATION, RELEASE_TO_REFERENCE, ZERO_CELSIUS
 
 QUADRANTS = (1, 2, 3, 4)
 
@@ -13,6 +13,18 @@ QUADRANTS = (1, 2, 3, 4)
 FOLLOWER_THRESHOLD_MATCHING = 5.456e-3
 MIM_MATCHING = 4.7e-3
 MIM_DENSITY = 2e-15                  # F/um2
+
+# CAPACITANCES THAT MAGIC COUNTS TWICE
+# Magic's sky130A rules extract the n-well area under each pnp cell to the substrate (120 aF/um2)
+# and metal4 over metal3 across each MIM unit (84 aF/um2). The kit's pnp model already holds the
+# first as its junction cjc and the cap_mim_m3_1 device the second. The pd figure is the extracted
+# pd to VSS of one quadrant (50.4 fF) over its cells, the MIM figure the extracted col to X over
+# Cc's six units.
+NWELL_CELL_CAPACITANCE = 0.79e-15
+MIM_UNIT_OVERLAP = 44e-15
+COUPLING_UNITS = 6
+HOLD_UNITS = 1
+REFERENCE_UNITS = 10
 
 STEPS_RELEASE = 20
 STEPS_INTEGRATION = 400
@@ -397,6 +409,36 @@ class Channel:
         terms = self.mismatch_terms(photocurrent, follower_area_um2)
         one = math.sqrt(sum(value ** 2 for value in terms.values()))
         return 100.0 * one * math.sqrt(1.0 + 1.0 / 3.0)
+
+
+# WITHOUT THE DUPLICATED CAPACITANCES
+
+def without_duplicates(channel, pd_capacitance=CELLS * NWELL_CELL_CAPACITANCE, unit_overlap=MIM_UNIT_OVERLAP):
+    """The channel with the photodiode and every MIM unit less what Magic counts twice.
+
+    The capacitances come from the model's own ratios: Cc and Cc + Ch + Cx from the coupling,
+    the bus from the read share, and the node that the column draws on from release to t_R from
+    the draw, which also holds the ten units of Cr. The read transfer is scaled by the change of
+    the read share.
+    """
+    pixel, clamp = channel.pixel, channel.clamp
+    capacitance = pixel.capacitance - pd_capacitance
+    if np.any(capacitance <= 0) or pd_capacitance < 0 or unit_overlap < 0:
+        raise ModelError(f"removing {1e15 * pd_capacitance:g} fF from pd and {1e15 * unit_overlap:g} fF "
+                         "a MIM unit leaves no capacitance")
+
+    coupling = clamp.coupling_capacitance - COUPLING_UNITS * unit_overlap
+    hold = clamp.hold_capacitance - HOLD_UNITS * unit_overlap
+    release_node = clamp.coupling_capacitance / clamp.draw
+    release_node -= (COUPLING_UNITS + HOLD_UNITS + REFERENCE_UNITS) * unit_overlap
+    share = hold / (hold + clamp.bus_capacitance)
+
+    pixel = Pixel(pixel.pd, pixel.column, capacitance, pixel.leakage, pixel.release_charge, pixel.floor_charge,
+                  pixel.pd_clamped, pixel.column_clamped)
+    clamp = Clamp(coupling=coupling / (coupling + hold), draw=coupling / release_node,
+                  held_pedestal=clamp.held_pedestal, held=clamp.held, read=clamp.read * share / clamp.hold,
+                  reference=clamp.reference, coupling_capacitance=coupling)
+    return Channel(pixel, clamp, channel.buffer, channel.supply, channel.temperature)
 
 
 # AGAINST TRANSISTORS

@@ -450,3 +450,41 @@ def test_buffer_sweep_starts_from_the_corner_vclamp():
     assert re.search(r"^let top = reference \+ sweep_over$", text, re.M)
     assert re.search(r"^dc vin \$&sweep_bottom \$&top \$&sweep_step$", text, re.M)
     assert not re.search(r"^\.dc ", text, re.M)
+
+
+# WITHOUT THE DUPLICATED CAPACITANCES
+
+
+def test_nwell_term_raises_the_gain_by_the_capacitance_ratio():
+    channel = make_channel()
+    corrected = warpquad.without_duplicates(channel, pd_capacitance=50e-15, unit_overlap=0.0)
+    assert corrected.gain(CURRENTS) / channel.gain(CURRENTS) == pytest.approx(400 / 350, rel=1e-6)
+
+
+def test_mim_overlap_lowers_the_gain_through_the_read_share():
+    # Cc 6 pF, Cc + Ch + Cx 6/0.85 pF, bus from the 0.96 share, 15 pF on the node from release to t_R
+    overlap = 44e-15
+    hold = COUPLING_CAPACITANCE / COUPLING - COUPLING_CAPACITANCE
+    bus = hold * (1 / HOLD - 1)
+    coupling = (COUPLING_CAPACITANCE - 6 * overlap) / (COUPLING_CAPACITANCE / COUPLING - 7 * overlap)
+    draw = (COUPLING_CAPACITANCE - 6 * overlap) / (COUPLING_CAPACITANCE / DRAW - 17 * overlap)
+    share = (hold - overlap) / (hold - overlap + bus)
+    expected = (share / HOLD) * (coupling + draw * 0.02) / (COUPLING + DRAW * 0.02)
+
+    channel = make_channel()
+    corrected = warpquad.without_duplicates(channel, pd_capacitance=0.0, unit_overlap=overlap)
+    ratio = corrected.gain(CURRENTS) / channel.gain(CURRENTS)
+    assert ratio == pytest.approx(expected, rel=1e-6)
+    assert 0.997 < ratio < 0.999
+
+
+def test_both_terms_together():
+    channel = make_channel()
+    ratio = warpquad.without_duplicates(channel).gain(CURRENTS) / channel.gain(CURRENTS)
+    nwell = 400 / (400 - 64 * 0.79)
+    assert ratio == pytest.approx(nwell * 0.99795, rel=2e-5)
+
+
+def test_removing_more_than_the_photodiode_holds_fails():
+    with pytest.raises(ModelError):
+        warpquad.without_duplicates(make_channel(), pd_capacitance=CAPACITANCE)
