@@ -21,7 +21,7 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
-xbias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
+xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * COLUMNS
 * The 10 kOhm source stands for the pixel follower. It falls after t_R and returns at the next
@@ -112,7 +112,7 @@ xclamp1 VDD VSS col1 vclamp rstb clamp sample read1 bus cds_clamp
 xclamp2 VDD VSS col2 vclamp rstb clamp sample read2 bus cds_clamp
 xclamp3 VDD VSS col3 vclamp rstb clamp sample read3 bus cds_clamp
 xclamp4 VDD VSS col4 vclamp rstb clamp sample read4 bus cds_clamp
-xbuffer VDD VSS vbp bus out pre vclamp output_buffer
+xbuffer VDD VSS vbp bus out pre vpre output_buffer
 cbus bus VSS 15f        $ wire loads as estimated at the top level
 cvclamp vclamp VSS 40f
 cout out VSS 30f

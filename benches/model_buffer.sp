@@ -15,7 +15,7 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
-xbias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
+xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * CONTROLS
 vclamp_control clamp_source 0 0
@@ -31,7 +31,7 @@ rin in_source bus 10k
 cbus bus VSS 15f
 
 * BUFFER AND PIN LOAD
-xbuffer VDD VSS vbp bus out pre vclamp output_buffer
+xbuffer VDD VSS vbp bus out pre vpre output_buffer
 cpin out VSS 2p
 
 .control

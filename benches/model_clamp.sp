@@ -21,7 +21,7 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
-xbias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
+xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * COLUMN
 vcolumn column_source 0 pwl 0 {column_top}
@@ -94,7 +94,7 @@ xidle2 VDD VSS idle_col vclamp rstb clamp sample VSS bus cds_clamp
 xidle3 VDD VSS idle_col vclamp rstb clamp sample VSS bus cds_clamp
 xidle4 VDD VSS idle_col vclamp rstb clamp sample VSS bus cds_clamp
 cbus bus VSS 15f
-xbuffer VDD VSS vbp bus out pre vclamp output_buffer
+xbuffer VDD VSS vbp bus out pre vpre output_buffer
 cpin out VSS 2p
 
 .save v(col) v(xclamp.x) v(xclamp.h) v(vclamp) v(bus) i(vcolumn)

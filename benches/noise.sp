@@ -26,13 +26,13 @@ vread_on read VSS {vdd}
 vpre_on pre VSS {vdd}
 
 * CHAIN
-xbias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
+xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
 xcore VDD VSS rstb gateb vbn vcn vfloor pd1 pd2 pd3 pd4 col1 col2 col3 col4 detector_core
 xclamp1 VDD VSS col1 vclamp VSS clamp sample read bus cds_clamp
 xclamp2 VDD VSS col2 vclamp VSS clamp sample read bus cds_clamp
 xclamp3 VDD VSS col3 vclamp VSS clamp sample read bus cds_clamp
 xclamp4 VDD VSS col4 vclamp VSS clamp sample read bus cds_clamp
-xbuffer VDD VSS vbp bus out pre vclamp output_buffer
+xbuffer VDD VSS vbp bus out pre vpre output_buffer
 ccol1 col1 VSS 20f
 cbus bus VSS 15f
 cpin out VSS 2p

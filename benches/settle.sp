@@ -7,7 +7,7 @@ output buffer settling on the bus, both directions, through the real clamp and r
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 ibench vdd ibias 5u
-xbias vdd 0 ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
+xbias vdd 0 ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * COLUMNS
 * The 10 kOhm source stands for the pixel follower. Column 1 falls after the clamp releases, so
@@ -45,7 +45,7 @@ xread2_drv read2_a 0 0 vdd vdd read2 sky130_fd_sc_hd__buf_2
 * BUS AND BUFFER
 xclamp1 vdd 0 col1 vclamp 0 clamp sample read1 bus cds_clamp
 xclamp2 vdd 0 col2 vclamp 0 clamp sample read2 bus cds_clamp
-xbuffer vdd 0 vbp bus out pre vclamp output_buffer
+xbuffer vdd 0 vbp bus out pre vpre output_buffer
 cbus bus 0 15f
 cpin out 0 2p
 cwire out 0 30f

@@ -4,7 +4,7 @@
 .subckt warpquad VDD VSS ibias rstb gateb clamp sample pre read1 read2 read3 read4 pd1 pd2 pd3 pd4 out
 
 * BIAS AND REFERENCE
-xbias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
+xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * DETECTOR
 xcore VDD VSS rstb gateb vbn vcn vfloor pd1 pd2 pd3 pd4 col1 col2 col3 col4 detector_core
@@ -16,7 +16,7 @@ xclamp3 VDD VSS col3 vclamp rstb clamp sample read3 bus cds_clamp
 xclamp4 VDD VSS col4 vclamp rstb clamp sample read4 bus cds_clamp
 
 * OUTPUT
-xbuffer VDD VSS vbp bus out pre vclamp output_buffer
+xbuffer VDD VSS vbp bus out pre vpre output_buffer
 
 * ESTIMATED WIRE LOADS
 ccol1 col1 VSS 20f      $ 200 um from the array to the clamp

@@ -1,4 +1,4 @@
-"""Layout of bias: the master sink, the mirrors, both dividers, the vclamp follower and the decoupling."""
+"""Layout of bias: the master sink, the mirrors, both dividers, the vclamp follower, the precharge hold and the decoupling."""
 
 import sys
 from pathlib import Path
@@ -39,8 +39,8 @@ VIA3_PITCH = 2.0
 
 # BUS
 RAILS = ["VSS", "VDD", "ibias", "vbn", "vcn", "vbp", "clamp", "clamp_b", "vfloor", "floor_low", "floor_high",
-         "vdiv", "vsense", "vclamp", "fold", "tail", "vcn_mid"]
-PORTS = ["VDD", "VSS", "ibias", "clamp", "vbn", "vcn", "vbp", "vclamp", "vfloor", "vsense"]
+         "vdiv", "vsense", "vclamp", "fold", "tail", "vcn_mid", "sample", "sample_b", "vpre"]
+PORTS = ["VDD", "VSS", "ibias", "clamp", "sample", "vbn", "vcn", "vbp", "vclamp", "vpre", "vfloor", "vsense"]
 RAIL_PITCH = 1.0
 
 
@@ -298,6 +298,8 @@ def pair_regions():
 def draw_devices(canvas, x0, y0):
     # N GROUP
     nmos = [
+        (0.42, [("sample", 0.15)], ["vclamp", "vpre"], {"sample": "down", "vclamp": "up", "vpre": "down"}, False),
+        (0.42, [("sample", 0.15)], ["sample_b", "VSS"], {"sample": "down", "sample_b": "up", "VSS": "down"}, False),
         (0.42, [("clamp", 0.15), ("clamp_b", 0.15)], ["floor_high", "vfloor", "floor_low"],
          {"clamp": "down", "clamp_b": "up", "floor_high": "down", "vfloor": "up", "floor_low": "down"}, False),
         (0.42, [("clamp", 0.15)], ["clamp_b", "VSS"], {"clamp": "down", "clamp_b": "up", "VSS": "down"}, False),
@@ -313,6 +315,8 @@ def draw_devices(canvas, x0, y0):
 
     # P GROUP ON VDD
     pmos = [
+        (0.84, [("sample_b", 0.15)], ["vclamp", "vpre"], {"sample_b": "down", "vclamp": "up", "vpre": "down"}, False),
+        (0.84, [("sample", 0.15)], ["VDD", "sample_b"], {"sample": "down", "VDD": "down", "sample_b": "up"}, False),
         (0.84, [("clamp_b", 0.15), ("clamp", 0.15)], ["floor_high", "vfloor", "floor_low"],
          {"clamp": "down", "clamp_b": "up", "floor_high": "down", "vfloor": "up", "floor_low": "down"}, False),
         (0.84, [("clamp", 0.15)], ["VDD", "clamp_b"], {"clamp": "down", "clamp_b": "up", "VDD": "down"}, False),
@@ -331,8 +335,9 @@ def draw_devices(canvas, x0, y0):
 
 # CAPACITORS
 def draw_capacitors(canvas, x0, y0):
-    """The decoupling with a column of 1 pF units on its right and a row above it, all on one met3
-    ground sheet. Top plates leave on met4 to the right, through the gaps between units."""
+    """The decoupling with a column of 1 pF units on its right, a row above it and the precharge hold
+    above that, all on one met3 ground sheet. Top plates leave on met4 to the right, through the gaps
+    between units."""
     step = UNIT_CAP + CAP_GAP
     canvas.capacitor(x0, y0, DECOUPLING, DECOUPLING)
     canvas.drops.append(("vclamp", y0 + 2 * step - CAP_GAP / 2, x0 + DECOUPLING - PLATE_INSET))
@@ -355,7 +360,12 @@ def draw_capacitors(canvas, x0, y0):
     canvas.vline(MET4, x0 + step + UNIT_CAP / 2, middle, channel + 0.75, 2.0)
     canvas.drops.append(("floor_low", channel, x0 + step + UNIT_CAP / 2))
 
-    return row_y + UNIT_CAP + 1.0
+    # PRECHARGE HOLD
+    hold_y = channel + 0.75 + CAP_GAP
+    canvas.capacitor(x0, hold_y, DECOUPLING, DECOUPLING)
+    canvas.drops.append(("vpre", hold_y + DECOUPLING / 2, x0 + DECOUPLING - PLATE_INSET))
+
+    return hold_y + DECOUPLING + 1.0
 
 
 def draw_bus(canvas, x0, top):
