@@ -21,7 +21,7 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
-xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
+xbias VDD VSS ibias clamp sample gateb vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * COLUMNS
 * The 10 kOhm source stands for the pixel follower. It falls after t_R and returns at the next
@@ -90,7 +90,9 @@ vread4 read4_source 0 pwl 0 0
 + {frame_at(3, 26)} 0 {frame_at(3, 26)+edge} {vdd}
 
 * CONTROL DRIVERS
+vgateb gateb_source 0 0
 rrstb rstb_source rstb_in 1k
+rgateb gateb_source gateb_in 1k
 rclamp clamp_source clamp_in 1k
 rsample sample_source sample_in 1k
 rpre pre_source pre_in 1k
@@ -99,6 +101,7 @@ rread2 read2_source read2_in 1k
 rread3 read3_source read3_in 1k
 rread4 read4_source read4_in 1k
 xdrive_rstb rstb_in VSS VSS VDD VDD rstb sky130_fd_sc_hd__buf_4
+xdrive_gateb gateb_in VSS VSS VDD VDD gateb sky130_fd_sc_hd__buf_4
 xdrive_clamp clamp_in VSS VSS VDD VDD clamp sky130_fd_sc_hd__buf_4
 xdrive_sample sample_in VSS VSS VDD VDD sample sky130_fd_sc_hd__buf_4
 xdrive_pre pre_in VSS VSS VDD VDD pre sky130_fd_sc_hd__buf_2

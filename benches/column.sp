@@ -20,7 +20,7 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
-xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
+xbias VDD VSS ibias clamp sample gateb vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * CONTROLS
 vrstb rstb_source 0 pwl 0 0 {t_release} 0 {t_release+edge} {vdd}

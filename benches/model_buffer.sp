@@ -15,15 +15,21 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
-xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
+xbias VDD VSS ibias clamp sample gateb vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * CONTROLS
 vclamp_control clamp_source 0 0
 vpre pre_source 0 0
+vsample_control sample_source 0 0
+vgateb gateb_source 0 {vdd}
 rclamp clamp_source clamp_in 1k
 rpre pre_source pre_in 1k
+rsample sample_source sample_in 1k
+rgateb gateb_source gateb_in 1k
 xdrive_clamp clamp_in VSS VSS VDD VDD clamp sky130_fd_sc_hd__buf_4
 xdrive_pre pre_in VSS VSS VDD VDD pre sky130_fd_sc_hd__buf_2
+xdrive_sample sample_in VSS VSS VDD VDD sample sky130_fd_sc_hd__buf_4
+xdrive_gateb gateb_in VSS VSS VDD VDD gateb sky130_fd_sc_hd__buf_4
 
 * BUS DRIVE
 vin in_source 0 {0.37*vdd}

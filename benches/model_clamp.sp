@@ -21,7 +21,7 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
-xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
+xbias VDD VSS ibias clamp sample gateb vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * COLUMN
 vcolumn column_source 0 pwl 0 {column_top}
@@ -71,12 +71,15 @@ vread read_source 0 pwl 0 0
 + {frame_at(4, 8)} 0 {frame_at(4, 8)+edge} {vdd} {frame_at(4, 12)} {vdd} {frame_at(4, 12)+edge} 0
 + {frame_at(5, 8)} 0 {frame_at(5, 8)+edge} {vdd} {frame_at(5, 12)} {vdd} {frame_at(5, 12)+edge} 0
 + {frame_at(6, 8)} 0 {frame_at(6, 8)+edge} {vdd} {frame_at(6, 12)} {vdd} {frame_at(6, 12)+edge} 0
+vgateb gateb_source 0 0
 rrstb rstb_source rstb_in 1k
+rgateb gateb_source gateb_in 1k
 rclamp clamp_source clamp_in 1k
 rsample sample_source sample_in 1k
 rpre pre_source pre_in 1k
 rread read_source read_in 1k
 xdrive_rstb rstb_in VSS VSS VDD VDD rstb sky130_fd_sc_hd__buf_4
+xdrive_gateb gateb_in VSS VSS VDD VDD gateb sky130_fd_sc_hd__buf_4
 xdrive_clamp clamp_in VSS VSS VDD VDD clamp sky130_fd_sc_hd__buf_4
 xdrive_sample sample_in VSS VSS VDD VDD sample sky130_fd_sc_hd__buf_4
 xdrive_pre pre_in VSS VSS VDD VDD pre sky130_fd_sc_hd__buf_2

@@ -15,7 +15,7 @@ warpquad model: one quadrant of the drawn core, photodiode capacitance, follower
 vsupply VDD 0 {vdd}
 vground VSS 0 0
 ibench VDD ibias 5u
-xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
+xbias VDD VSS ibias clamp sample gateb vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * CONTROLS
 * The DC sweep takes the levels at time zero. The transient puts the pixel in reset with the

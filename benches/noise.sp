@@ -26,7 +26,7 @@ vread_on read VSS {vdd}
 vpre_on pre VSS {vdd}
 
 * CHAIN
-xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
+xbias VDD VSS ibias clamp sample gateb vbn vcn vbp vclamp vpre vfloor vclamp bias
 xcore VDD VSS rstb gateb vbn vcn vfloor pd1 pd2 pd3 pd4 col1 col2 col3 col4 detector_core
 xclamp1 VDD VSS col1 vclamp VSS clamp sample read bus cds_clamp
 xclamp2 VDD VSS col2 vclamp VSS clamp sample read bus cds_clamp

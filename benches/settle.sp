@@ -7,7 +7,7 @@ output buffer settling on the bus, both directions, through the real clamp and r
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 ibench vdd ibias 5u
-xbias vdd 0 ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
+xbias vdd 0 ibias clamp sample gateb vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * COLUMNS
 * The 10 kOhm source stands for the pixel follower. Column 1 falls after the clamp releases, so
@@ -31,12 +31,15 @@ vpre_in pre_source 0 pwl(0 {vdd} 1000n {vdd} 1000.3n 0
 + {t_rise} 0 {t_rise+0.3n} {vdd} {t_rise+100n} {vdd} {t_rise+100.3n} 0)
 vread1_in read1_source 0 pwl(0 0 {t_fall} 0 {t_fall+0.3n} {vdd} {t_rise} {vdd} {t_rise+0.3n} 0)
 vread2_in read2_source 0 pwl(0 0 {t_rise+100n} 0 {t_rise+100.3n} {vdd} {t_rise+t_hold} {vdd} {t_rise+t_hold+0.3n} 0)
+vgateb_in gateb_source 0 0
 rclamp_in clamp_source clamp_a 1k
+rgateb_in gateb_source gateb_a 1k
 rsample_in sample_source sample_a 1k
 rpre_in pre_source pre_a 1k
 rread1_in read1_source read1_a 1k
 rread2_in read2_source read2_a 1k
 xclamp_drv clamp_a 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
+xgateb_drv gateb_a 0 0 vdd vdd gateb sky130_fd_sc_hd__buf_2
 xsample_drv sample_a 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xpre_drv pre_a 0 0 vdd vdd pre sky130_fd_sc_hd__buf_2
 xread1_drv read1_a 0 0 vdd vdd read1 sky130_fd_sc_hd__buf_2

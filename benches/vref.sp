@@ -8,7 +8,7 @@ ibench VDD ibias 5u
 * BUFFER UNDER TEST
 * The loop is broken by voltage injection between the output and the sense input, whose gate is
 * far higher in impedance than the output, so the ratio is the loop gain.
-xbias VDD 0 ibias VDD VDD vbn vcn vbp vclamp vpre vfloor fed bias
+xbias VDD 0 ibias VDD VDD VDD vbn vcn vbp vclamp vpre vfloor fed bias
 vinject fed vclamp dc 0 ac 1
 
 * CLAMP LOADS

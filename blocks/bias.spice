@@ -1,4 +1,4 @@
-.subckt bias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vsense
+.subckt bias VDD VSS ibias clamp sample gateb vbn vcn vbp vclamp vpre vfloor vsense
 
 * MASTER SINK
 * A replica of the column sink takes the bench current. The lower gate is tied to the
@@ -87,15 +87,20 @@ xcfloor_low2 floor_low VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xota VDD VSS vbp vdiv vsense vclamp vref_ota
 
 * PRECHARGE LEVEL
-* The bus is precharged from vpre, which tracks vclamp while sample is on and holds it from t_S
-* until the next frame's read-out has ended. Light on pixels in reset moves vclamp through the
-* re-closed clamps during the read-out, and the held level keeps that out of every slot. Each
-* slot's precharge returns the bus share of the previous slot's level to the hold, so its size
-* sets the step that one quadrant leaves on the next.
-xhold_invn sample_b sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xhold_invp sample_b sample VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; symmetric edge
-xhold_n vclamp sample vpre VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 5 kOhm when slow and cold, tracks in 0.1 us
-xhold_p vclamp sample_b vpre VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; off near 0.6 V at 1.62 V, halves the injection
+* The bus is precharged from vpre. It holds vclamp from t_S until the next frame's read-out has
+* ended and tracks it at every other time, idle (gateb high) included, so the pin never shows a
+* stale level. Light on pixels in reset moves vclamp through the re-closed clamps during the
+* read-out, and the held level keeps that out of every slot. Each slot's precharge returns the
+* bus share of the previous slot's level to the hold, so its size sets the step that one quadrant
+* leaves on the next.
+xtrack_n1 track_b sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum NOR
+xtrack_n2 track_b gateb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrack_p1 track_mid sample VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrack_p2 track_b gateb track_mid VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrack_invn track track_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xtrack_invp track track_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; symmetric edge
+xhold_n vclamp track vpre VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 5 kOhm when slow and cold, tracks in 0.1 us
+xhold_p vclamp track_b vpre VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; off near 0.6 V at 1.62 V, halves the injection
 xchold vpre VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF, 80 fF of bus at 0.4 V moves it 1.6 mV
 
 .ends bias

@@ -4,7 +4,7 @@
 .subckt warpquad VDD VSS ibias rstb gateb clamp sample pre read1 read2 read3 read4 pd1 pd2 pd3 pd4 out
 
 * BIAS AND REFERENCE
-xbias VDD VSS ibias clamp sample vbn vcn vbp vclamp vpre vfloor vclamp bias
+xbias VDD VSS ibias clamp sample gateb vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * DETECTOR
 xcore VDD VSS rstb gateb vbn vcn vfloor pd1 pd2 pd3 pd4 col1 col2 col3 col4 detector_core

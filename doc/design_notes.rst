@@ -240,6 +240,46 @@ These come from the model bench (`signoff sim` at tt, on the extracted core, 202
   clamps on the bus with their read gates open, and the model reads 0.10% off at ff_hot
   (`signoff sim` of the model bench, extracted blocks).
 
+Gain mismatch through the chain
+-------------------------------
+
+These come from the mismatch bench at tt, 1.62 V, 40 samples on the extracted blocks (`signoff
+sim`, 2026-12-24, with the held precharge level and before the buffer's first stage was folded).
+
+- The chain's gain-mismatch sigma (0.0091%) is below the core's own row (0.029%) and the clamps'
+  (0.0138%), which looked as if a mismatch draw were missing from the extracted chain. None is.
+  The mismatch bench now prints each column's and each clamp's gain beside the pin's. Every
+  quadrant's pin signal spreads by 0.026% over the samples, but most of that is common to all
+  four (buffer, bias and vclamp), so it leaves Q1 against the mean of the others untouched.
+- The core's row takes one lit frame's column fall from t_R to t_S. The same fall in the chain
+  mismatches by 0.031%, as in the core bench. The chain's gain is the lit frame less the dark
+  frame, which cancels what each column does without light (release injection of the reset
+  gate, settling of the sink), and the column signal then mismatches by only 0.0049%.
+- What is left adds in quadrature: column signal 0.0049%, coupling onto X 0.0035% and the
+  clamp with its read share 0.0078% give 0.0099%, against 0.0091% at the pin. The clamp bench
+  (0.0138%) divides each slot's fall by its column's fall in one frame, and we have not split
+  its larger figure further.
+- The signed mismatch has a mean of -0.075% (Q1 reads lowest, Q4 highest), set by the held
+  precharge level below rather than by mismatch. The sigma row does not see it.
+
+Held precharge level
+--------------------
+
+- A flash of 1000 times full scale on all four quadrants from cycle 10 of a frame, after its
+  reference slot, moved that frame's signals by 0.89% at tt (over-range bench, extracted blocks).
+  The flash pulls every column 0.12 V in reset, through the re-closed clamps that pulls vclamp
+  down by 5 to 15 mV, and each slot's bus was precharged from vclamp at its own moment. Every slot
+  is now precharged from vpre, which the bias block holds on 20 pF from t_S until sample closes
+  after the read-out, and which tracks vclamp at every other time, idle included. The same run
+  gave 0.15%.
+- Each slot's precharge hands the bus share of the previous level (about 80 fF) to the hold, so
+  vpre steps down by about 1.5 mV after a full-scale slot and the later quadrants read a little
+  higher. Equal light read 0.14 mV higher in each later slot (frame bench at tt), and the
+  frame bench's position error rose from 1.26% to 1.46% at tt. A larger hold would halve this at
+  10,000 um2 a step.
+- The remaining 0.15% came from the drawn clamp. X and vcr still fall 30 to 35 mV in Q1's slot,
+  and the extraction couples vcr to the bus by 2.3 fF a clamp and X to the hold node by 4.5 fF.
+
 Open
 ----
 

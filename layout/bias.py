@@ -39,8 +39,8 @@ VIA3_PITCH = 2.0
 
 # BUS
 RAILS = ["VSS", "VDD", "ibias", "vbn", "vcn", "vbp", "clamp", "clamp_b", "vfloor", "floor_low", "floor_high",
-         "vdiv", "vsense", "vclamp", "fold", "tail", "vcn_mid", "sample", "sample_b", "vpre"]
-PORTS = ["VDD", "VSS", "ibias", "clamp", "sample", "vbn", "vcn", "vbp", "vclamp", "vpre", "vfloor", "vsense"]
+         "vdiv", "vsense", "vclamp", "fold", "tail", "vcn_mid", "sample", "gateb", "track", "track_b", "vpre"]
+PORTS = ["VDD", "VSS", "ibias", "clamp", "sample", "gateb", "vbn", "vcn", "vbp", "vclamp", "vpre", "vfloor", "vsense"]
 RAIL_PITCH = 1.0
 
 
@@ -298,8 +298,10 @@ def pair_regions():
 def draw_devices(canvas, x0, y0):
     # N GROUP
     nmos = [
-        (0.42, [("sample", 0.15)], ["vclamp", "vpre"], {"sample": "down", "vclamp": "up", "vpre": "down"}, False),
-        (0.42, [("sample", 0.15)], ["sample_b", "VSS"], {"sample": "down", "sample_b": "up", "VSS": "down"}, False),
+        (0.42, [("track", 0.15)], ["vclamp", "vpre"], {"track": "down", "vclamp": "up", "vpre": "down"}, False),
+        (0.42, [("track_b", 0.15)], ["track", "VSS"], {"track_b": "down", "track": "up", "VSS": "down"}, False),
+        (0.42, [("sample", 0.15), ("gateb", 0.15)], ["VSS", "track_b", "VSS"],
+         {"sample": "down", "gateb": "up", "VSS": "down", "track_b": "up"}, False),
         (0.42, [("clamp", 0.15), ("clamp_b", 0.15)], ["floor_high", "vfloor", "floor_low"],
          {"clamp": "down", "clamp_b": "up", "floor_high": "down", "vfloor": "up", "floor_low": "down"}, False),
         (0.42, [("clamp", 0.15)], ["clamp_b", "VSS"], {"clamp": "down", "clamp_b": "up", "VSS": "down"}, False),
@@ -315,8 +317,10 @@ def draw_devices(canvas, x0, y0):
 
     # P GROUP ON VDD
     pmos = [
-        (0.84, [("sample_b", 0.15)], ["vclamp", "vpre"], {"sample_b": "down", "vclamp": "up", "vpre": "down"}, False),
-        (0.84, [("sample", 0.15)], ["VDD", "sample_b"], {"sample": "down", "VDD": "down", "sample_b": "up"}, False),
+        (0.84, [("track_b", 0.15)], ["vclamp", "vpre"], {"track_b": "down", "vclamp": "up", "vpre": "down"}, False),
+        (0.84, [("track_b", 0.15)], ["VDD", "track"], {"track_b": "down", "VDD": "down", "track": "up"}, False),
+        (0.84, [("sample", 0.15), ("gateb", 0.15)], ["VDD", None, "track_b"],
+         {"sample": "down", "gateb": "up", "VDD": "down", "track_b": "up"}, False),
         (0.84, [("clamp_b", 0.15), ("clamp", 0.15)], ["floor_high", "vfloor", "floor_low"],
          {"clamp": "down", "clamp_b": "up", "floor_high": "down", "vfloor": "up", "floor_low": "down"}, False),
         (0.84, [("clamp", 0.15)], ["VDD", "clamp_b"], {"clamp": "down", "clamp_b": "up", "VDD": "down"}, False),
