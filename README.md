@@ -41,7 +41,7 @@ benches/frame.inc, and a test holds the two equal.
 | Cycle | Event |
 |---|---|
 | 0 | rstb low (pixel reset), sample off since t_S, so Ch still holds frame n |
-| 0 to 5 | reference slot, pre on, so the pin shows vclamp through the buffer |
+| 0 to 5 | reference slot, pre on, so the pin shows the precharge level, vclamp as held at t_S, through the buffer |
 | 6 to 29 | read slots Q1 to Q4, each two cycles of pre and four of read_q; sync marks the Q1 slot of a valid frame |
 | 6 | clamp on: X returns to its reference while the pixels are in reset |
 | 30 | sample on: Ch returns to the reference after its slot has been read |
@@ -50,7 +50,10 @@ benches/frame.inc, and a test holds the two equal.
 | 172 | sample off, signal held on Ch (t_S) |
 
 The signal of a quadrant is the reference slot minus its own slot, so the zero level never has to
-come from a dark frame. After reset or a rising en the sequencer runs a primed interval of 80 cycles
+come from a dark frame. Every slot's bus is precharged from one level, vpre, which the bias block
+holds on 20 pF from t_S until sample closes at cycle 30 and which follows vclamp at every other
+time. Light on pixels in reset can move vclamp during the read-out through the re-closed clamps,
+but not the level that the slots are read against. After reset or a rising en the sequencer runs a primed interval of 80 cycles
 (4 us) with the pixels in reset, the columns on and clamp and sample closed, and sync stays low
 in the frame after it. While en is low, pre holds the pin at vclamp. The spot position is
 x = (S1+S4-S2-S3)/S and y = (S1+S2-S3-S4)/S, with S the sum of the four signals, and S is the
