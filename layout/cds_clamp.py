@@ -27,18 +27,30 @@ INNER = ["RRR", "RRR", "RRR", "RBB", "AHB", "AAD"]
 COLUMNS = len(INNER[0]) + 2
 ROWS = len(INNER) + 2
 
-# CHANNEL
+# CHANNELS
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
-# The bus runs apart from the other tracks, because the other three clamps hang on it too. Quiet
-# tracks sit between x, h and vcr.
-TRACKS = ["bus", "vcr", "VSS", "x", "VDD", "h", "vclamp", "feed_node", "read", "read_b",
-          "sample", "sample_b", "clamp", "clamp_b", "rstb", "feed", "feed_b"]
-BUS_SPACE = 1.2
+# Light arriving during a read-out moves col, X, vcr and vclamp while h and the bus must hold
+# still. h and the bus therefore run in their own channel below the devices, and h crosses the
+# upper channel on met4 over grounded met3.
+TRACKS = ["vcr", "VSS", "x", "VDD", "vclamp", "feed_node", "read", "read_b", "sample", "sample_b",
+          "clamp", "clamp_b", "rstb", "feed", "feed_b"]
+LOWER_TRACKS = ["h", "bus"]
+LOWER_SPACE = 1.2  # the bus runs clear of h, because the other three clamps hang on it too
 PORTS = ["VSS", "VDD", "bus", "vclamp", "read", "sample", "clamp", "rstb"]
 SHARED = ["VSS", "VDD", "bus", "vclamp", "sample", "clamp", "rstb"]  # run to both edges, for the clamp beside
 TRACK_TOP = -3.3
 LANDING = -2.3  # via3 landings of the array's wires, below the ground plate's edge
+
+# HOLD SHIELD
+# Every neighbour of the hold unit is a coupling unit. A grounded met4 ring stands in the gaps
+# around it, nearer the coupling units than the hold plate, and h leaves at the lower right
+# corner and drops beside the dummy column behind a ground strip.
+SHIELD = 0.4
+SHIELD_NARROW = 0.345  # below the hold unit, where the gap also holds the hold tab
+HOLD_WIRE = 0.4
+HOLD_DROP = 2 * PITCH + CAP - PLATE_INSET + 2 * CLEAR4 + SHIELD_NARROW + HOLD_WIRE / 2
+DROP_SHIELD = 1.0  # met3 ground on each side of the h drop below the array
 
 # DEVICES
 # Each terminal leaves on its own met1 stub to the channel, so neighbouring stubs and gate pads
@@ -60,17 +72,19 @@ NMOS = [
     ("x", ("sample", 0.35), "h", 1.0, True),
     ("h", ("read", 0.35), "bus", 0.42, True),
 ]
+# The pfet row is drawn mirrored, so that both rows' hold and bus terminals face the h drop.
 PMOS = [
-    ("clamp_b", ("clamp", 0.15), "VDD", 0.84, False),
-    ("sample_b", ("sample", 0.15), "VDD", 0.84, False),
-    ("read_b", ("read", 0.15), "VDD", 0.84, False),
-    ("feed_b", ("feed", 0.15), "VDD", 0.84, False),
-    ("VDD", ("rstb", 0.15), "feed", ("clamp", 0.15), "VDD", 0.42, False),
-    ("vclamp", ("feed_b", 0.15), "feed_node", 2.0, False),
-    ("x", ("clamp_b", 0.35), "vcr", 2.0, True),
-    ("x", ("sample_b", 0.35), "h", 1.0, True),
-    ("h", ("read_b", 0.35), "bus", 0.42, True),
+    ("bus", ("read_b", 0.35), "h", 0.42, True),
+    ("h", ("sample_b", 0.35), "x", 1.0, True),
+    ("vcr", ("clamp_b", 0.35), "x", 2.0, True),
+    ("feed_node", ("feed_b", 0.15), "vclamp", 2.0, False),
+    ("VDD", ("clamp", 0.15), "feed", ("rstb", 0.15), "VDD", 0.42, False),
+    ("VDD", ("feed", 0.15), "feed_b", 0.84, False),
+    ("VDD", ("read", 0.15), "read_b", 0.84, False),
+    ("VDD", ("sample", 0.15), "sample_b", 0.84, False),
+    ("VDD", ("clamp", 0.15), "clamp_b", 0.84, False),
 ]
+ROW_GAP = 2.05  # ring to the h drop
 
 # FEED RESISTOR
 # res_high_po_0p35 as the kit draws it, laid horizontally: body l = 15 um, heads with 0.19 um slot contacts
@@ -208,10 +222,16 @@ def draw_array(canvas, unit):
                     strap(canvas, (column, row), neighbour)
 
     # COUPLING GROUPS JOINED AT THE HOLD UNIT'S UPPER LEFT CORNER
+    # The joint hugs the reference unit above it and leaves room for the hold shield below it.
     x_left, x_right = PITCH + CAP, 2 * PITCH
     y_low, y_high = 2 * PITCH + CAP, 3 * PITCH
-    canvas.rect(MET4, x_left - 1.0, y_low - PLATE_INSET - 0.5, x_right - PLATE_INSET - 0.06, y_high - PLATE_INSET - 0.06)
-    canvas.rect(MET4, x_left + PLATE_INSET + 0.06, y_low + PLATE_INSET + 0.06, x_right + 1.0, y_high + PLATE_INSET + 0.5)
+    joint_top = y_high + PLATE_INSET - CLEAR4
+    joint_bottom = y_low - PLATE_INSET + CLEAR4 + SHIELD + CLEAR4
+    canvas.rect(MET4, x_left - 1.0, y_low - PLATE_INSET - 0.5, x_left - PLATE_INSET, joint_top)
+    canvas.rect(MET4, x_left - 1.0, joint_bottom, x_right + 1.0, joint_top)
+    canvas.rect(MET4, x_right + PLATE_INSET, joint_bottom, x_right + 1.0, y_high + PLATE_INSET + 0.5)
+
+    hold_shield(canvas)
 
     # WIRES DOWN TO THE SWITCHES
     wires = {}
@@ -219,12 +239,6 @@ def draw_array(canvas, unit):
     x = PITCH + CAP + GAP / 2
     canvas.rect(MET4, x - 0.5, LANDING - 0.4, x + 0.5, PITCH + CAP / 2)
     wires["x"] = x
-    # H leaves at its lower right corner, on the side of the dummy
-    x_left, x_right = 2 * PITCH + CAP, 3 * PITCH
-    y_low, y_high = PITCH + CAP, 2 * PITCH
-    canvas.rect(MET4, x_left - 0.6, y_low - PLATE_INSET + CLEAR4, x_right + PLATE_INSET - CLEAR4, y_high + PLATE_INSET + 0.5)
-    canvas.rect(MET4, x_right + PLATE_INSET - CLEAR4 - 0.6, LANDING - 0.4, x_right + PLATE_INSET - CLEAR4, y_low + 0.8)
-    wires["h"] = x_right + PLATE_INSET - CLEAR4 - 0.3
     # vcr runs down beside the ring, from the lowest reference unit
     x_left = CAP - PLATE_INSET + CLEAR4
     y_mid = 3 * PITCH + CAP / 2
@@ -257,14 +271,48 @@ def draw_array(canvas, unit):
     return wires
 
 
+def hold_shield(canvas):
+    """Ground ring on met4 around the hold unit, and h from its lower right corner down past the array."""
+    x0, y0, x1, y1 = capm_box(2, 2)
+    plate_right = x1 - PLATE_INSET
+    plate_bottom, plate_top = y0 + PLATE_INSET, y1 - PLATE_INSET
+    outer_left, outer_right = x0 - GAP - PLATE_INSET + CLEAR4, x1 + GAP + PLATE_INSET - CLEAR4
+    outer_bottom, outer_top = y0 - GAP - PLATE_INSET + CLEAR4, y1 + GAP + PLATE_INSET - CLEAR4
+    drop_left, drop_right = HOLD_DROP - HOLD_WIRE / 2, HOLD_DROP + HOLD_WIRE / 2
+
+    # HOLD TAB AND DROP
+    tab_bottom = outer_bottom + SHIELD_NARROW + CLEAR4
+    tab_top = plate_bottom + 0.305
+    canvas.rect(MET4, plate_right - 0.405, tab_bottom, drop_right, tab_top)
+    canvas.rect(MET4, drop_left, LANDING, drop_right, tab_bottom)
+
+    # RING
+    # Below the joint the ring steps down to pass between it and the hold plate.
+    low_top = plate_top + CLEAR4 + SHIELD
+    step = x0 + 1.0 + CLEAR4
+    canvas.rect(MET4, outer_left, outer_bottom, outer_left + SHIELD, low_top)
+    canvas.rect(MET4, outer_left, plate_top + CLEAR4, step + SHIELD, low_top)
+    canvas.rect(MET4, step, plate_top + CLEAR4, step + SHIELD, outer_top)
+    canvas.rect(MET4, step, outer_top - SHIELD, outer_right, outer_top)
+    canvas.rect(MET4, outer_right - SHIELD, tab_top + CLEAR4, outer_right, outer_top)
+    shield_right = drop_left - CLEAR4
+    canvas.rect(MET4, outer_left, outer_bottom, shield_right, outer_bottom + SHIELD_NARROW)
+
+    # SHIELD BESIDE THE DROP
+    # It runs between h and the coupling unit below the hold unit, and is grounded on the ground
+    # plate beside the row 0 dummies.
+    shield_left = plate_right + CLEAR4
+    canvas.rect(MET4, shield_left, 1.0, shield_right, outer_bottom)
+    canvas.via3_array((shield_left + shield_right) / 2, CAP / 2, 1, 16, 1.0)
+
+
 # DEVICES
 
 def region_width(lengths):
     return max(0.34, 2 * TERMINAL_PITCH - min(lengths))
 
 
-def device(canvas, x0, ytop, segments, width, terminals):
-    """One diffusion with vertical gates; contacted regions and gates each add a terminal (net, x, y)."""
+def segment_edges(x0, segments):
     edges = []
     x = x0
     for index, item in enumerate(segments):
@@ -276,7 +324,12 @@ def device(canvas, x0, ytop, segments, width, terminals):
             size = region_width(neighbours) if item else max(0.21, 0.6 - min(neighbours))
             edges.append((item, x, x + size))
             x += size
-    x1 = x
+    return edges, x
+
+
+def device(canvas, x0, ytop, segments, width, terminals):
+    """One diffusion with vertical gates; contacted regions and gates each add a terminal (net, x, y)."""
+    edges, x1 = segment_edges(x0, segments)
     ybottom = ytop - width
     canvas.rect(DIFF, x0, ybottom, x1, ytop)
     # one npc over all gate contacts, because two of them sit closer than its spacing
@@ -299,26 +352,46 @@ def device(canvas, x0, ytop, segments, width, terminals):
                 canvas.box(LICON, centre, first + k * 0.36, 0.17)
                 canvas.box(MCON, centre, first + k * 0.36, 0.17)
             canvas.rect(LI, centre - 0.085, first - 0.165, centre + 0.085, first + span - 0.005)
-            canvas.rect(MET1, centre - 0.13, first - 0.085 - 0.06, centre + 0.13, ytop)
-            terminals.append((item, centre, ytop))
+            if item in LOWER_TRACKS:
+                canvas.rect(MET1, centre - 0.13, ybottom, centre + 0.13, first + span - 0.025)
+                terminals.append((item, centre, ybottom))
+            else:
+                canvas.rect(MET1, centre - 0.13, first - 0.085 - 0.06, centre + 0.13, ytop)
+                terminals.append((item, centre, ytop))
     return x1
+
+
+def row_places(x0, rows):
+    """Left edge of each device, with 0.6 um more where the row changes between lvt and standard."""
+    places = []
+    x = x0
+    for index, row in enumerate(rows):
+        if index and row[-1] != rows[index - 1][-1]:
+            x += 0.6
+        places.append(x)
+        x = segment_edges(x, row[:-2])[1] + DEVICE_SPACE
+    return places, x - DEVICE_SPACE
+
+
+def ring_extent(x0, rows):
+    """Outer left and right edges of a row's tap ring."""
+    end = row_places(x0, rows)[1]
+    return x0 - RING_MARGIN - RING, end + RING_MARGIN + RING
 
 
 def device_row(canvas, x0, ytop, rows, kind, terminals):
     """Devices side by side in one tap ring; returns the ring's outer box."""
-    x = x0
-    lvt_start = None
+    places, end = row_places(x0, rows)
+    lvt = []
     deepest = max(row[-2] for row in rows)
-    for row in rows:
-        *segments, width, lvt = row
-        if lvt and lvt_start is None:
-            x += 0.6
-            lvt_start = x
-        x = device(canvas, x, ytop, segments, width, terminals) + DEVICE_SPACE
-    end = x - DEVICE_SPACE
+    for x, row in zip(places, rows):
+        *segments, width, low_threshold = row
+        right = device(canvas, x, ytop, segments, width, terminals)
+        if low_threshold:
+            lvt += [x, right]
     canvas.rect(NSDM if kind == "n" else PSDM, x0 - 0.125, ytop - deepest - 0.125, end + 0.125, ytop + 0.125)
-    canvas.rect(LVTN, lvt_start - 0.18, ytop - deepest - 0.18, end + 0.18, ytop + 0.18)
-    inner = (x0 - RING_MARGIN, ytop - deepest - 0.13 - RING_MARGIN, x - DEVICE_SPACE + RING_MARGIN, ytop + GATE_PAD + 0.185 + 0.4)
+    canvas.rect(LVTN, min(lvt) - 0.18, ytop - deepest - 0.18, max(lvt) + 0.18, ytop + 0.18)
+    inner = (x0 - RING_MARGIN, ytop - deepest - 0.13 - RING_MARGIN, end + RING_MARGIN, ytop + GATE_PAD + 0.185 + 0.4)
     outer = canvas.ring(*inner, "p" if kind == "n" else "n")
     supply = "VSS" if kind == "n" else "VDD"
     stub = inner[0] - RING / 2
@@ -353,41 +426,59 @@ def feed_resistor(canvas, x0, y, terminals):
     terminals.append(("VSS", stub, inner[3] + RING / 2))
 
 
-def track_y(net):
-    index = TRACKS.index(net)
-    return TRACK_TOP - index * TRACK_PITCH - (BUS_SPACE - TRACK_PITCH) * (index > 0)
-
-
 def draw_strip(canvas, wires, left, right):
     terminals = []
-    bottom_track = track_y(TRACKS[-1])
-    ytop = bottom_track - TRACK_WIDTH / 2 - 0.5 - RING - 0.4 - 0.185 - GATE_PAD
+    track_y = {net: TRACK_TOP - index * TRACK_PITCH for index, net in enumerate(TRACKS)}
+    ytop = track_y[TRACKS[-1]] - TRACK_WIDTH / 2 - 0.5 - RING - 0.4 - 0.185 - GATE_PAD
 
     # SWITCHES, GATES AND FEED
-    nmos = device_row(canvas, 3.0, ytop, NMOS, "n", terminals)
-    pmos = device_row(canvas, nmos[2] + 2.2, ytop, PMOS, "p", terminals)
-    feed_resistor(canvas, pmos[2] + 2.6, ytop - 1.0, terminals)
+    # The nfet row ends left of the h drop and the mirrored pfet row starts right of it.
+    nmos_x = HOLD_DROP - HOLD_WIRE / 2 - ROW_GAP - ring_extent(0, NMOS)[1]
+    nmos = device_row(canvas, nmos_x, ytop, NMOS, "n", terminals)
+    pmos_x = HOLD_DROP + HOLD_WIRE / 2 + ROW_GAP - ring_extent(0, PMOS)[0]
+    pmos = device_row(canvas, pmos_x, ytop, PMOS, "p", terminals)
+    resistor_ring = 2 * (RES_BODY / 2 + RES_HEAD) + 1.6
+    feed_resistor(canvas, nmos[0] - 2.0 - resistor_ring, ytop - 1.0, terminals)
 
-    # STUBS TO THE CHANNEL
+    # LOWER CHANNEL
+    floor = min(nmos[1], pmos[1]) - 0.2  # the pfet row's n-well
+    track_y["h"] = floor - 0.5 - TRACK_WIDTH / 2
+    track_y["bus"] = track_y["h"] - LOWER_SPACE
+
+    # STUBS TO THE CHANNELS
     spans = {net: [x, x] for net, x in wires.items()}
+    spans["h"] = [HOLD_DROP, HOLD_DROP]
     for net, x, y in terminals:
-        canvas.rect(MET1, x - 0.13, y, x + 0.13, track_y(net) + 0.16)
-        canvas.via1(x, track_y(net))
+        lower = net in LOWER_TRACKS
+        canvas.rect(MET1, x - 0.13, y, x + 0.13, track_y[net] - 0.16 if lower else track_y[net] + 0.16)
+        canvas.via1(x, track_y[net])
         span = spans.setdefault(net, [x, x])
         span[0], span[1] = min(span[0], x), max(span[1], x)
 
     # ARRAY WIRES AND GROUND PLATE
     for net, x in wires.items():
-        canvas.rect(MET3, x - 0.2, track_y(net), x + 0.2, LANDING)
-        canvas.via2(x, track_y(net))
+        canvas.rect(MET3, x - 0.2, track_y[net], x + 0.2, LANDING)
+        canvas.via2(x, track_y[net])
     for x in (CAP / 2, (COLUMNS - 1) * PITCH + CAP / 2):
-        canvas.rect(MET3, x - 0.5, track_y("VSS") - 0.2, x + 0.5, -EDGE)
-        canvas.via2(x, track_y("VSS"))
+        canvas.rect(MET3, x - 0.5, track_y["VSS"] - 0.2, x + 0.5, -EDGE)
+        canvas.via2(x, track_y["VSS"])
+
+    # H DROP
+    # met4 from the array to the lower channel, over met3 ground joined to the ground plate
+    landing = track_y["h"] + 1.0
+    canvas.rect(MET4, HOLD_DROP - HOLD_WIRE / 2, landing - 0.4, HOLD_DROP + HOLD_WIRE / 2, LANDING)
+    canvas.rect(MET4, HOLD_DROP - 0.4, landing - 0.4, HOLD_DROP + 0.4, landing + 0.4)
+    canvas.via3_array(HOLD_DROP, landing, 2, 2)
+    canvas.rect(MET3, HOLD_DROP - 0.4, landing - 0.4, HOLD_DROP + 0.4, landing + 0.4)
+    canvas.rect(MET3, HOLD_DROP - 0.2, track_y["h"], HOLD_DROP + 0.2, landing)
+    canvas.via2(HOLD_DROP, track_y["h"])
+    canvas.rect(MET3, HOLD_DROP - DROP_SHIELD, landing + 0.9, HOLD_DROP + DROP_SHIELD, -EDGE + 0.5)
+    canvas.via2(HOLD_DROP, track_y["VSS"])
 
     # TRACKS
-    for net in TRACKS:
+    for net in TRACKS + LOWER_TRACKS:
         xa, xb = (left, right) if net in SHARED else (spans[net][0] - 0.16, spans[net][1] + 0.16)
-        y = track_y(net)
+        y = track_y[net]
         width = 0.2 if net == "bus" else TRACK_WIDTH
         canvas.rect(MET2, xa, y - width / 2, xb, y + width / 2)
         if net in PORTS:
