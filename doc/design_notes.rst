@@ -115,6 +115,17 @@ Clamp and bias
   is met tenfold even on the schematic. Turning pre off before read turns on would remove it.
 - KLayout's npc.2 rule failed between the NAND's two gate contacts at 0.6 um pitch. One npc
   shape now covers all gate contacts of a device.
+- A flash of 1000 times full scale that starts inside a read-out still moved the frame being read
+  by 0.1475% at tt, against at most 0.1%. The drawn clamp coupled vcr to the bus by 2.3 fF and X,
+  vclamp and col to the hold node by 4.5, 4.4 and 0.6 fF, so the fall of X, vcr and vclamp under
+  the flash reached the held levels. h and the bus now leave their switches downwards into a
+  channel of their own below the devices, h crosses the upper channel on met4 over grounded met3,
+  and a grounded met4 ring stands around the hold unit and beside h down to the dummies. No
+  coupling from col, X, vcr, vclamp or the feed node onto h or the bus is above 0.22 fF. The hold
+  wiring falls from 75 to 65 fF and the bus from 16 to 11 fF a clamp, while X gains 6 fF, mostly
+  to the ring. The flash figure is now 0.023% at tt, 0.020% at ss_cold and 0.022% at ff_hot
+  (over-range bench, extracted blocks), and the clamp bench's gain at tt rises from 0.784 to
+  0.801 with the lighter bus.
 
 - The loop and vref benches instanced the subcircuits inside the buffer and the bias block
   (buffer_amp, vref_ota), which a flat extraction does not hold, so neither could run on a drawn
