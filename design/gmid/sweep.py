@@ -23,6 +23,8 @@ DEVICES = {
 CORNERS = {
     "tt": ("tt", 27, 0.9),
     "ss_cold": ("ss", -20, 0.8),
+    "fs_hot": ("fs", 85, 0.8),
+    "sf_cold": ("sf", -20, 0.8),
 }
 
 WIDTH_UM = 5.0
