@@ -1,10 +1,16 @@
 output buffer loop gain as a closed unity follower, at 0.15 V and at vclamp
+.include $ROOT/blocks/bias.spice
 
-.param vtop={0.37*vdd}
 .param vbottom=0.15
 
-* SUPPLY
+* SUPPLY AND BIAS
+* The top of the range is the bias block's own vclamp, which sits 5 to 60 mV above 0.37 VDD by
+* what its follower leaves.
 vsupply vdd 0 {vdd}
+ibench vdd ibias 5u
+vclamp_off clamp_source 0 0
+rclamp clamp_source clamp 1k
+xbias vdd 0 ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
 
 * BOTTOM OF THE RANGE
 * The input sees its held level through the read gate onto the 1 pF hold capacitor.
@@ -15,23 +21,19 @@ rlow held_low in_low 10k
 chold_low in_low 0 1p
 vpre_low pre_source_low 0 0
 rpre_low pre_source_low pre_low 1k
-vref_low ref_source_low 0 {vtop}
-rref_low ref_source_low ref_low 1k
-xbuffer_low vdd 0 vbp_low in_low out_low pre_low ref_low output_buffer
+xbuffer_low vdd 0 vbp_low in_low out_low pre_low vclamp output_buffer
 cpin_low out_low 0 2p
 cwire_low out_low 0 0.1p
 
 * TOP OF THE RANGE
 ibias_high vbp_high 0 5u
 xdiode_high vbp_high vbp_high vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vhigh held_high 0 dc {vtop} ac 1
+vhigh held_high vclamp dc 0 ac 1
 rhigh held_high in_high 10k
 chold_high in_high 0 1p
 vpre_high pre_source_high 0 0
 rpre_high pre_source_high pre_high 1k
-vref_high ref_source_high 0 {vtop}
-rref_high ref_source_high ref_high 1k
-xbuffer_high vdd 0 vbp_high in_high out_high pre_high ref_high output_buffer
+xbuffer_high vdd 0 vbp_high in_high out_high pre_high vclamp output_buffer
 cpin_high out_high 0 2p
 cwire_high out_high 0 0.1p
 
@@ -67,6 +69,8 @@ echo "pm_deg = $&pm_low"
 echo "pm_deg = $&pm_high"
 echo "dc_gain_db = $&gain_low"
 echo "dc_gain_db = $&gain_high"
+echo "dc_gain_low_db = $&gain_low"
+echo "dc_gain_high_db = $&gain_high"
 echo "ugf_mhz = $&ugf_low_mhz"
 echo "ugf_mhz = $&ugf_high_mhz"
 .endc

@@ -17,6 +17,13 @@ rcol1 col1_source col1 10k
 vcol2 col2_source 0 {coltop}
 rcol2 col2_source col2 10k
 
+* The other two clamps on the bus, as on chip, hold levels inside the range with their read gates
+* off.
+vcol3 col3_source 0 pwl(0 {coltop} 1100n {coltop} 1120n {coltop-colstep/2})
+rcol3 col3_source col3 10k
+vcol4 col4_source 0 pwl(0 {coltop} 1100n {coltop} 1120n {coltop-colstep/4})
+rcol4 col4_source col4 10k
+
 * CONTROLS
 * Every control passes a standard-cell buffer, so the switches see real edges. Each slot is the
 * sequencer's two cycles of precharge and then a read, but the read holds its level for 1.2 us,
@@ -36,15 +43,20 @@ rsample_in sample_source sample_a 1k
 rpre_in pre_source pre_a 1k
 rread1_in read1_source read1_a 1k
 rread2_in read2_source read2_a 1k
+vread_off_in read_off_source 0 0
+rread_off_in read_off_source read_off_a 1k
 xclamp_drv clamp_a 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
 xsample_drv sample_a 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xpre_drv pre_a 0 0 vdd vdd pre sky130_fd_sc_hd__buf_2
 xread1_drv read1_a 0 0 vdd vdd read1 sky130_fd_sc_hd__buf_2
 xread2_drv read2_a 0 0 vdd vdd read2 sky130_fd_sc_hd__buf_2
+xread_off_drv read_off_a 0 0 vdd vdd read_off sky130_fd_sc_hd__buf_2
 
 * BUS AND BUFFER
 xclamp1 vdd 0 col1 vclamp 0 clamp sample read1 bus cds_clamp
 xclamp2 vdd 0 col2 vclamp 0 clamp sample read2 bus cds_clamp
+xclamp3 vdd 0 col3 vclamp 0 clamp sample read_off bus cds_clamp
+xclamp4 vdd 0 col4 vclamp 0 clamp sample read_off bus cds_clamp
 xbuffer vdd 0 vbp bus out pre vclamp output_buffer
 cbus bus 0 15f
 cpin out 0 2p

@@ -1,38 +1,54 @@
 * TWO-STAGE MILLER AMPLIFIER
+* The first stage is folded: the pair drains into nfet sinks, whose drains the cascode bias holds
+* at 0.11 to 0.14 V at every corner, so the pair's room at the bottom of the range no longer
+* depends on the gate-source drop of a load.
 .subckt buffer_amp VDD VSS vbp inp inn out
 
 * tail, two bias units
-xtail1 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of the bias diode, 5 uA
-xtail2 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA in all sets 12 V/us with Cc
+xtail1 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of the bias diode, 6.3 uA
+xtail2 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vdsat 0.18 V cold, 0.22 V hot
 
 * input pair, well on the common source
-* At L = 1 um the lvt threshold is higher than at 0.5 um, so the pair keeps the gate-source drop
-* that holds it saturated at 0.15 V while running at a higher gm/ID.
-xin1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID table: 0.31 uA/um, gm/ID 12.8 tt and 14.5 ss cold, gm 58 to 73 uS
-xin2 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/gds near 60 adds 7 dB of loop gain against L = 0.5 um
+xin1 fold1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.16 uA/um, gm/ID 13 to 17: the lowest source-gate drop that the sf cold top allows
+xin2 fold2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.27 V across it at 0.15 V, fs, 85 C
 
-* degenerated mirror load
-* The load sets most of the buffer noise. Source resistors cut its effective gm to about the
-* pair's, and the lvt device more than gives back their drop, so the mirror sits below the
-* standard-device level and the pair keeps its headroom at 0.15 V.
-xload1 mirror mirror degen1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID table: 0.5 uA/um, gm/ID 20 to 22, gm 88 to 106 uS
-xload2 first mirror degen2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ same transistor as the drive unit
-xdegen1 degen1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=3  $ 3.6 to 4.5 kOhm, gm R 0.3 to 0.45, 18 to 22 mV
-xdegen2 degen2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=3
+* folding sinks
+xsink1 fold1 sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 8.5 uA, 0.43 uA/um: vdsat 0.06 to 0.09 V under the fold level
+xsink2 fold2 sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ below the tail current, slew still near 9 V/us
 
-* output stage, eight load units and eight bias units
-* The drive is repeated rather than multiplied so that every unit draws its own mismatch. Its gate
-* sits one resistor drop below the mirror, which gives a systematic offset near -0.7 mV at every
-* corner. It is common to the reference and quadrant slots and cancels in their difference.
-xdrive1 out first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID 18 to 22 over the corners, gm2 710 to 870 uS
-xdrive2 out first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ vdsat near 60 mV, saturated at 0.15 V
-xdrive3 out first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lvt gm/gds 87 is enough with the degenerated first stage
-xdrive4 out first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdrive5 out first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdrive6 out first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdrive7 out first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdrive8 out first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource1 out vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 uA, 20 V/us into 2 pF
+* cascodes
+xcas1 load_bias cas_bias fold1 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2.3 uA, gm/gds near 100 keeps the folds within 2 mV
+xcas2 first cas_bias fold2 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* cascoded load mirror
+* A plain mirror left its two devices 0.5 V apart in drain voltage, and the 4% current error
+* unbalanced the pair enough to turn common-mode input into 30 dB of output at fs, 85 C, which
+* the follower sees as lost loop gain. The cascodes hold both load drains equal, and the resistor
+* in the diode branch biases them.
+xload1 load1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 7 to 10, gm below a third of the pair's for noise
+xload2 load2 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_cas1 mirror load_bias load1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same density as the load
+xload_cas2 first load_bias load2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_resistor mirror load_bias VSS sky130_fd_pr__res_high_po_0p35 l=150  $ 0.35 V across the load devices at 2.3 uA
+
+* SINK AND CASCODE BIAS
+xsink_source sink_bias vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 1.05 uA from vbp
+xsink_diode sink_bias sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one eighth of a sink
+xcas_source cas_bias vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcas_diode cas_bias cas_bias cas_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode at its own current density
+xcas_triode cas_mid cas_bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ swept: sets the folds 50 mV above the sinks' vdsat
+
+* output stage, eight drive units and eight source units
+* The drive is repeated rather than multiplied so that every unit draws its own mismatch.
+xdrive1 out first VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.63 uA/um, gm/ID 16 to 20, gm2 near 800 uS
+xdrive2 out first VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ vdsat 0.07 to 0.1 V, saturated at 0.15 V
+xdrive3 out first VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ its gate near 0.6 V leaves the nfet cascode 0.45 V
+xdrive4 out first VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdrive5 out first VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdrive6 out first VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdrive7 out first VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdrive8 out first VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource1 out vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 50 uA, 25 V/us into 2 pF
 xsource2 out vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource3 out vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource4 out vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,11 +59,11 @@ xsource8 out vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * compensation
 xnull first zero VSS sky130_fd_pr__res_high_po_0p35 l=3  $ 3.6 to 4.5 kOhm, near 3/gm2 at every corner
-xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, scaled with gm1 to keep 9.5 to 12 MHz
+xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 0.97 pF: 58 degrees at ff_hot, 7 to 9.5 MHz
 .ends buffer_amp
 
 * FOLLOWER AND BUS PRECHARGE
-.subckt output_buffer VDD VSS vbp in out pre vclamp
+.subckt output_buffer VDD VSS vbp in out pre vpre
 
 * bias filter
 * Noise of the shared bias branch reached the output through the eight source units. The RC
@@ -62,8 +78,8 @@ xfilter_cap vbp_filtered VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF to VDD
 xamp VDD VSS vbp_filtered in out out buffer_amp
 
 * precharge gate
-xpren in pre vclamp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.3 V overdrive at vclamp when slow and cold, 0.2 V at l=0.15
-xprep in preb vclamp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ shortest lvt, cancels part of the injection
+xpren in pre vpre VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.3 V overdrive at vpre when slow and cold, 0.2 V at l=0.15
+xprep in preb vpre VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ shortest lvt, cancels part of the injection
 xinvn preb pre VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinvp preb pre VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends output_buffer

@@ -405,9 +405,9 @@ def build():
     # PRECHARGE GATE AND ITS INVERTER
     # The pfet side sits in a VDD well of its own, far enough from the pair's well on tail.
     invn = Row(canvas, INVERTER_X, PRECHARGE_N_Y, 0.42, 0.15, ["pre"], ["VSS", "preb"], {}, "n")
-    pren = Row(canvas, PRECHARGE_X, PRECHARGE_N_Y, 0.42, 0.35, ["pre"], ["vclamp", "in"], {}, "n", lvt=True)
+    pren = Row(canvas, PRECHARGE_X, PRECHARGE_N_Y, 0.42, 0.35, ["pre"], ["vpre", "in"], {}, "n", lvt=True)
     invp = Row(canvas, INVERTER_X, PRECHARGE_P_Y, 0.84, 0.15, ["pre"], ["VDD", "preb"], {"pre": "bottom"}, "p")
-    prep = Row(canvas, PRECHARGE_X, PRECHARGE_P_Y, 0.42, 0.35, ["preb"], ["vclamp", "in"], {}, "p", lvt=True)
+    prep = Row(canvas, PRECHARGE_X, PRECHARGE_P_Y, 0.42, 0.35, ["preb"], ["vpre", "in"], {}, "p", lvt=True)
     n_ring = canvas.ring(invn.x0 - 0.8, invn.y0 - MARGIN, load_ring[0], pren.y1 + MARGIN, "p", skip=("right",))
     p_ring = canvas.ring(invp.x0 - 0.8, invp.y0 - MARGIN, prep.x1 + 0.8, invp.y1 + MARGIN, "n")
 
@@ -426,12 +426,12 @@ def build():
     canvas.hline(MET1, invp.xs("preb")[0] - 0.16, prep.bars["preb"][1] + 0.16, prep.bars["preb"][2])
     canvas.vline(MET1, invp.xs("preb")[0], middle_p[invp], prep.bars["preb"][2], 0.32)
 
-    for net in ("vclamp", "in"):
+    for net in ("vpre", "in"):
         x = pren.xs(net)[0]
         pren.via(x, middle_n)
         prep.via(x, middle_p[prep])
-    canvas.vline(MET2, pren.xs("vclamp")[0], middle_n, middle_p[prep], 0.32)
-    canvas.label("vclamp", MET2, pren.xs("vclamp")[0], (middle_n + middle_p[prep]) / 2)
+    canvas.vline(MET2, pren.xs("vpre")[0], middle_n, middle_p[prep], 0.32)
+    canvas.label("vpre", MET2, pren.xs("vpre")[0], (middle_n + middle_p[prep]) / 2)
     in_x = pren.xs("in")[0]
     in_y = pair.bar("in", in_x)
     canvas.vline(MET2, in_x, middle_n, in_y, 0.32)
