@@ -9,7 +9,12 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src VDD 0.5
 vground VSS 0 0
 ibench VDD ibias 5u
-xbias VDD VSS ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
+* sample held high, so the precharge hold follows vclamp as it does outside a read-out
+vsample_on sample_source VSS {vdd}
+rsample sample_source sample 1k
+vgateb_off gateb_source VSS 0
+rgateb gateb_source gateb 1k
+xbias VDD VSS ibias clamp sample gateb vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * CONTROLS
 * clamp and pre held off
@@ -24,7 +29,7 @@ rin in_source in 10k
 cin in VSS 1p
 
 * BUFFER AND PIN LOAD
-xbuffer VDD VSS vbp in out pre vclamp output_buffer
+xbuffer VDD VSS vbp in out pre vpre output_buffer
 cpin out VSS 2p
 cwire out VSS 0.1p
 

@@ -10,7 +10,12 @@ vsupply vdd 0 {vdd}
 ibench vdd ibias 5u
 vclamp_off clamp_source 0 0
 rclamp clamp_source clamp 1k
-xbias vdd 0 ibias clamp vbn vcn vbp vclamp vfloor vclamp bias
+* sample held high, so the precharge hold follows vclamp as it does outside a read-out
+vsample_on sample_source 0 {vdd}
+rsample sample_source sample 1k
+vgateb_off gateb_source 0 0
+rgateb gateb_source gateb 1k
+xbias vdd 0 ibias clamp sample gateb vbn vcn vbp vclamp vpre vfloor vclamp bias
 
 * BOTTOM OF THE RANGE
 * The input sees its held level through the read gate onto the 1 pF hold capacitor.
@@ -21,7 +26,7 @@ rlow held_low in_low 10k
 chold_low in_low 0 1p
 vpre_low pre_source_low 0 0
 rpre_low pre_source_low pre_low 1k
-xbuffer_low vdd 0 vbp_low in_low out_low pre_low vclamp output_buffer
+xbuffer_low vdd 0 vbp_low in_low out_low pre_low vpre output_buffer
 cpin_low out_low 0 2p
 cwire_low out_low 0 0.1p
 
@@ -33,7 +38,7 @@ rhigh held_high in_high 10k
 chold_high in_high 0 1p
 vpre_high pre_source_high 0 0
 rpre_high pre_source_high pre_high 1k
-xbuffer_high vdd 0 vbp_high in_high out_high pre_high vclamp output_buffer
+xbuffer_high vdd 0 vbp_high in_high out_high pre_high vpre output_buffer
 cpin_high out_high 0 2p
 cwire_high out_high 0 0.1p
 
