@@ -13,8 +13,8 @@ xin1 fold1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd
 xin2 fold2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.27 V across it at 0.15 V, fs, 85 C
 
 * folding sinks
-xsink1 fold1 sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 8.5 uA, 0.43 uA/um: vdsat 0.06 to 0.09 V under the fold level
-xsink2 fold2 sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ below the tail current, slew still near 9 V/us
+xsink1 fold1 sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 8.5 uA, 0.43 uA/um: vdsat 0.06 to 0.09 V under the fold level
+xsink2 fold2 sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ below the tail current, slew still near 9 V/us
 
 * cascodes
 xcas1 load_bias cas_bias fold1 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2.3 uA, gm/gds near 100 keeps the folds within 2 mV
@@ -34,6 +34,13 @@ xload_resistor mirror load_bias VSS sky130_fd_pr__res_high_po_0p35 l=150  $ 0.35
 * SINK AND CASCODE BIAS
 xsink_source sink_bias vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 1.05 uA from vbp
 xsink_diode sink_bias sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one eighth of a sink
+
+* sink gate filter
+* The bias diode's noise current reaches both sinks eight times over, and the load mirror passes
+* it at the output above a few MHz instead of cancelling it. The RC corner near 3 MHz takes out
+* most of it, and the sinks' own noise remains.
+xsink_filter sink_bias sink_gate VSS sky130_fd_pr__res_high_po_0p35 l=50  $ about 50 kOhm, gates only
+xsink_cap sink_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 0.97 pF, over the sinks
 xcas_source cas_bias vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcas_diode cas_bias cas_bias cas_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode at its own current density
 xcas_triode cas_mid cas_bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ swept: sets the folds 50 mV above the sinks' vdsat
