@@ -21,33 +21,48 @@ RES_HEAD = 2.08  # poly beyond the resistor body at each end, contact included
 MIM_ENCLOSURE = 0.2  # met3 bottom plate around capm
 
 # DEVICE SIZES
-PAIR_W, PAIR_L = 4.0, 1.0  # finger of the input pair, four a side
-MIRROR_W, MIRROR_L = 5.0, 1.0  # finger of the mirror load, two a side
+PAIR_W, PAIR_L = 10.0, 1.0  # finger of the input pair, four a side
+SINK_W = 5.0  # finger of a folding sink, four a side
+CASCODE_W = 2.5  # finger of an nfet cascode, two a side
+LOAD_W = 2.0  # finger of the load mirror, two a device
+LOAD_L, LOAD_CASCODE_L = 2.0, 1.0
+BIAS_W, BIAS_L = 1.0, 2.0  # sink and cascode bias sources
 DRIVE_W, DRIVE_L = 10.0, 1.0  # one finger a drive unit
 SOURCE_W, SOURCE_L = 4.0, 1.0  # one finger a source or tail unit
-DEGEN_L = 3.0
 NULL_L = 3.0
-FILTER_L = 25.0  # each 50 um filter resistor in two straight bars
+BAR_L = 25.0  # every 50 um and 150 um resistor in straight bars of this length
 FILTER_CAP = 32.0
-MILLER_CAP = 20.0
+MILLER_CAP = 22.0
+SINK_CAP = 22.0
 
 # FLOOR PLAN
-# The first stage is on the left, the second stage in the middle and the Miller capacitor on the
-# right, with the bias filter above. Resistor rings share their top side with the ring above.
-LOAD_X, DRIVE_X = 0.58, 20.38  # n rows, lower diffusion edges at y = 0
+# The first stage is a column on the left: sinks and nfet cascodes at the bottom, the pair above
+# them and the load mirror under the bias filter capacitor, whose plate keeps met3 out of that
+# area. Its resistors stand in a column further left. The second stage is in the middle, the Miller
+# capacitor on the right with the sink filter capacitor above it.
+SINK_X = 0.58  # first-stage rows share their x origin and pitch, so the fold regions line up
+SINK_Y, CASCODE_Y, PAIR_Y, LOAD_Y, BIAS_Y = 0.0, 6.6, 12.8, 27.27, 30.6
+DRIVE_X = 20.38
 ISLAND_GAP = 0.5
-PAIR_X, PAIR_Y = 0.0, 8.8
 SOURCE_X, SOURCE_Y = 19.04, 13.8
 RESISTOR_Y = -5.46
-DEGEN_X, NULL_X = 6.455, 33.5
+NULL_X = 33.5
+STAGE_RESISTOR_X, STAGE_RESISTOR_Y = -8.3, 24.8
 MILLER_X = 38.2
+SINK_CAP_X, SINK_CAP_Y = 38.2, 24.0
 FILTER_X, FILTER_Y = -7.6, 20.0
 CHAIN_X, CHAIN_Y = 27.0, 35.5
 BIAS_VIA_X = 26.1  # filtered bias up to met4, clear of the filter capacitor
 INVERTER_X, PRECHARGE_X = -7.6, -5.6
 PRECHARGE_N_Y, PRECHARGE_P_Y = 2.0, 6.0
-MIRROR_RAIL, FIRST_RAIL, TAIL_RAIL, FEEDBACK_RAIL = 0.13, 14.2, 15.7, 16.5  # met3, by x
-VDD_RAIL, OUT_RAIL, SUPPLY_RAIL = 17.3, 36.1, -6.0
+FOLD_TRACKS = (1.0, 2.0)  # met2 over the sinks and over the pair, by fold
+CASCODE_LOW, CASCODE_HIGH = 7.2, 8.5  # met2 over the cascode islands
+FEEDBACK_RAIL, VDD_RAIL, FIRST_RAIL, SINK_BIAS_RAIL, CASCODE_BIAS_RAIL = 16.5, 17.3, 18.1, 18.9, 19.7  # met3, by x
+HANDOFF_Y = 18.3  # met3 rails drop to met2 here, 1.34 um short of the filter capacitor
+VDD_HANDOFF_Y = 19.0
+SINK_GATE_STACK_X, SINK_GATE_Y, SINK_GATE_RISER_X = 14.8, 11.8, 37.0  # met4 route to the sink capacitor
+TAIL_Y = 16.9  # one met2 line from the pair to the tail units
+OUT_RAIL, SUPPLY_RAIL = 36.1, -6.0
 GROUND_Y = 4.4
 
 
@@ -113,19 +128,21 @@ class Canvas(kit.Canvas):
 class Row:
     """One diffusion with vertical gates. Every gate net has its contacts on one side, joined by a
     met1 bar; source and drain leave on met2 tracks laid over the diffusion. Gates named in tied
-    are shorted dummies, tied on li to the outer region beside them."""
+    are shorted dummies, tied on li to the outer region beside them. The length is one value or one
+    value a gate."""
 
     def __init__(self, canvas, x0, y0, width, length, gates, regions, sides, kind, lvt=False, tied=()):
         self.canvas = canvas
         self.y0, self.y1 = y0, y0 + width
         self.regions = []
+        lengths = length if isinstance(length, (list, tuple)) else [length] * len(gates)
         spans = []
         x = x0
         for index, net in enumerate(regions):
             self.regions.append((net, x + SD / 2))
             if index < len(gates):
-                spans.append((gates[index], x + SD, x + SD + length))
-                x += SD + length
+                spans.append((gates[index], x + SD, x + SD + lengths[index]))
+                x += SD + lengths[index]
         self.x0, self.x1 = x0, x + SD
         canvas.rect(DIFF, self.x0, self.y0, self.x1, self.y1)
         canvas.rect(NSDM if kind == "n" else PSDM, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
@@ -173,6 +190,16 @@ class Row:
         strip = self.strips[x]
         strip[0], strip[1] = min(strip[0], y - 0.16), max(strip[1], y + 0.16)
         self.canvas.rect(MET1, x - 0.13, strip[0], x + 0.13, strip[1])
+
+    def strap(self, x, y):
+        """The met1 strip of the region at x stretched to y, with no via."""
+        strip = self.strips[x]
+        strip[0], strip[1] = min(strip[0], y - 0.16), max(strip[1], y + 0.16)
+        self.canvas.rect(MET1, x - 0.13, strip[0], x + 0.13, strip[1])
+
+    def to_ring(self, x, y):
+        """Li from the region at x straight out to a ring edge at y."""
+        self.canvas.rect(LI, x - 0.085, min(self.y0, y), x + 0.085, max(self.y1, y))
 
     def bar(self, net, reach):
         """The gate bar of net, stretched to x = reach."""
@@ -228,6 +255,10 @@ class Resistors:
         y = self.top_y if end == "top" else self.bottom_y
         self.canvas.hline(MET1, self.xs[a], self.xs[b], y, 0.5)
 
+    def head(self, index, end):
+        """Met1 point on the head of bar index at the top or the bottom end."""
+        return self.xs[index], self.top_y if end == "top" else self.bottom_y
+
     def to_ring(self, index, end):
         """Head of bar index to the tap ring on li."""
         x = self.xs[index]
@@ -256,41 +287,56 @@ def build():
     top = library.new_cell("output_buffer")
     canvas = Canvas(top)
 
-    # MIRROR LOAD
-    # Two islands a side in the order A B B A, with a shorted dummy island at each end. The
-    # lower diffusion edges line up with the drive row, so the first-stage node leaves straight.
-    islands = [
-        ("VSS", "VSS", "VSS"),
-        ("degen1", "mirror", "mirror"),
-        ("degen2", "mirror", "first"),
-        ("first", "mirror", "degen2"),
-        ("mirror", "mirror", "degen1"),
-        ("VSS", "VSS", "VSS"),
-    ]
-    load = []
-    for index, (left, gate, right) in enumerate(islands):
-        tied = (0,) if gate == "VSS" else ()
-        load.append(Row(canvas, LOAD_X + index * (2 * SD + MIRROR_L + ISLAND_GAP), 0.0, MIRROR_W, MIRROR_L, [gate],
-                        [left, right], {"mirror": "bottom"}, "n", lvt=True, tied=tied))
-    canvas.rect(NSDM, load[0].x0 - 0.125, -0.125, load[-1].x1 + 0.125, MIRROR_W + 0.125)
-    canvas.rect(LVTN, load[0].x0 - 0.18, -0.18, load[-1].x1 + 0.18, MIRROR_W + 0.18)
-    load_ring = canvas.ring(load[0].x0 - 0.8, -MARGIN, load[-1].x1 + 0.8, MIRROR_W + MARGIN, "p")
+    # FOLDING SINKS
+    # Pairs of fingers a side in the order A B B A, with a shorted dummy at each end. The fold
+    # regions sit at the same x as the pair's drains above.
+    fold_regions = ["fold1", "VSS", "fold2", "VSS", "fold2", "VSS", "fold1"]
+    sink = Row(canvas, SINK_X, SINK_Y, SINK_W, 1.0, ["VSS"] + ["sink_gate"] * 8 + ["VSS"],
+               ["VSS", "VSS"] + fold_regions + ["VSS", "VSS"], {}, "n", tied=(0, 9))
 
-    # DRIVE UNITS
-    drive_gates = ["VSS"] + ["first"] * 8 + ["VSS"]
-    drive_regions = ["VSS"] + ["VSS" if index % 2 == 0 else "out" for index in range(9)] + ["VSS"]
-    drive = Row(canvas, DRIVE_X, 0.0, DRIVE_W, DRIVE_L, drive_gates, drive_regions, {"first": "bottom"}, "n",
-                lvt=True, tied=(0, 9))
-    drive_ring = drive.guard("p")
+    # NFET CASCODES AND BIAS DIODES
+    # Islands in one row above the sinks, in the same ring.
+    x = SINK_X
+    islands = {}
+    for name, width, length, gates, regions, sides in (
+            ("cascode1", CASCODE_W, 1.0, ["cas_bias"] * 2, ["fold1", "load_bias", "fold1"], {"cas_bias": "bottom"}),
+            ("cascode2", CASCODE_W, 1.0, ["cas_bias"] * 2, ["fold2", "first", "fold2"], {"cas_bias": "bottom"}),
+            ("sink_diode", 2.5, 1.0, ["sink_bias"], ["VSS", "sink_bias"], {}),
+            ("cascode_diode", 2.0, 1.0, ["cas_bias"], ["cas_mid", "cas_bias"], {"cas_bias": "bottom"}),
+            ("cascode_triode", 0.42, 1.2, ["cas_bias"], ["cas_mid", "VSS"], {"cas_bias": "bottom"})):
+        islands[name] = Row(canvas, x, CASCODE_Y, width, length, gates, regions, sides, "n")
+        x = islands[name].x1 + ISLAND_GAP
+    canvas.rect(NSDM, SINK_X - 0.125, CASCODE_Y - 0.125, x - ISLAND_GAP + 0.125, CASCODE_Y + CASCODE_W + 0.125)
+    triode = islands["cascode_triode"]
+    triode.strap(triode.xs("VSS")[0], CASCODE_LOW)
+    sink_ring = canvas.ring(sink.x0 - 0.8, SINK_Y - MARGIN, sink.x1 + 0.8, CASCODE_Y + CASCODE_W + MARGIN, "p")
 
     # INPUT PAIR
     # A (gate on out) and B (gate on in) in pairs of fingers as A B B A, with shorted dummies on
     # tail at the ends, in a well of their own on tail.
     pair_gates = ["tail", "out", "out", "in", "in", "in", "in", "out", "out", "tail"]
-    pair_regions = ["tail", "tail", "mirror", "tail", "first", "tail", "first", "tail", "mirror", "tail", "tail"]
-    pair = Row(canvas, PAIR_X, PAIR_Y, PAIR_W, PAIR_L, pair_gates, pair_regions, {"out": "bottom"}, "p", lvt=True,
-               tied=(0, 9))
+    pair = Row(canvas, SINK_X, PAIR_Y, PAIR_W, PAIR_L, pair_gates, ["tail", "tail"] + [
+        "tail" if net == "VSS" else net for net in fold_regions] + ["tail", "tail"], {"out": "bottom"}, "p",
+        lvt=True, tied=(0, 9))
     pair_ring = pair.guard("n")
+
+    # LOAD MIRROR AND BIAS SOURCES
+    # Each load device and its cascode share a diffusion, two fingers a side as A B B A. The sink
+    # and cascode bias sources sit in the same VDD well above.
+    load = Row(canvas, SINK_X, LOAD_Y, LOAD_W,
+               [LOAD_CASCODE_L, LOAD_L, LOAD_L, LOAD_CASCODE_L, LOAD_CASCODE_L, LOAD_L, LOAD_L, LOAD_CASCODE_L],
+               ["load_bias", "mirror", "mirror", "load_bias", "load_bias", "mirror", "mirror", "load_bias"],
+               ["mirror", "load1", "VDD", "load2", "first", "load2", "VDD", "load1", "mirror"],
+               {"mirror": "bottom"}, "p", lvt=True)
+    bias = Row(canvas, SINK_X, BIAS_Y, BIAS_W, BIAS_L, ["vbp_filtered"] * 2, ["sink_bias", "VDD", "cas_bias"], {}, "p")
+    load_ring = canvas.ring(load.x0 - 0.8, LOAD_Y - MARGIN, load.x1 + 0.8, BIAS_Y + BIAS_W + MARGIN, "n")
+
+    # DRIVE UNITS
+    drive_gates = ["VSS"] + ["first"] * 8 + ["VSS"]
+    drive_regions = ["VSS"] + ["VSS" if index % 2 == 0 else "out" for index in range(9)] + ["VSS"]
+    drive = Row(canvas, DRIVE_X, 0.0, DRIVE_W, DRIVE_L, drive_gates, drive_regions, {"first": "bottom"}, "n",
+                tied=(0, 9))
+    drive_ring = drive.guard("p")
 
     # TAIL AND SOURCE UNITS
     # One row on the filtered bias: the two tail units next to the pair, then the eight source units.
@@ -300,46 +346,84 @@ def build():
                  {"VDD": "bottom"}, "p", tied=(0, 11))
     source_ring = source.guard("n")
 
-    # FIRST STAGE WIRING
-    mirror_y = track(load, "mirror", 0.6, [MIRROR_RAIL])
-    first_y = track(load, "first", 1.6, [FIRST_RAIL])
-    degen_y = {net: track(load, net, dy) for net, dy in (("degen1", 2.6), ("degen2", 3.6))}
-    canvas.hline(MET1, MIRROR_RAIL - 0.16, max(row.bars["mirror"][1] for row in load[1:5]) + 0.16, -PAD)
-    canvas.stack(MIRROR_RAIL, -PAD)
-    canvas.via2(MIRROR_RAIL, mirror_y)
-    pair_mirror_y = track([pair], "mirror", 0.9 + pair.y0, [MIRROR_RAIL])
-    canvas.via2(MIRROR_RAIL, pair_mirror_y)
-    canvas.vline(MET3, MIRROR_RAIL, -PAD, pair_mirror_y)
-
-    pair_first_y = track([pair], "first", 2.0 + pair.y0, [FIRST_RAIL])
-    canvas.via2(FIRST_RAIL, first_y)
-    canvas.via2(FIRST_RAIL, pair_first_y)
-    canvas.stack(FIRST_RAIL, -PAD)
-    canvas.vline(MET3, FIRST_RAIL, -PAD, pair_first_y)
-    canvas.hline(MET1, FIRST_RAIL, drive.bars["first"][0], -PAD)
+    # FOLDS
+    # Each fold has a met2 track over the sinks, the cascodes and the pair, joined by a met3 rail
+    # that drops at the fold's own region.
+    for net, offset, island in (("fold1", FOLD_TRACKS[0], "cascode1"), ("fold2", FOLD_TRACKS[1], "cascode2")):
+        rail = sink.xs(net)[0]
+        rows_y = [track([sink], net, SINK_Y + offset), track([islands[island]], net, CASCODE_LOW, [rail]),
+                  track([pair], net, PAIR_Y + offset)]
+        for y in rows_y:
+            canvas.via2(rail, y)
+        canvas.vline(MET3, rail, rows_y[0], rows_y[-1])
 
     # TAIL
-    pair_tail_y = track([pair], "tail", 3.1 + pair.y0, [pair_ring[0] + RING / 2, TAIL_RAIL])
-    source_tail_y = track([source], "tail", 3.1 + source.y0, [TAIL_RAIL])
-    for x in (pair_ring[0] + RING / 2, pair_ring[2] - RING / 2):
-        canvas.ring_tie(x, pair_tail_y)
-    canvas.via2(TAIL_RAIL, pair_tail_y)
-    canvas.via2(TAIL_RAIL, source_tail_y)
-    canvas.vline(MET3, TAIL_RAIL, pair_tail_y, source_tail_y)
+    tail_ties = [pair_ring[0] + RING / 2, pair_ring[2] - RING / 2]
+    track([pair, source], "tail", TAIL_Y, tail_ties)
+    for x in tail_ties:
+        canvas.ring_tie(x, TAIL_Y)
 
     # GROUND
-    # One met2 line ties the load and drive rings and the drive sources. The resistor and
-    # precharge rings abut these two.
-    track(load, "VSS", GROUND_Y)
+    # One met2 line ties the sink and drive rings, the sinks and the drive sources. The resistor
+    # and precharge rings abut or strap to these two.
+    track([sink], "VSS", GROUND_Y)
     track([drive], "VSS", 1.2, [drive_ring[0] + RING / 2, drive_ring[2] - RING / 2])
     track([drive], "VSS", GROUND_Y)
     for x in (drive_ring[0] + RING / 2, drive_ring[2] - RING / 2):
         canvas.ring_tie(x, 1.2)
         canvas.ring_tie(x, GROUND_Y)
-    for x in (load_ring[0] + RING / 2, load_ring[2] - RING / 2):
+    for x in (sink_ring[0] + RING / 2, sink_ring[2] - RING / 2):
         canvas.ring_tie(x, GROUND_Y)
-    canvas.hline(MET2, load_ring[0] + RING / 2, drive_ring[2] - RING / 2, GROUND_Y)
-    canvas.label("VSS", MET2, (load_ring[2] + drive_ring[0]) / 2, GROUND_Y)
+    canvas.hline(MET2, sink_ring[0] + RING / 2, drive_ring[2] - RING / 2, GROUND_Y)
+    canvas.label("VSS", MET2, (sink_ring[2] + drive_ring[0]) / 2, GROUND_Y)
+    for row in (islands["sink_diode"], islands["cascode_triode"]):
+        row.to_ring(row.xs("VSS")[0], sink_ring[3] - RING)
+
+    # CASCODE BIAS
+    cascode_gate_y = islands["cascode1"].bars["cas_bias"][2]
+    canvas.hline(MET1, islands["cascode1"].bars["cas_bias"][0] - 0.16, CASCODE_BIAS_RAIL, cascode_gate_y)
+    diode = islands["cascode_diode"]
+    diode.strap(diode.xs("cas_bias")[0], cascode_gate_y)
+    track([diode, islands["cascode_triode"]], "cas_mid", CASCODE_LOW)
+    canvas.stack(CASCODE_BIAS_RAIL, cascode_gate_y)
+    canvas.vline(MET3, CASCODE_BIAS_RAIL, cascode_gate_y, HANDOFF_Y)
+
+    # SINK BIAS
+    sink_diode = islands["sink_diode"]
+    sink_bias_y = sink_diode.bar("sink_bias", sink_diode.xs("sink_bias")[0])
+    sink_diode.via(sink_diode.xs("sink_bias")[0], sink_bias_y)
+    canvas.via2(SINK_BIAS_RAIL, sink_bias_y)
+    canvas.vline(MET3, SINK_BIAS_RAIL, sink_bias_y, HANDOFF_Y)
+
+    # FIRST STAGE OUTPUT
+    # The met3 rail runs from the drive gates up to the handoff, and met2 carries it on under the
+    # filter capacitor to the load cascode.
+    first_y = track([islands["cascode2"]], "first", CASCODE_HIGH, [FIRST_RAIL])
+    canvas.via2(FIRST_RAIL, first_y)
+    canvas.stack(FIRST_RAIL, -PAD)
+    canvas.hline(MET1, FIRST_RAIL, drive.bars["first"][0], -PAD)
+    canvas.vline(MET3, FIRST_RAIL, -PAD, HANDOFF_Y)
+
+    # RAILS UNDER THE FILTER CAPACITOR
+    for x in (FIRST_RAIL, SINK_BIAS_RAIL, CASCODE_BIAS_RAIL):
+        canvas.via2(x, HANDOFF_Y)
+    load_first_y = track([load], "first", LOAD_Y + 1.5, [FIRST_RAIL])
+    canvas.vline(MET2, FIRST_RAIL, HANDOFF_Y, load_first_y, TRACK)
+    bias_sink_y = track([bias], "sink_bias", BIAS_Y + 0.25, [SINK_BIAS_RAIL])
+    bias_cascode_y = track([bias], "cas_bias", BIAS_Y + 0.75, [CASCODE_BIAS_RAIL])
+    canvas.vline(MET2, SINK_BIAS_RAIL, HANDOFF_Y, bias_sink_y, TRACK)
+    canvas.vline(MET2, CASCODE_BIAS_RAIL, HANDOFF_Y, bias_cascode_y, TRACK)
+
+    # LOAD MIRROR WIRING
+    track([load], "load1", LOAD_Y + 0.5)
+    track([load], "load2", LOAD_Y + 1.0)
+    mirror_y = load.bar("mirror", load.xs("mirror")[0])
+    load.bar("mirror", load.xs("mirror")[-1])
+    for x in load.xs("mirror"):
+        load.strap(x, mirror_y)
+    for x in load.xs("VDD"):
+        load.to_ring(x, load_ring[1] + RING)
+    bias.to_ring(bias.xs("VDD")[0], load_ring[3] - RING)
 
     # OUTPUT
     # The output leaves both rows on wide tracks to a short met3 strap, joined to the Miller
@@ -366,20 +450,57 @@ def build():
     canvas.hline(MET4, null.xs[0], miller[0] + 1.0, null.bottom_y, 0.8)
     canvas.vline(MET4, miller[0] + 1.0, null.bottom_y - 0.4, miller[1] + 1.5, 0.8)
 
-    # DEGENERATION RESISTORS
-    degen = Resistors(canvas, DEGEN_X, RESISTOR_Y, DEGEN_L, 2, skip=("top",))
-    for index, net in enumerate(("degen1", "degen2")):
-        x = degen.xs[index]
-        canvas.stack(x, degen.top_y)
-        canvas.via2(x, degen_y[net])
-        canvas.vline(MET3, x, degen.top_y, degen_y[net])
-        degen.to_ring(index, "bottom")
+    # LOAD AND SINK FILTER RESISTORS
+    # Six bars make the 150 um load resistor and two the 50 um sink gate filter. All four ends
+    # are at the bottom, next to the cascodes.
+    stage = Resistors(canvas, STAGE_RESISTOR_X, STAGE_RESISTOR_Y, BAR_L, 8)
+    for a, b in ((0, 1), (2, 3), (4, 5), (6, 7)):
+        stage.join(a, b, "top")
+    for a, b in ((1, 2), (3, 4)):
+        stage.join(a, b, "bottom")
+    canvas.rect(LI, stage.outer[2] - RING, stage.outer[1] + 0.1, sink_ring[0] + RING, stage.outer[1] + 0.3)
+
+    x, y = stage.head(0, "bottom")
+    canvas.vline(MET1, x, y, mirror_y, 0.3)
+    canvas.hline(MET1, x, load.bars["mirror"][0], mirror_y)
+
+    x, y = stage.head(5, "bottom")
+    canvas.via1(x, y)
+    load_bias_y = load.bar("load_bias", x)
+    canvas.via1(x, load_bias_y)
+    canvas.vline(MET2, x, CASCODE_HIGH, load_bias_y, TRACK)
+    track([islands["cascode1"]], "load_bias", CASCODE_HIGH, [x])
+
+    x, y = stage.head(6, "bottom")
+    canvas.via1(x, y)
+    canvas.vline(MET2, x, sink_bias_y, y, TRACK)
+    canvas.hline(MET2, x, SINK_BIAS_RAIL, sink_bias_y)
+
+    x, y = stage.head(7, "bottom")
+    sink_gate_y = sink.bar("sink_gate", x)
+    canvas.vline(MET1, x, sink_gate_y, y, 0.3)
+
+    # SINK GATE CAPACITOR
+    # It stands over the Miller capacitor, with its bottom plate on the bias filter's ring and
+    # the sink gates reaching its top plate on met4.
+    sink.bar("sink_gate", SINK_GATE_STACK_X)
+    canvas.stack(SINK_GATE_STACK_X, sink_gate_y, MET4)
+    sink_plate = mim(canvas, SINK_CAP_X, SINK_CAP_Y, SINK_CAP)
+    canvas.vline(MET4, SINK_GATE_STACK_X, sink_gate_y - 0.25, SINK_GATE_Y + 0.4, 0.8)
+    canvas.hline(MET4, SINK_GATE_STACK_X - 0.4, SINK_GATE_RISER_X + 0.4, SINK_GATE_Y, 0.8)
+    canvas.vline(MET4, SINK_GATE_RISER_X, SINK_GATE_Y - 0.4, SINK_CAP_Y + 1.3, 0.8)
+    canvas.hline(MET4, SINK_GATE_RISER_X - 0.4, SINK_CAP_X + 1.0, SINK_CAP_Y + 1.0, 0.8)
 
     # SUPPLY
     vdd_y = track([source], "VDD", 2.0 + source.y0, [VDD_RAIL, source_ring[0] + RING / 2, source_ring[2] - RING / 2])
     for x in (source_ring[0] + RING / 2, source_ring[2] - RING / 2):
         canvas.ring_tie(x, vdd_y)
     canvas.via2(VDD_RAIL, vdd_y)
+    load_tie = (load_ring[2] - RING / 2, LOAD_Y + 0.2)
+    canvas.ring_tie(*load_tie)
+    canvas.hline(MET2, load_tie[0], VDD_RAIL, load_tie[1])
+    canvas.via2(VDD_RAIL, VDD_HANDOFF_Y)
+    canvas.vline(MET2, VDD_RAIL, VDD_HANDOFF_Y, load_tie[1], TRACK)
 
     # BIAS FILTER
     # The capacitor's bottom plate is VDD, the reference of the pfet gates it holds.
@@ -387,7 +508,7 @@ def build():
     canvas.vline(MET3, VDD_RAIL, vdd_y, filter_plate[1] + 0.5)
     canvas.label("VDD", MET3, VDD_RAIL, (vdd_y + filter_plate[1]) / 2)
 
-    chain = Resistors(canvas, CHAIN_X, CHAIN_Y, FILTER_L, 8)
+    chain = Resistors(canvas, CHAIN_X, CHAIN_Y, BAR_L, 8)
     for a in range(7):
         chain.join(a, a + 1, "top" if a % 2 == 0 else "bottom")
     bias_y = source.bars["vbp_filtered"][2]
@@ -402,13 +523,24 @@ def build():
         canvas.via2(ring_x, y)
     canvas.vline(MET3, ring_x, drive_ring[3] - RING / 2, chain.outer[1] + RING / 2)
 
+    # The bias sources take the filtered bias from the met4 line beside the capacitor.
+    bias_gate_y = bias.bar("vbp_filtered", BIAS_VIA_X)
+    canvas.stack(BIAS_VIA_X, bias_gate_y, MET4)
+    canvas.vline(MET4, BIAS_VIA_X, filter_plate[1] + 1.0, bias_gate_y + 0.25, 0.8)
+
+    # The sink capacitor's bottom plate meets the chain ring's right side.
+    plate_tie = (chain.outer[2] - RING / 2, SINK_CAP_Y + SINK_CAP / 2)
+    canvas.ring_tie(*plate_tie)
+    canvas.via2(*plate_tie)
+    canvas.hline(MET3, plate_tie[0], sink_plate[0] + 0.5, plate_tie[1], 0.6)
+
     # PRECHARGE GATE AND ITS INVERTER
     # The pfet side sits in a VDD well of its own, far enough from the pair's well on tail.
     invn = Row(canvas, INVERTER_X, PRECHARGE_N_Y, 0.42, 0.15, ["pre"], ["VSS", "preb"], {}, "n")
     pren = Row(canvas, PRECHARGE_X, PRECHARGE_N_Y, 0.42, 0.35, ["pre"], ["vpre", "in"], {}, "n", lvt=True)
     invp = Row(canvas, INVERTER_X, PRECHARGE_P_Y, 0.84, 0.15, ["pre"], ["VDD", "preb"], {"pre": "bottom"}, "p")
     prep = Row(canvas, PRECHARGE_X, PRECHARGE_P_Y, 0.42, 0.35, ["preb"], ["vpre", "in"], {}, "p", lvt=True)
-    n_ring = canvas.ring(invn.x0 - 0.8, invn.y0 - MARGIN, load_ring[0], pren.y1 + MARGIN, "p", skip=("right",))
+    n_ring = canvas.ring(invn.x0 - 0.8, invn.y0 - MARGIN, sink_ring[0], pren.y1 + MARGIN, "p", skip=("right",))
     p_ring = canvas.ring(invp.x0 - 0.8, invp.y0 - MARGIN, prep.x1 + 0.8, invp.y1 + MARGIN, "n")
 
     pre_y = invn.bars["pre"][2]
