@@ -22,8 +22,8 @@ MIM_ENCLOSURE = 0.2  # met3 bottom plate around capm
 
 # DEVICE SIZES
 PAIR_W, PAIR_L = 10.0, 1.0  # finger of the input pair, four a side
-SINK_W = 5.0  # finger of a folding sink, four a side
-CASCODE_W = 2.5  # finger of an nfet cascode, two a side
+SINK_W = 10.0  # finger of a folding sink, two a side
+CASCODE_W = 5.0  # one finger an nfet cascode
 LOAD_W = 2.0  # finger of the load mirror, two a device
 LOAD_L, LOAD_CASCODE_L = 2.0, 1.0
 BIAS_W, BIAS_L = 1.0, 2.0  # sink and cascode bias sources
@@ -41,7 +41,9 @@ SINK_CAP = 22.0
 # area. Its resistors stand in a column further left. The second stage is in the middle, the Miller
 # capacitor on the right with the sink filter capacitor above it.
 SINK_X = 0.58  # first-stage rows share their x origin and pitch, so the fold regions line up
-SINK_Y, CASCODE_Y, PAIR_Y, LOAD_Y, BIAS_Y = 0.0, 6.6, 12.8, 27.27, 30.6
+SINK_Y, DIODE_Y, PAIR_Y, LOAD_Y, BIAS_Y = 0.0, 6.5, 13.6, 28.07, 31.4
+CASCODE_X = 7.0
+SINK_RING_X1 = 15.12  # right inside edge of the sink ring
 DRIVE_X = 20.38
 ISLAND_GAP = 0.5
 SOURCE_X, SOURCE_Y = 19.04, 13.8
@@ -56,14 +58,15 @@ BIAS_VIA_X = 26.1  # filtered bias up to met4, clear of the filter capacitor
 INVERTER_X, PRECHARGE_X = -7.6, -5.6
 PRECHARGE_N_Y, PRECHARGE_P_Y = 2.0, 6.0
 FOLD_TRACKS = (1.0, 2.0)  # met2 over the sinks and over the pair, by fold
-CASCODE_LOW, CASCODE_HIGH = 7.2, 8.5  # met2 over the cascode islands
+CASCODE_TRACK, MIDDLE_TRACK = 3.0, 6.9  # met2 over the cascodes and over the bias diodes
 FEEDBACK_RAIL, VDD_RAIL, FIRST_RAIL, SINK_BIAS_RAIL, CASCODE_BIAS_RAIL = 16.5, 17.3, 18.1, 18.9, 19.7  # met3, by x
 HANDOFF_Y = 18.3  # met3 rails drop to met2 here, 1.34 um short of the filter capacitor
 VDD_HANDOFF_Y = 19.0
-SINK_GATE_STACK_X, SINK_GATE_Y, SINK_GATE_RISER_X = 14.8, 11.8, 37.0  # met4 route to the sink capacitor
+SINK_GATE_STACK_X, SINK_GATE_Y, SINK_GATE_RISER_X = 4.77, 12.0, 37.0  # met4 route to the sink capacitor
 TAIL_Y = 16.9  # one met2 line from the pair to the tail units
 OUT_RAIL, SUPPLY_RAIL = 36.1, -6.0
 GROUND_Y = 4.4
+FOLDS = ("fold1", "fold2")
 
 
 class Canvas(kit.Canvas):
@@ -129,9 +132,10 @@ class Row:
     """One diffusion with vertical gates. Every gate net has its contacts on one side, joined by a
     met1 bar; source and drain leave on met2 tracks laid over the diffusion. Gates named in tied
     are shorted dummies, tied on li to the outer region beside them. The length is one value or one
-    value a gate."""
+    value a gate. Regions of the nets in light keep li alone over their length and get met1 only
+    where a via lands."""
 
-    def __init__(self, canvas, x0, y0, width, length, gates, regions, sides, kind, lvt=False, tied=()):
+    def __init__(self, canvas, x0, y0, width, length, gates, regions, sides, kind, lvt=False, tied=(), light=()):
         self.canvas = canvas
         self.y0, self.y1 = y0, y0 + width
         self.regions = []
@@ -152,6 +156,14 @@ class Row:
         # SOURCE AND DRAIN
         self.strips = {}
         for net, x in self.regions:
+            if net in light:
+                count = max(1, int((width - 0.12 - 0.17) / kit.CUT_PITCH + 1e-9) + 1)
+                low = self.y0 + (width - (count - 1) * kit.CUT_PITCH - 0.17) / 2
+                for k in range(count):
+                    canvas.box(LICON, x, low + 0.085 + k * kit.CUT_PITCH, 0.17)
+                canvas.rect(LI, x - 0.085, low - 0.08, x + 0.085, low + (count - 1) * kit.CUT_PITCH + 0.25)
+                self.strips[x] = None
+                continue
             low, high = canvas.cuts(x, self.y0, self.y1)
             canvas.rect(LI, x - 0.085, low - 0.08, x + 0.085, high + 0.08)
             self.strips[x] = [low - 0.06, high + 0.06]
@@ -187,6 +199,10 @@ class Row:
     def via(self, x, y):
         """Via1 on the region at x, its met1 strip stretched to reach y."""
         self.canvas.via1(x, y)
+        if self.strips[x] is None:
+            self.canvas.box(MCON, x, y, 0.17)
+            self.canvas.box(MET1, x, y, 0.26, 0.5)
+            return
         strip = self.strips[x]
         strip[0], strip[1] = min(strip[0], y - 0.16), max(strip[1], y + 0.16)
         self.canvas.rect(MET1, x - 0.13, strip[0], x + 0.13, strip[1])
@@ -288,36 +304,39 @@ def build():
     canvas = Canvas(top)
 
     # FOLDING SINKS
-    # Pairs of fingers a side in the order A B B A, with a shorted dummy at each end. The fold
-    # regions sit at the same x as the pair's drains above.
-    fold_regions = ["fold1", "VSS", "fold2", "VSS", "fold2", "VSS", "fold1"]
-    sink = Row(canvas, SINK_X, SINK_Y, SINK_W, 1.0, ["VSS"] + ["sink_gate"] * 8 + ["VSS"],
-               ["VSS", "VSS"] + fold_regions + ["VSS", "VSS"], {}, "n", tied=(0, 9))
+    # Fold nodes set the non-dominant poles, so their regions carry no met1 beyond the vias.
+    # One finger a side at each end and two for the other in the middle (A B B A), all in one
+    # diffusion. Fingers of 10 um keep the sinks in the model bin of the 20 um device.
+    sink = Row(canvas, SINK_X, SINK_Y, SINK_W, 1.0, ["sink_gate"] * 4, ["fold1", "VSS", "fold2", "VSS", "fold1"],
+               {}, "n", light=FOLDS)
 
     # NFET CASCODES AND BIAS DIODES
-    # Islands in one row above the sinks, in the same ring.
-    x = SINK_X
+    # Islands beside the sinks in the same ring: the cascodes level with them, the bias diodes above.
     islands = {}
+    x = CASCODE_X
+    for name, regions in (("cascode1", ["fold1", "load_bias"]), ("cascode2", ["fold2", "first"])):
+        islands[name] = Row(canvas, x, SINK_Y, CASCODE_W, 1.0, ["cas_bias"], regions, {}, "n", light=regions)
+        x = islands[name].x1 + ISLAND_GAP
+    x = CASCODE_X
     for name, width, length, gates, regions, sides in (
-            ("cascode1", CASCODE_W, 1.0, ["cas_bias"] * 2, ["fold1", "load_bias", "fold1"], {"cas_bias": "bottom"}),
-            ("cascode2", CASCODE_W, 1.0, ["cas_bias"] * 2, ["fold2", "first", "fold2"], {"cas_bias": "bottom"}),
             ("sink_diode", 2.5, 1.0, ["sink_bias"], ["VSS", "sink_bias"], {}),
             ("cascode_diode", 2.0, 1.0, ["cas_bias"], ["cas_mid", "cas_bias"], {"cas_bias": "bottom"}),
             ("cascode_triode", 0.42, 1.2, ["cas_bias"], ["cas_mid", "VSS"], {"cas_bias": "bottom"})):
-        islands[name] = Row(canvas, x, CASCODE_Y, width, length, gates, regions, sides, "n")
+        islands[name] = Row(canvas, x, DIODE_Y, width, length, gates, regions, sides, "n")
         x = islands[name].x1 + ISLAND_GAP
-    canvas.rect(NSDM, SINK_X - 0.125, CASCODE_Y - 0.125, x - ISLAND_GAP + 0.125, CASCODE_Y + CASCODE_W + 0.125)
+    canvas.rect(NSDM, CASCODE_X - 0.125, SINK_Y - 0.125, islands["cascode2"].x1 + 0.125, SINK_Y + CASCODE_W + 0.125)
+    canvas.rect(NSDM, CASCODE_X - 0.125, DIODE_Y - 0.125, x - ISLAND_GAP + 0.125, DIODE_Y + 2.5 + 0.125)
     triode = islands["cascode_triode"]
-    triode.strap(triode.xs("VSS")[0], CASCODE_LOW)
-    sink_ring = canvas.ring(sink.x0 - 0.8, SINK_Y - MARGIN, sink.x1 + 0.8, CASCODE_Y + CASCODE_W + MARGIN, "p")
+    triode.strap(triode.xs("VSS")[0], MIDDLE_TRACK)
+    sink_ring = canvas.ring(sink.x0 - 0.8, SINK_Y - MARGIN, SINK_RING_X1, SINK_Y + SINK_W + MARGIN, "p")
 
     # INPUT PAIR
     # A (gate on out) and B (gate on in) in pairs of fingers as A B B A, with shorted dummies on
     # tail at the ends, in a well of their own on tail.
     pair_gates = ["tail", "out", "out", "in", "in", "in", "in", "out", "out", "tail"]
-    pair = Row(canvas, SINK_X, PAIR_Y, PAIR_W, PAIR_L, pair_gates, ["tail", "tail"] + [
-        "tail" if net == "VSS" else net for net in fold_regions] + ["tail", "tail"], {"out": "bottom"}, "p",
-        lvt=True, tied=(0, 9))
+    pair_regions = ["tail", "tail", "fold1", "tail", "fold2", "tail", "fold2", "tail", "fold1", "tail", "tail"]
+    pair = Row(canvas, SINK_X, PAIR_Y, PAIR_W, PAIR_L, pair_gates, pair_regions, {"out": "bottom"}, "p", lvt=True,
+               tied=(0, 9), light=FOLDS)
     pair_ring = pair.guard("n")
 
     # LOAD MIRROR AND BIAS SOURCES
@@ -327,7 +346,7 @@ def build():
                [LOAD_CASCODE_L, LOAD_L, LOAD_L, LOAD_CASCODE_L, LOAD_CASCODE_L, LOAD_L, LOAD_L, LOAD_CASCODE_L],
                ["load_bias", "mirror", "mirror", "load_bias", "load_bias", "mirror", "mirror", "load_bias"],
                ["mirror", "load1", "VDD", "load2", "first", "load2", "VDD", "load1", "mirror"],
-               {"mirror": "bottom"}, "p", lvt=True)
+               {"mirror": "bottom"}, "p", lvt=True, light=("load1", "load2", "first"))
     bias = Row(canvas, SINK_X, BIAS_Y, BIAS_W, BIAS_L, ["vbp_filtered"] * 2, ["sink_bias", "VDD", "cas_bias"], {}, "p")
     load_ring = canvas.ring(load.x0 - 0.8, LOAD_Y - MARGIN, load.x1 + 0.8, BIAS_Y + BIAS_W + MARGIN, "n")
 
@@ -347,12 +366,11 @@ def build():
     source_ring = source.guard("n")
 
     # FOLDS
-    # Each fold has a met2 track over the sinks, the cascodes and the pair, joined by a met3 rail
-    # that drops at the fold's own region.
+    # Each fold has one met2 track over the sinks and its cascode and one over the pair, joined by
+    # a met3 rail at the pair's first drain of that fold.
     for net, offset, island in (("fold1", FOLD_TRACKS[0], "cascode1"), ("fold2", FOLD_TRACKS[1], "cascode2")):
-        rail = sink.xs(net)[0]
-        rows_y = [track([sink], net, SINK_Y + offset), track([islands[island]], net, CASCODE_LOW, [rail]),
-                  track([pair], net, PAIR_Y + offset)]
+        rail = pair.xs(net)[0]
+        rows_y = [track([sink, islands[island]], net, SINK_Y + offset, [rail]), track([pair], net, PAIR_Y + offset)]
         for y in rows_y:
             canvas.via2(rail, y)
         canvas.vline(MET3, rail, rows_y[0], rows_y[-1])
@@ -380,13 +398,17 @@ def build():
         row.to_ring(row.xs("VSS")[0], sink_ring[3] - RING)
 
     # CASCODE BIAS
+    # The cascode gates face the diode gates across the gap, joined by one met1 patch.
     cascode_gate_y = islands["cascode1"].bars["cas_bias"][2]
-    canvas.hline(MET1, islands["cascode1"].bars["cas_bias"][0] - 0.16, CASCODE_BIAS_RAIL, cascode_gate_y)
     diode = islands["cascode_diode"]
-    diode.strap(diode.xs("cas_bias")[0], cascode_gate_y)
-    track([diode, islands["cascode_triode"]], "cas_mid", CASCODE_LOW)
-    canvas.stack(CASCODE_BIAS_RAIL, cascode_gate_y)
-    canvas.vline(MET3, CASCODE_BIAS_RAIL, cascode_gate_y, HANDOFF_Y)
+    diode_gate_y = diode.bars["cas_bias"][2]
+    canvas.rect(MET1, islands["cascode1"].bars["cas_bias"][0] - 0.16, cascode_gate_y - 0.16,
+                islands["cascode2"].bars["cas_bias"][1] + 0.16, diode_gate_y + 0.16)
+    canvas.hline(MET1, diode.bars["cas_bias"][0] - 0.16, CASCODE_BIAS_RAIL, diode_gate_y)
+    diode.strap(diode.xs("cas_bias")[0], diode_gate_y)
+    track([diode, triode], "cas_mid", MIDDLE_TRACK)
+    canvas.stack(CASCODE_BIAS_RAIL, diode_gate_y)
+    canvas.vline(MET3, CASCODE_BIAS_RAIL, diode_gate_y, HANDOFF_Y)
 
     # SINK BIAS
     sink_diode = islands["sink_diode"]
@@ -398,7 +420,7 @@ def build():
     # FIRST STAGE OUTPUT
     # The met3 rail runs from the drive gates up to the handoff, and met2 carries it on under the
     # filter capacitor to the load cascode.
-    first_y = track([islands["cascode2"]], "first", CASCODE_HIGH, [FIRST_RAIL])
+    first_y = track([islands["cascode2"]], "first", CASCODE_TRACK, [FIRST_RAIL])
     canvas.via2(FIRST_RAIL, first_y)
     canvas.stack(FIRST_RAIL, -PAD)
     canvas.hline(MET1, FIRST_RAIL, drive.bars["first"][0], -PAD)
@@ -468,8 +490,8 @@ def build():
     canvas.via1(x, y)
     load_bias_y = load.bar("load_bias", x)
     canvas.via1(x, load_bias_y)
-    canvas.vline(MET2, x, CASCODE_HIGH, load_bias_y, TRACK)
-    track([islands["cascode1"]], "load_bias", CASCODE_HIGH, [x])
+    canvas.vline(MET2, x, CASCODE_TRACK, load_bias_y, TRACK)
+    track([islands["cascode1"]], "load_bias", CASCODE_TRACK, [x])
 
     x, y = stage.head(6, "bottom")
     canvas.via1(x, y)
