@@ -40,10 +40,11 @@ SINK_CAP = 22.0
 # them and the load mirror under the bias filter capacitor, whose plate keeps met3 out of that
 # area. Its resistors stand in a column further left. The second stage is in the middle, the Miller
 # capacitor on the right with the sink filter capacitor above it.
-SINK_X = 0.58  # first-stage rows share their x origin and pitch, so the fold regions line up
+ROW_X, SINK_X, RIGHT_X = 0.58, 2.76, 8.96  # pair, load and load cascode; sinks; other nfets
 SINK_Y, DIODE_Y, PAIR_Y, LOAD_Y, BIAS_Y = 0.0, 6.5, 13.6, 28.07, 31.4
-CASCODE_X = 7.0
-SINK_RING_X1 = 15.12  # right inside edge of the sink ring
+SINK_RING_X1 = 16.0  # right inside edge of the sink ring
+LOAD_BIAS_RISER = -1.2  # met3, then met2, between the resistor column and the pair's well
+RESISTOR_LINK_Y = 12.0
 DRIVE_X = 20.38
 ISLAND_GAP = 0.5
 SOURCE_X, SOURCE_Y = 19.04, 13.8
@@ -311,43 +312,41 @@ def build():
                {}, "n", light=FOLDS)
 
     # NFET CASCODES AND BIAS DIODES
-    # Islands beside the sinks in the same ring: the cascodes level with them, the bias diodes above.
+    # Islands beside the sinks in the same ring. The diode side cascode is on the left, next to the
+    # load resistor, because its drain (load_bias) is the most sensitive node of the stage.
     islands = {}
-    x = CASCODE_X
-    for name, regions in (("cascode1", ["fold1", "load_bias"]), ("cascode2", ["fold2", "first"])):
+    for name, x, regions in (("cascode1", ROW_X, ["load_bias", "fold1"]), ("cascode2", RIGHT_X, ["fold2", "first"])):
         islands[name] = Row(canvas, x, SINK_Y, CASCODE_W, 1.0, ["cas_bias"], regions, {}, "n", light=regions)
-        x = islands[name].x1 + ISLAND_GAP
-    x = CASCODE_X
+    x = RIGHT_X
     for name, width, length, gates, regions, sides in (
             ("sink_diode", 2.5, 1.0, ["sink_bias"], ["VSS", "sink_bias"], {}),
             ("cascode_diode", 2.0, 1.0, ["cas_bias"], ["cas_mid", "cas_bias"], {"cas_bias": "bottom"}),
             ("cascode_triode", 0.42, 1.2, ["cas_bias"], ["cas_mid", "VSS"], {"cas_bias": "bottom"})):
         islands[name] = Row(canvas, x, DIODE_Y, width, length, gates, regions, sides, "n")
         x = islands[name].x1 + ISLAND_GAP
-    canvas.rect(NSDM, CASCODE_X - 0.125, SINK_Y - 0.125, islands["cascode2"].x1 + 0.125, SINK_Y + CASCODE_W + 0.125)
-    canvas.rect(NSDM, CASCODE_X - 0.125, DIODE_Y - 0.125, x - ISLAND_GAP + 0.125, DIODE_Y + 2.5 + 0.125)
+    canvas.rect(NSDM, ROW_X - 0.125, SINK_Y - 0.125, x - ISLAND_GAP + 0.125, SINK_Y + SINK_W + 0.125)
     triode = islands["cascode_triode"]
     triode.strap(triode.xs("VSS")[0], MIDDLE_TRACK)
-    sink_ring = canvas.ring(sink.x0 - 0.8, SINK_Y - MARGIN, SINK_RING_X1, SINK_Y + SINK_W + MARGIN, "p")
+    sink_ring = canvas.ring(ROW_X - 0.8, SINK_Y - MARGIN, SINK_RING_X1, SINK_Y + SINK_W + MARGIN, "p")
 
     # INPUT PAIR
     # A (gate on out) and B (gate on in) in pairs of fingers as A B B A, with shorted dummies on
     # tail at the ends, in a well of their own on tail.
     pair_gates = ["tail", "out", "out", "in", "in", "in", "in", "out", "out", "tail"]
     pair_regions = ["tail", "tail", "fold1", "tail", "fold2", "tail", "fold2", "tail", "fold1", "tail", "tail"]
-    pair = Row(canvas, SINK_X, PAIR_Y, PAIR_W, PAIR_L, pair_gates, pair_regions, {"out": "bottom"}, "p", lvt=True,
+    pair = Row(canvas, ROW_X, PAIR_Y, PAIR_W, PAIR_L, pair_gates, pair_regions, {"out": "bottom"}, "p", lvt=True,
                tied=(0, 9), light=FOLDS)
     pair_ring = pair.guard("n")
 
     # LOAD MIRROR AND BIAS SOURCES
     # Each load device and its cascode share a diffusion, two fingers a side as A B B A. The sink
     # and cascode bias sources sit in the same VDD well above.
-    load = Row(canvas, SINK_X, LOAD_Y, LOAD_W,
+    load = Row(canvas, ROW_X, LOAD_Y, LOAD_W,
                [LOAD_CASCODE_L, LOAD_L, LOAD_L, LOAD_CASCODE_L, LOAD_CASCODE_L, LOAD_L, LOAD_L, LOAD_CASCODE_L],
                ["load_bias", "mirror", "mirror", "load_bias", "load_bias", "mirror", "mirror", "load_bias"],
                ["mirror", "load1", "VDD", "load2", "first", "load2", "VDD", "load1", "mirror"],
-               {"mirror": "bottom"}, "p", lvt=True, light=("load1", "load2", "first"))
-    bias = Row(canvas, SINK_X, BIAS_Y, BIAS_W, BIAS_L, ["vbp_filtered"] * 2, ["sink_bias", "VDD", "cas_bias"], {}, "p")
+               {"load_bias": "bottom"}, "p", lvt=True, light=("load1", "load2", "first"))
+    bias = Row(canvas, ROW_X, BIAS_Y, BIAS_W, BIAS_L, ["vbp_filtered"] * 2, ["sink_bias", "VDD", "cas_bias"], {}, "p")
     load_ring = canvas.ring(load.x0 - 0.8, LOAD_Y - MARGIN, load.x1 + 0.8, BIAS_Y + BIAS_W + MARGIN, "n")
 
     # DRIVE UNITS
@@ -398,17 +397,21 @@ def build():
         row.to_ring(row.xs("VSS")[0], sink_ring[3] - RING)
 
     # CASCODE BIAS
-    # The cascode gates face the diode gates across the gap, joined by one met1 patch.
+    # A met2 line above the sinks joins both cascode gates, the diode gates and the rail.
     cascode_gate_y = islands["cascode1"].bars["cas_bias"][2]
     diode = islands["cascode_diode"]
     diode_gate_y = diode.bars["cas_bias"][2]
-    canvas.rect(MET1, islands["cascode1"].bars["cas_bias"][0] - 0.16, cascode_gate_y - 0.16,
-                islands["cascode2"].bars["cas_bias"][1] + 0.16, diode_gate_y + 0.16)
-    canvas.hline(MET1, diode.bars["cas_bias"][0] - 0.16, CASCODE_BIAS_RAIL, diode_gate_y)
+    gate_xs = [islands[name].bars["cas_bias"][0] for name in ("cascode1", "cascode2")]
+    for x in gate_xs:
+        canvas.via1(x, cascode_gate_y)
+    canvas.hline(MET2, gate_xs[0], CASCODE_BIAS_RAIL, cascode_gate_y)
+    canvas.hline(MET1, diode.bars["cas_bias"][0] - 0.16, triode.bars["cas_bias"][1] + 0.16, diode_gate_y)
+    canvas.via1(diode.bars["cas_bias"][0], diode_gate_y)
+    canvas.vline(MET2, diode.bars["cas_bias"][0], cascode_gate_y, diode_gate_y, TRACK)
     diode.strap(diode.xs("cas_bias")[0], diode_gate_y)
     track([diode, triode], "cas_mid", MIDDLE_TRACK)
-    canvas.stack(CASCODE_BIAS_RAIL, diode_gate_y)
-    canvas.vline(MET3, CASCODE_BIAS_RAIL, diode_gate_y, HANDOFF_Y)
+    canvas.via2(CASCODE_BIAS_RAIL, cascode_gate_y)
+    canvas.vline(MET3, CASCODE_BIAS_RAIL, cascode_gate_y, HANDOFF_Y)
 
     # SINK BIAS
     sink_diode = islands["sink_diode"]
@@ -486,12 +489,17 @@ def build():
     canvas.vline(MET1, x, y, mirror_y, 0.3)
     canvas.hline(MET1, x, load.bars["mirror"][0], mirror_y)
 
+    # The load_bias riser climbs on met3 from the cascode to the handoff and on met2 to the load.
     x, y = stage.head(5, "bottom")
-    canvas.via1(x, y)
-    load_bias_y = load.bar("load_bias", x)
-    canvas.via1(x, load_bias_y)
-    canvas.vline(MET2, x, CASCODE_TRACK, load_bias_y, TRACK)
-    track([islands["cascode1"]], "load_bias", CASCODE_TRACK, [x])
+    canvas.via1(x, RESISTOR_LINK_Y)
+    canvas.hline(MET2, x, LOAD_BIAS_RISER, RESISTOR_LINK_Y)
+    track([islands["cascode1"]], "load_bias", CASCODE_TRACK, [LOAD_BIAS_RISER])
+    load_bias_y = load.bar("load_bias", LOAD_BIAS_RISER)
+    for y in (CASCODE_TRACK, RESISTOR_LINK_Y, HANDOFF_Y):
+        canvas.via2(LOAD_BIAS_RISER, y)
+    canvas.vline(MET3, LOAD_BIAS_RISER, CASCODE_TRACK, HANDOFF_Y)
+    canvas.via1(LOAD_BIAS_RISER, load_bias_y)
+    canvas.vline(MET2, LOAD_BIAS_RISER, HANDOFF_Y, load_bias_y, TRACK)
 
     x, y = stage.head(6, "bottom")
     canvas.via1(x, y)
