@@ -61,7 +61,7 @@ PRECHARGE_N_Y, PRECHARGE_P_Y = 2.0, 6.0
 FOLD_TRACKS = (1.0, 2.0)  # met2 over the sinks and over the pair, by fold
 CASCODE_TRACK, MIDDLE_TRACK = 3.0, 6.9  # met2 over the cascodes and over the bias diodes
 FEEDBACK_RAIL, VDD_RAIL, FIRST_RAIL, SINK_BIAS_RAIL, CASCODE_BIAS_RAIL = 16.5, 17.3, 18.1, 18.9, 19.7  # met3, by x
-HANDOFF_Y = 18.3  # met3 rails drop to met2 here, 1.34 um short of the filter capacitor
+HANDOFF_Y = 18.3  # met3 rails end here, their via pads 1.34 um clear of the filter capacitor
 VDD_HANDOFF_Y = 19.0
 SINK_GATE_STACK_X, SINK_GATE_Y, SINK_GATE_RISER_X = 4.77, 12.0, 37.0  # met4 route to the sink capacitor
 TAIL_Y = 16.9  # one met2 line from the pair to the tail units
@@ -305,9 +305,10 @@ def build():
     canvas = Canvas(top)
 
     # FOLDING SINKS
-    # Fold nodes set the non-dominant poles, so their regions carry no met1 beyond the vias.
-    # One finger a side at each end and two for the other in the middle (A B B A), all in one
-    # diffusion. Fingers of 10 um keep the sinks in the model bin of the 20 um device.
+    # The fold1 fingers are at the ends and the fold2 fingers share the middle drain (A B B A).
+    # Fingers of 10 um keep the sinks in the model bin of the 20 um device. Fold regions here, on
+    # the cascodes and on the pair carry met1 only at their vias, because the fold capacitance
+    # sets the non-dominant poles.
     sink = Row(canvas, SINK_X, SINK_Y, SINK_W, 1.0, ["sink_gate"] * 4, ["fold1", "VSS", "fold2", "VSS", "fold1"],
                {}, "n", light=FOLDS)
 
@@ -477,7 +478,8 @@ def build():
 
     # LOAD AND SINK FILTER RESISTORS
     # Six bars make the 150 um load resistor and two the 50 um sink gate filter. All four ends
-    # are at the bottom, next to the cascodes.
+    # are at the bottom, next to the cascodes. Each extracted bar carries the model's contact
+    # resistance of about 0.6 kOhm, so the load resistor simulates about 2% above the schematic.
     stage = Resistors(canvas, STAGE_RESISTOR_X, STAGE_RESISTOR_Y, BAR_L, 8)
     for a, b in ((0, 1), (2, 3), (4, 5), (6, 7)):
         stage.join(a, b, "top")
@@ -511,8 +513,8 @@ def build():
     canvas.vline(MET1, x, sink_gate_y, y, 0.3)
 
     # SINK GATE CAPACITOR
-    # It stands over the Miller capacitor, with its bottom plate on the bias filter's ring and
-    # the sink gates reaching its top plate on met4.
+    # It is placed above the Miller capacitor. Its bottom plate meets the bias filter's resistor
+    # ring, and the sink gates reach its top plate on met4.
     sink.bar("sink_gate", SINK_GATE_STACK_X)
     canvas.stack(SINK_GATE_STACK_X, sink_gate_y, MET4)
     sink_plate = mim(canvas, SINK_CAP_X, SINK_CAP_Y, SINK_CAP)
