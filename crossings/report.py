@@ -101,9 +101,11 @@ def render(config, report, values, made):
         "covered by one frame with a bright spot (Q1 0.8, Q2 0.6, Q3 0.2, Q4 0.4 of full scale), "
         "read without a dark frame, and by the over-range bench (Q1 at 10, 100 and 1000 times full "
         "scale beside three steady quadrants). ss_cold is the signed-off slow and cold corner, "
-        "repeated as the base of the crossings with low passives. The skewed corners (sf, fs) "
-        "run at the low supply and both temperature ends, because the buffer's input pair and "
-        "its lvt mirror have the least headroom at 0.15 V when the nfet is slow and the pfet fast.",
+        "repeated as the base of the crossings with low passives. The skewed corners run at the "
+        "low supply and both temperature ends. In this kit fs makes the pfet fast and the nfet "
+        "slow, which leaves the buffer's input pair the least room at 0.15 V (fs, 85 C), and sf "
+        "leaves its tail the least room at vclamp (sf, -20 C). The loop and follower benches print "
+        "the pair's and the tail's voltages and the dc loop gain at both ends of the range.",
         "",
         "Run",
         "---",

@@ -11,7 +11,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "fs_hot")
 
 # What each bench simulates
 SOURCES = {
@@ -25,6 +25,7 @@ SOURCES = {
     "clamp": "four extracted clamps with buffer and bias loads",
     "settle": "extracted clamps, buffer and bias",
     "loop": "extracted buffer",
+    "follower": "extracted buffer",
     "vref": "extracted bias with clamp loads",
     "noise": "extracted blocks, .noise estimate",
     "sequencer": "RTL and kit-cell netlist in Icarus",
