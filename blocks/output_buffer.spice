@@ -9,34 +9,34 @@ xtail1 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xtail2 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ vdsat 0.18 V cold, 0.22 V hot
 
 * input pair, well on the common source
-xin1 fold1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.16 uA/um, gm/ID 13 to 17: the lowest source-gate drop that the sf cold top allows
-xin2 fold2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.27 V across it at 0.15 V, fs, 85 C
+xin1 fold1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 0.21 uA/um: the tail keeps 0.33 V at vclamp at sf cold
+xin2 fold2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 0.24 V across it at 0.15 V, fs, 85 C; half the old gate area
 
 * folding sinks
-xsink1 fold1 sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 8.5 uA, 0.43 uA/um: vdsat 0.06 to 0.09 V under the fold level
-xsink2 fold2 sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ below the tail current, slew still near 9 V/us
+xsink1 fold1 sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 13.7 uA, 0.46 uA/um: vdsat 0.06 to 0.09 V under the fold level
+xsink2 fold2 sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ above the whole tail current, so a fold never rises into the pair
 
 * cascodes
-xcas1 load_bias cas_bias fold1 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2.3 uA, gm/gds near 100 keeps the folds within 2 mV
-xcas2 first cas_bias fold2 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcas1 load_bias cas_bias fold1 VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 7.4 uA, at the cascode diode's density
+xcas2 first cas_bias fold2 VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * cascoded load mirror
 * A plain mirror left its two devices 0.5 V apart in drain voltage, and the 4% current error
 * unbalanced the pair enough to turn common-mode input into 30 dB of output at fs, 85 C, which
 * the follower sees as lost loop gain. The cascodes hold both load drains equal, and the resistor
 * in the diode branch biases them.
-xload1 load1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 7 to 10, gm below a third of the pair's for noise
-xload2 load2 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_cas1 mirror load_bias load1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same density as the load
-xload_cas2 first load_bias load2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_resistor mirror load_bias VSS sky130_fd_pr__res_high_po_0p35 l=150  $ 0.35 V across the load devices at 2.3 uA
+xload1 load1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 0.6 uA/um, gm/ID 7 to 10
+xload2 load2 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xload_cas1 mirror load_bias load1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ same density as the load
+xload_cas2 first load_bias load2 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xload_resistor mirror load_bias VSS sky130_fd_pr__res_high_po_0p35 l=50  $ 0.35 V across the load devices at 7.4 uA
 
 * SINK AND CASCODE BIAS
 xsink_source sink_bias vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 1.05 uA from vbp
-xsink_diode sink_bias sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one eighth of a sink
+xsink_diode sink_bias sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ one thirteenth of a sink
 
 * sink gate filter
-* The bias diode's noise current reaches both sinks eight times over, and the load mirror passes
+* The bias diode's noise current reaches both sinks thirteen times over, and the load mirror passes
 * it at the output above a few MHz instead of cancelling it. The RC corner near 3 MHz takes out
 * most of it, and the sinks' own noise remains.
 xsink_filter sink_bias sink_gate VSS sky130_fd_pr__res_high_po_0p35 l=50  $ about 50 kOhm, gates only
