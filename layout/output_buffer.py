@@ -21,10 +21,11 @@ RES_HEAD = 2.08  # poly beyond the resistor body at each end, contact included
 MIM_ENCLOSURE = 0.2  # met3 bottom plate around capm
 
 # DEVICE SIZES
-PAIR_W, PAIR_L = 10.0, 1.0  # finger of the input pair, four a side
-SINK_W = 10.0  # finger of a folding sink, two a side
-CASCODE_W = 5.0  # one finger an nfet cascode
-LOAD_W = 2.0  # finger of the load mirror, two a device
+PAIR_W, PAIR_L = 7.5, 0.7  # finger of the input pair, four a side
+SINK_W = 7.5  # finger of a folding sink, four a side
+CASCODE_W = 7.5  # finger of an nfet cascode, two a device
+SINK_DIODE_W = 2.3
+LOAD_W = 6.0  # finger of the load mirror, two a device
 LOAD_L, LOAD_CASCODE_L = 2.0, 1.0
 BIAS_W, BIAS_L = 1.0, 2.0  # sink and cascode bias sources
 DRIVE_W, DRIVE_L = 10.0, 1.0  # one finger a drive unit
@@ -40,32 +41,35 @@ SINK_CAP = 22.0
 # them and the load mirror under the bias filter capacitor, whose plate keeps met3 out of that
 # area. Its resistors stand in a column further left. The second stage is in the middle, the Miller
 # capacitor on the right with the sink filter capacitor above it.
-ROW_X, SINK_X, RIGHT_X = 0.58, 2.76, 8.96  # pair, load and load cascode; sinks; other nfets
-SINK_Y, DIODE_Y, PAIR_Y, LOAD_Y, BIAS_Y = 0.0, 6.5, 13.6, 28.07, 31.4
-SINK_RING_X1 = 16.0  # right inside edge of the sink ring
+ROW_X, SINK_X, RIGHT_X = 0.58, 4.10, 15.66  # pair, load and diode side cascode; sinks; other cascode
+SINK_Y, DIODE_Y, PAIR_Y, LOAD_Y = 0.0, 8.9, 14.8, 28.07
+BIAS_Y = LOAD_Y + LOAD_W + 1.33
+SINK_RING_X1 = 19.5  # right inside edge of the sink ring
+SINK_RING_Y1 = DIODE_Y + SINK_DIODE_W + PAD + 0.6  # top inside edge, above the sink diode's gate
 LOAD_BIAS_RISER = -1.2  # met3, then met2, between the resistor column and the pair's well
-RESISTOR_LINK_Y = 12.0
-DRIVE_X = 20.38
+RESISTOR_LINK_Y = 10.6
+DRIVE_X = 23.88
 ISLAND_GAP = 0.5
-SOURCE_X, SOURCE_Y = 19.04, 13.8
+SOURCE_X, SOURCE_Y = 22.54, 13.8
 RESISTOR_Y = -5.46
-NULL_X = 33.5
-STAGE_RESISTOR_X, STAGE_RESISTOR_Y = -8.3, 24.8
-MILLER_X = 38.2
-SINK_CAP_X, SINK_CAP_Y = 38.2, 24.0
+NULL_X = 37.0
+STAGE_RESISTOR_X, STAGE_RESISTOR_Y = -4.98, 24.8
+MILLER_X = 41.7
+SINK_CAP_X, SINK_CAP_Y = 41.7, 24.0
 FILTER_X, FILTER_Y = -7.6, 20.0
-CHAIN_X, CHAIN_Y = 27.0, 35.5
-BIAS_VIA_X = 26.1  # filtered bias up to met4, clear of the filter capacitor
+CHAIN_X, CHAIN_Y = 30.5, 35.5
+BIAS_VIA_X = 29.6  # filtered bias up to met4, clear of the filter capacitor
 INVERTER_X, PRECHARGE_X = -7.6, -5.6
 PRECHARGE_N_Y, PRECHARGE_P_Y = 2.0, 6.0
 FOLD_TRACKS = (1.0, 2.0)  # met2 over the sinks and over the pair, by fold
-CASCODE_TRACK, MIDDLE_TRACK = 3.0, 6.9  # met2 over the cascodes and over the bias diodes
-FEEDBACK_RAIL, VDD_RAIL, FIRST_RAIL, SINK_BIAS_RAIL, CASCODE_BIAS_RAIL = 16.5, 17.3, 18.1, 18.9, 19.7  # met3, by x
+CASCODE_TRACK, MIDDLE_TRACK = 3.0, DIODE_Y + 0.4  # met2 over the cascodes and over the bias diodes
+FEEDBACK_RAIL, VDD_RAIL, FIRST_RAIL, SINK_BIAS_RAIL, CASCODE_BIAS_RAIL = 20.0, 20.8, 21.6, 22.4, 23.2  # by x
 HANDOFF_Y = 18.3  # met3 rails end here, their via pads 1.34 um clear of the filter capacitor
 VDD_HANDOFF_Y = 19.0
-SINK_GATE_STACK_X, SINK_GATE_Y, SINK_GATE_RISER_X = 4.77, 12.0, 37.0  # met4 route to the sink capacitor
-TAIL_Y = 16.9  # one met2 line from the pair to the tail units
-OUT_RAIL, SUPPLY_RAIL = 36.1, -6.0
+SINK_GATE_STACK_X, SINK_GATE_Y, SINK_GATE_RISER_X = 4.77, 12.0, 40.5  # met4 route to the sink capacitor
+TAIL_Y = 17.4  # one met2 line from the pair to the tail units
+IN_VIA_STEP = 0.6  # in lands on the pair's gate bar right of the mirror line
+OUT_RAIL, SUPPLY_RAIL = 39.6, -6.0
 GROUND_Y = 4.4
 FOLDS = ("fold1", "fold2")
 
@@ -305,34 +309,41 @@ def build():
     canvas = Canvas(top)
 
     # FOLDING SINKS
-    # The fold1 fingers are at the ends and the fold2 fingers share the middle drain (A B B A).
-    # Fingers of 10 um keep the sinks in the model bin of the 20 um device. Fold regions here, on
-    # the cascodes and on the pair carry met1 only at their vias, because the fold capacitance
-    # sets the non-dominant poles.
-    sink = Row(canvas, SINK_X, SINK_Y, SINK_W, 1.0, ["sink_gate"] * 4, ["fold1", "VSS", "fold2", "VSS", "fold1"],
-               {}, "n", light=FOLDS)
+    # Four fingers a side in pairs on shared drains as A B B A, so each fold has two inner drain
+    # regions. Fingers of 7.5 um keep the sinks in the model bin of the 30 um device. Fold regions
+    # here, on the cascodes and on the pair carry met1 only at their vias, because the fold
+    # capacitance sets the non-dominant poles. The gates are contacted below the row to leave its
+    # top edge to the cascode bias line.
+    sink = Row(canvas, SINK_X, SINK_Y, SINK_W, 1.0, ["sink_gate"] * 8,
+               ["VSS", "fold1", "VSS", "fold2", "VSS", "fold2", "VSS", "fold1", "VSS"],
+               {"sink_gate": "bottom"}, "n", light=FOLDS)
 
     # NFET CASCODES AND BIAS DIODES
-    # Islands beside the sinks in the same ring. The diode side cascode is on the left, next to the
-    # load resistor, because its drain (load_bias) is the most sensitive node of the stage.
+    # Each cascode is two 7.5 um fingers around its fold region, in the bin of the 15 um device, at
+    # either end of the sink row. The diode side cascode is on the left, next to the load resistor,
+    # because its drain (load_bias) is the most sensitive node of the stage. The bias diodes sit
+    # above the sinks in the same ring.
     islands = {}
-    for name, x, regions in (("cascode1", ROW_X, ["load_bias", "fold1"]), ("cascode2", RIGHT_X, ["fold2", "first"])):
-        islands[name] = Row(canvas, x, SINK_Y, CASCODE_W, 1.0, ["cas_bias"], regions, {}, "n", light=regions)
-    x = RIGHT_X
+    for name, x, regions in (("cascode1", ROW_X, ["load_bias", "fold1", "load_bias"]),
+                             ("cascode2", RIGHT_X, ["first", "fold2", "first"])):
+        islands[name] = Row(canvas, x, SINK_Y, CASCODE_W, 1.0, ["cas_bias"] * 2, regions, {}, "n", light=regions)
+    canvas.rect(NSDM, ROW_X - 0.125, SINK_Y - 0.125, islands["cascode2"].x1 + 0.125, SINK_Y + SINK_W + 0.125)
+    x = SINK_X
     for name, width, length, gates, regions, sides in (
-            ("sink_diode", 2.5, 1.0, ["sink_bias"], ["VSS", "sink_bias"], {}),
+            ("sink_diode", SINK_DIODE_W, 1.0, ["sink_bias"], ["VSS", "sink_bias"], {}),
             ("cascode_diode", 2.0, 1.0, ["cas_bias"], ["cas_mid", "cas_bias"], {"cas_bias": "bottom"}),
             ("cascode_triode", 0.42, 1.2, ["cas_bias"], ["cas_mid", "VSS"], {"cas_bias": "bottom"})):
         islands[name] = Row(canvas, x, DIODE_Y, width, length, gates, regions, sides, "n")
         x = islands[name].x1 + ISLAND_GAP
-    canvas.rect(NSDM, ROW_X - 0.125, SINK_Y - 0.125, x - ISLAND_GAP + 0.125, SINK_Y + SINK_W + 0.125)
+    canvas.rect(NSDM, SINK_X - 0.125, DIODE_Y - 0.125, x - ISLAND_GAP + 0.125, DIODE_Y + SINK_DIODE_W + 0.125)
     triode = islands["cascode_triode"]
     triode.strap(triode.xs("VSS")[0], MIDDLE_TRACK)
-    sink_ring = canvas.ring(ROW_X - 0.8, SINK_Y - MARGIN, SINK_RING_X1, SINK_Y + SINK_W + MARGIN, "p")
+    sink_ring = canvas.ring(ROW_X - 0.8, SINK_Y - MARGIN, SINK_RING_X1, SINK_RING_Y1, "p")
 
     # INPUT PAIR
     # A (gate on out) and B (gate on in) in pairs of fingers as A B B A, with shorted dummies on
-    # tail at the ends, in a well of their own on tail.
+    # tail at the ends, in a well of their own on tail. Fingers of 7.5 um keep the pair in the model
+    # bin of the 30 um device.
     pair_gates = ["tail", "out", "out", "in", "in", "in", "in", "out", "out", "tail"]
     pair_regions = ["tail", "tail", "fold1", "tail", "fold2", "tail", "fold2", "tail", "fold1", "tail", "tail"]
     pair = Row(canvas, ROW_X, PAIR_Y, PAIR_W, PAIR_L, pair_gates, pair_regions, {"out": "bottom"}, "p", lvt=True,
@@ -340,8 +351,10 @@ def build():
     pair_ring = pair.guard("n")
 
     # LOAD MIRROR AND BIAS SOURCES
-    # Each load device and its cascode share a diffusion, two fingers a side as A B B A. The sink
-    # and cascode bias sources sit in the same VDD well above.
+    # Each load device and its cascode share a diffusion, two fingers a side as A B B A. The split
+    # leaves the model bin: a 6 um finger simulates with the 5 to 7 um lvt models, while the 12 um
+    # schematic devices use the 7 um and wider ones. Both sides move together, so the mirror stays
+    # matched. The sink and cascode bias sources sit in the same VDD well above.
     load = Row(canvas, ROW_X, LOAD_Y, LOAD_W,
                [LOAD_CASCODE_L, LOAD_L, LOAD_L, LOAD_CASCODE_L, LOAD_CASCODE_L, LOAD_L, LOAD_L, LOAD_CASCODE_L],
                ["load_bias", "mirror", "mirror", "load_bias", "load_bias", "mirror", "mirror", "load_bias"],
@@ -367,9 +380,10 @@ def build():
 
     # FOLDS
     # Each fold has one met2 track over the sinks and its cascode and one over the pair, joined by
-    # a met3 rail at the pair's first drain of that fold.
-    for net, offset, island in (("fold1", FOLD_TRACKS[0], "cascode1"), ("fold2", FOLD_TRACKS[1], "cascode2")):
-        rail = pair.xs(net)[0]
+    # a met3 rail at the pair's drain of that fold nearest its cascode.
+    for net, offset, island, end in (("fold1", FOLD_TRACKS[0], "cascode1", 0),
+                                     ("fold2", FOLD_TRACKS[1], "cascode2", -1)):
+        rail = pair.xs(net)[end]
         rows_y = [track([sink, islands[island]], net, SINK_Y + offset, [rail]), track([pair], net, PAIR_Y + offset)]
         for y in rows_y:
             canvas.via2(rail, y)
@@ -458,10 +472,9 @@ def build():
     source_out = track([source], "out", 0.9 + source.y0, [FEEDBACK_RAIL, OUT_RAIL], 0.6)
     for y in drive_out + [source_out]:
         canvas.via2(OUT_RAIL, y)
-    canvas.via2(FEEDBACK_RAIL, source_out)
     feedback_y = pair.bar("out", FEEDBACK_RAIL)
-    canvas.stack(FEEDBACK_RAIL, feedback_y)
-    canvas.vline(MET3, FEEDBACK_RAIL, feedback_y, source_out)
+    canvas.via1(FEEDBACK_RAIL, feedback_y)
+    canvas.vline(MET2, FEEDBACK_RAIL, feedback_y, source_out, TRACK)
 
     # MILLER CAPACITOR AND NULLING RESISTOR
     miller = mim(canvas, MILLER_X, 0.0, MILLER_CAP)
@@ -477,14 +490,12 @@ def build():
     canvas.vline(MET4, miller[0] + 1.0, null.bottom_y - 0.4, miller[1] + 1.5, 0.8)
 
     # LOAD AND SINK FILTER RESISTORS
-    # Six bars make the 150 um load resistor and two the 50 um sink gate filter. All four ends
+    # Two bars make the 50 um load resistor and two the 50 um sink gate filter. All four ends
     # are at the bottom, next to the cascodes. Each extracted bar carries the model's contact
-    # resistance of about 0.6 kOhm, so the load resistor simulates about 2% above the schematic.
-    stage = Resistors(canvas, STAGE_RESISTOR_X, STAGE_RESISTOR_Y, BAR_L, 8)
-    for a, b in ((0, 1), (2, 3), (4, 5), (6, 7)):
+    # resistance of about 0.6 kOhm, so the load resistor simulates about 1% above the schematic.
+    stage = Resistors(canvas, STAGE_RESISTOR_X, STAGE_RESISTOR_Y, BAR_L, 4)
+    for a, b in ((0, 1), (2, 3)):
         stage.join(a, b, "top")
-    for a, b in ((1, 2), (3, 4)):
-        stage.join(a, b, "bottom")
     canvas.rect(LI, stage.outer[2] - RING, stage.outer[1] + 0.1, sink_ring[0] + RING, stage.outer[1] + 0.3)
 
     x, y = stage.head(0, "bottom")
@@ -492,7 +503,7 @@ def build():
     canvas.hline(MET1, x, load.bars["mirror"][0], mirror_y)
 
     # The load_bias riser climbs on met3 from the cascode to the handoff and on met2 to the load.
-    x, y = stage.head(5, "bottom")
+    x, y = stage.head(1, "bottom")
     canvas.via1(x, RESISTOR_LINK_Y)
     canvas.hline(MET2, x, LOAD_BIAS_RISER, RESISTOR_LINK_Y)
     track([islands["cascode1"]], "load_bias", CASCODE_TRACK, [LOAD_BIAS_RISER])
@@ -503,12 +514,12 @@ def build():
     canvas.via1(LOAD_BIAS_RISER, load_bias_y)
     canvas.vline(MET2, LOAD_BIAS_RISER, HANDOFF_Y, load_bias_y, TRACK)
 
-    x, y = stage.head(6, "bottom")
+    x, y = stage.head(2, "bottom")
     canvas.via1(x, y)
     canvas.vline(MET2, x, sink_bias_y, y, TRACK)
     canvas.hline(MET2, x, SINK_BIAS_RAIL, sink_bias_y)
 
-    x, y = stage.head(7, "bottom")
+    x, y = stage.head(3, "bottom")
     sink_gate_y = sink.bar("sink_gate", x)
     canvas.vline(MET1, x, sink_gate_y, y, 0.3)
 
@@ -597,9 +608,10 @@ def build():
     canvas.vline(MET2, pren.xs("vpre")[0], middle_n, middle_p[prep], 0.32)
     canvas.label("vpre", MET2, pren.xs("vpre")[0], (middle_n + middle_p[prep]) / 2)
     in_x = pren.xs("in")[0]
-    in_y = pair.bar("in", in_x)
+    in_y = pair.bar("in", in_x + IN_VIA_STEP)
     canvas.vline(MET2, in_x, middle_n, in_y, 0.32)
-    canvas.via1(in_x, in_y)
+    canvas.hline(MET2, in_x - 0.16, in_x + IN_VIA_STEP, in_y)
+    canvas.via1(in_x + IN_VIA_STEP, in_y)
     canvas.label("in", MET2, in_x, (middle_p[prep] + in_y) / 2)
 
     canvas.hline(MET2, n_ring[0] + RING / 2, invn.xs("VSS")[0], middle_n)
