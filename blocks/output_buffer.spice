@@ -1,6 +1,6 @@
 * TWO-STAGE MILLER AMPLIFIER
 * The first stage is folded: the pair drains into nfet sinks, whose drains the cascode bias holds
-* at 0.10 to 0.13 V at every corner, so the pair's room at the bottom of the range no longer
+* at 0.09 to 0.13 V at every corner, so the pair's room at the bottom of the range no longer
 * depends on the gate-source drop of a load.
 .subckt buffer_amp VDD VSS vbp inp inn out
 
