@@ -40,7 +40,7 @@ xsink_diode sink_bias sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1 ad=0.6
 * it at the output above a few MHz instead of cancelling it. The RC corner near 3 MHz takes out
 * most of it, and the sinks' own noise remains.
 xsink_filter sink_bias sink_gate VSS sky130_fd_pr__res_high_po_0p35 l=50  $ about 50 kOhm, gates only
-xsink_cap sink_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 0.97 pF, over the sinks
+xsink_cap sink_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 0.97 pF, beside the Miller capacitor
 xcas_source cas_bias vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcas_diode cas_bias cas_bias cas_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode at its own current density
 xcas_triode cas_mid cas_bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ swept: sets the folds 50 mV above the sinks' vdsat
@@ -66,7 +66,7 @@ xsource8 out vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * compensation
 xnull first zero VSS sky130_fd_pr__res_high_po_0p35 l=3  $ 3.6 to 4.5 kOhm, near 3/gm2 at every corner
-xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 0.97 pF: 58 degrees at ff_hot, 7 to 9.5 MHz
+xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 0.97 pF: 60 degrees at ff_hot, 7 to 9 MHz, 14 V/us from the sinks
 .ends buffer_amp
 
 * FOLLOWER AND BUS PRECHARGE
