@@ -174,6 +174,51 @@ Output buffer
   because the common vclamp bump then dominated. The feed is now 15 kOhm and the vclamp follower
   runs at 20 uA with twice the pair width, and the dim spot reads 0.3% off at tt.
 
+Folded first stage
+------------------
+
+These come from the loop, follower, settle, noise and over-range benches (`signoff sim` on the
+schematic at the corner named, 2026-12-25) and from plain ngspice runs of the buffer alone for the
+noise split and the slot-to-slot recovery.
+
+- At fs, 1.62 V, 85 C (in this kit fs makes the pfet fast and the nfet slow) the drawn buffer's
+  pair had 83 mV across it at 0.15 V, because its drain sat one load gate-source drop below VDD
+  while its source came down with the fast pfet's small drop. The dc loop gain there was 11 dB and
+  the settling 251.9 ns. The pair's drop moves by 0.34 V between ss_cold and fs_hot, more than the
+  room between the ends of the range, so a larger drop could not help. The pair now drains into
+  nfet sinks held at 0.09 to 0.13 V by a cascode bias.
+- A plain pfet mirror on the cascodes left its two devices 0.5 V apart in drain voltage. The 4%
+  current error turned the common-mode input into about 30 dB of output at fs_hot, which the
+  follower showed as lost loop gain. The mirror is cascoded, with a poly resistor biasing its
+  cascodes.
+- The first folded stage raised the dark noise estimate from 321 to 406 uV at tt. The sinks run
+  at gm/ID near 16 with more current than the pair (gm/ID near 12), so they carry more noise
+  current, and the sink bias diode's noise reached the output above a few MHz, where the load
+  mirror no longer cancels it. With 50 mV of source degeneration on the sinks the estimate fell to
+  333 uV, but the folds rose by 60 mV, the pair kept only 196 mV at fs_hot, the dc loop gain at
+  0.15 V fell to 55 dB and the settling to 222.7 ns there. The sinks stay undegenerated, and a
+  50 kOhm and 1 pF filter on their gates removes most of the diode's noise.
+- With 8.5 uA sinks under a 12.6 uA tail, the over-range bench's steady Q2 read 1.9% low at fs_hot
+  (crossings up to 2.2%) in the frame where Q1 was 10 times full scale. Q1's slot leaves the bus
+  under the range, and when the precharge lifts it the pair's whole tail current goes to one fold,
+  which rises into the pair until the other device takes the excess. The first stage then slews
+  at about 4.7 V/us, the buffer is still slewing when Q2's read starts, and its pair's gate charge
+  lands on Q2's held level. Each sink now carries 13.7 uA, above the whole tail current, so the
+  stage slews at about 14 V/us, and the pair is W/L 30/0.7, half the gate area. In the buffer
+  alone, driven through switches as in the chain, Q2 after a slot at 0.05 V reads within 0.24 mV
+  of Q2 after a full-scale slot at tt, against 4.4 mV before. A larger Miller capacitor for less
+  noise brought the error back (1.0 to 2.3 mV at 1.35 pF).
+- The larger sinks carry more noise current. The estimate is 437.6 uV at tt, 407.5 uV at ss_cold,
+  473.3 uV at ss_hot, 483.2 uV at ff_hot and 479.6 uV at fs_hot against the 500 uV limit. The
+  buffer settles in 100 to 106 ns, its phase margin is 60.8 to 73.1 degrees and its dc loop gain
+  at least 66.4 dB at both ends of the range at the five corners. At 0.15 V the pair keeps 244 mV
+  at fs_hot, and at vclamp the tail keeps 384 mV at ss_cold. At the crossings (make crossings,
+  every block extracted) the tail keeps 329 mV at sf, 1.62 V, -20 C, about 0.15 V above its
+  vdsat, and the noise estimate reaches 483 uV at ss, 1.62 V, 85 C with low passives.
+- The vpre hold samples its own kT/C at t_S, about 14 uV on 20 pF at 27 C and 16 uV at 85 C, and
+  it lands on every signal of the frame. The noise estimate does not hold it; in quadrature it adds
+  less than 1 uV.
+
 Light past full scale
 ---------------------
 
@@ -294,25 +339,25 @@ Held precharge level
 Open
 ----
 
-- At the crossing fs_hot (1.62 V, 85 C, nfet fast and pfet slow) the falling step of the settle
-  bench takes 202.3 ns to stay within 0.4 mV, against the 200 ns limit (make crossings, every block
-  extracted, 2026-12-24). The rising step takes 75.1 ns there, and every signed-off corner settles
-  within 114 ns. The old bench could not have shown this, because it searched only the 200 ns slot.
-  The cause is not found yet; the crossing stands as a listed miss in doc/crossings.rst.
-- The frame bench's figure is 1.30% at tt on the extracted core (row function_tt, at most 2%),
-  set by the dim spot (0.16, 0.12, 0.04 and 0.08 of full scale), whose y reads 0.387 against
-  0.400. Its signals after the dark frame is subtracted are 69.0, 52.1, 18.3 and 35.3 mV; scaled
-  to Q1, Q2 reads 0.7%, Q4 2.2% and Q3 5.9% above the 4:3:1:2 of its light, so the dimmest
-  quadrants lift the sum more than the differences (frame bench at tt in the last CI run,
-  extracted core). Its cause, gain that falls with signal or a small offset left after the dark
-  frame, is not separated yet.
+- The frame bench's figure is 1.48% at tt (row function_tt, at most 2%), set by the dim spot
+  (0.16, 0.12, 0.04 and 0.08 of full scale), whose y reads 0.385 against 0.400. Its signals after
+  the dark frame is subtracted are 65.4, 49.5, 17.5 and 33.5 mV; scaled to Q1, Q2 reads 0.9%, Q4
+  2.5% and Q3 6.9% above the 4:3:1:2 of its light, so the dimmest quadrants lift the sum more than
+  the differences (frame bench at tt in the CI run at 214dbd9, every block extracted). Its cause,
+  gain that falls with signal or a small offset left after the dark frame, is not separated yet.
+- The dark noise estimate is 387 to 465 uV over the five corners (CI run at 214dbd9) and reaches
+  483 uV at ss, 1.62 V, 85 C with low passives in the crossings, against 305 to 348 uV before the
+  buffer's first stage was folded and a target of 250 uV. The largest term is the sinks' noise
+  current, whose size the slew after a slot under the range sets (see Folded first stage).
+- The over-range crosstalk is 0.42% at fs_hot against the 0.5% row (CI run at 214dbd9). Every
+  steady quadrant moves by about 0.5 mV alike, up in the frame with Q1 at 100 times full scale and
+  down in the frame after, which points at the vpre hold taking the bus share of Q1's slot (see
+  Held precharge level) rather than at the buffer. A larger hold would shrink it at 10,000 um2 a
+  step.
 - The sink's 1% knee is 0.37 to 0.43 V, above the 0.36 V of the budget, because the W = 2 um,
   L = 4 um lower device saturates near 0.25 V.
 - The bias block takes about 29.5 uA from VDD besides the bench current (about 27 uA, plus
   2.5 uA in the floor divider), against about 20 uA in the budget.
-- The buffer's loop gain at out = 0.15 V is 51.6 dB at tt, 61.1 dB at ss_cold, 47.8 dB at ss_hot
-  and 27.5 dB at ff_hot (loop bench, last CI run), below the 66 dB of the budget. The lowest real
-  output is 0.2 to 0.29 V, where the follower error is at most 1.3 mV from its mid-range value.
 - The kit-cell sequencer deck of the power bench is the longest run of CI (508 s in the last
   run, beside the OpenROAD flow on two cores); it keeps trtol=1, since every looser setting
   tried miscounted.

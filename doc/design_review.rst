@@ -218,9 +218,9 @@ Review of the drawn core, the model and the logic
        only that slot, so the settling row could not fail.
      - Each level is held for 1.2 us. post/settle.py takes the final value at the end of the hold
        and the last exit from the 0.4 mV band over the whole hold.
-     - settle bench at every corner in the last CI run, every block extracted (worst 113.7 ns);
-       tests/test_settle.py (a tail that settles at 250 ns reads 250 ns and fails the row). At the
-       crossing fs_hot the falling step now reads 202.3 ns, a listed miss in doc/crossings.rst.
+     - settle bench at every corner in the last CI run, every block extracted (worst 118.1 ns, CI run at 214dbd9);
+       tests/test_settle.py (a tail that settles at 250 ns reads 250 ns and fails the row). The
+       settle bench hangs four clamps on the bus, as the chip has.
    * - W2
      - medium
      - A supply change between t_R and the read-out moves every signal by about 0.34 of the change.
@@ -245,8 +245,9 @@ Review of the drawn core, the model and the logic
      - low
      - No signed-off corner or crossing ran a skewed process.
      - sf and fs at 1.62 V, -20 and 85 C are in the crossings configuration.
-     - make crossings (doc/crossings.rst), every block extracted: every row holds at sf and fs
-       but the settling at fs_hot (202.3 ns), which stands as a listed miss.
+     - make crossings (doc/crossings.rst), every block extracted. It runs the loop, follower,
+       vref, settle, noise, one-frame and over-range benches there; transfer, mismatch and power
+       are not run at the crossings. Every row holds at every crossing in the run of 2026-12-25.
    * - W6
      - medium
      - The extracted core carries Magic's n-well area capacitance on each pd on top of the pnp
@@ -254,9 +255,128 @@ Review of the drawn core, the model and the logic
      - The first pd rows of vertically neighbouring quadrants faced each other on met1 across the
        seam. A met1 ground line tied to the shared substrate rings now runs along both seams, and
        the largest coupling between two pd nets is 0.012 fF. The duplicated n-well term is stated
-       beside the gain in the README and the datasheet. The gain without it is not computed yet, and
-       that part stays open.
+       beside the gain in the README and the datasheet, and the model bench prints the gain without
+       it (2136.8 against 1857.3 uV/fC extracted at tt) and without both duplicated terms (2129.9
+       uV/fC, see X4).
      - column bench (prints every pd pair's coupling, pd_coupling_max_ff 0.410 fF before and 0.012 fF
        after, `signoff sim` at tt); overrange bench, every block extracted: crosstalk 0.36 to 0.40%
        over the corners before (CI run at cb07e2b) and 0.18 to 0.27% after (CI run at 0e7f4ba);
        tests/test_column.py.
+
+Review of the drawn chain
+-------------------------
+
+The drawn chain was read and run on a clean clone, with the buffer, settle, transfer and
+over-range benches at the crossings and at fs_hot. A reading of the plan for the buffer fix added
+Y1. The modes and the macro carry the other findings of that reading (Y2 to Y6) and X5, which stay
+open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - X1
+     - high
+     - At fs, 1.62 V, 85 C (the kit's fs makes the pfet fast and the nfet slow) the buffer's input
+       pair had 83 mV across it at 0.15 V, so the dc loop gain there was 11 dB and the settling
+       251.9 ns, while the loop bench judged only the phase margin. The follower error changed by
+       up to 49.5 mV over the range.
+     - fs_hot is a signed-off corner of warpquad, output_buffer and bias. The first stage is folded
+       into nfet sinks (see Y1). The loop bench prints the dc loop gain at 0.15 V and at vclamp,
+       and the follower bench the error span and the pair's and tail's voltages at both ends.
+     - CI run at 214dbd9: settling 104.8 / 110.1 ns and phase margin 70.2 / 69.4 degrees at
+       fs_hot, model_gain met at all five corners; output_buffer rows buffer_dc_loop_gain (lowest
+       64.8 dB, fs_hot, 0.15 V) and buffer_follower_error_span (at most 0.031 mV) at every
+       corner; make crossings.
+   * - Y1
+     - high
+     - A larger pair drop alone could not fix X1, because the pair's drop moves by 0.34 V between
+       ss_cold and fs_hot and the tail had only 0.32 V at vclamp at ss_cold.
+     - The pair drains into nfet sinks whose drain level the cascode bias holds at 0.09 to 0.13 V
+       at every corner, through cascodes into a cascoded lvt pfet mirror. The gm/ID tables now
+       include fs_hot and sf cold.
+     - follower bench at the five corners (output_buffer configuration) and at the crossings, on
+       the extracted buffer: the pair keeps at least 240 mV at 0.15 V (fs, 1.62 V, 85 C) and the
+       tail at least 329 mV at vclamp (sf, 1.62 V, -20 C).
+   * - X2
+     - medium
+     - The documents overstated what was run: an empty pending list beside a listed miss, a
+       settling row without the crossing's figure, sf named as the skew with the least headroom,
+       and fs described as nfet fast and pfet slow.
+     - The README's results, its pending statement and the datasheet's settling row come from one
+       CI run, and doc/crossings.rst from one crossings run. fs is named as pfet fast and nfet slow
+       everywhere.
+     - the README and the datasheet from the CI run at 214dbd9, doc/crossings.rst from the
+       crossings run of 2026-12-25.
+   * - X3
+     - medium
+     - The chain's gain-mismatch sigma (0.0099% at tt) was below that of the core (0.029%) and of
+       the clamps (0.0138%), which would point to a mismatch draw missing from the chain.
+     - None was missing. The mismatch bench prints each column's and each clamp's gain beside the
+       pin's. The chain's gain is a lit frame less a dark frame, which cancels the column's own
+       release injection and sink settling; the column signal then mismatches by 0.0049%, the
+       coupling onto X by 0.0035% and the clamp with its read share by 0.0078%, 0.0099% in
+       quadrature against 0.0091% at the pin.
+     - mismatch bench at tt, 40 samples on the extracted blocks; doc/design_notes.rst.
+   * - X4
+     - low
+     - The README said that Magic's MIM extraction lowers the gain.
+     - The met4-over-met3 overlap that Magic adds beside every MIM unit raises the gain by about
+       0.1%, and the n-well area term under the pnp cells lowers it by about 13%. The model bench
+       prints the gain without both.
+     - model bench at tt (1857.3 uV/fC extracted, 2129.9 uV/fC without both terms, 2136.8 without
+       the n-well term alone, 1855.0 without the MIM overlap alone).
+   * - X5
+     - medium
+     - Four separate clamp arrays take 77% of the area and leave each quadrant's Cc/Ch open to a
+       gradient across the macro.
+     - Open. One shared, common-centroid array belongs to the macro's top-level script.
+     - none yet.
+   * - X6
+     - medium
+     - A flash of 1000 times full scale on all four quadrants from cycle 10 of a frame moved that
+       frame's signals by 0.3 to 0.55%, because every slot was precharged from vclamp at its own
+       moment while the flash pulled vclamp down through the re-closed clamps.
+     - Every slot is precharged from vpre, vclamp held on 20 pF from t_S until sample closes after
+       the read-out. The drawn clamp runs h and the bus in a channel
+       of their own with grounded metal beside them, so no coupling from col, X, vcr or vclamp onto
+       h or the bus exceeds 0.22 fF.
+     - over-range bench, own row overrange_readout_flash (at most 0.1%) at every corner:
+       0.021 to 0.030% in the CI run at 214dbd9.
+   * - Y2
+     - high
+     - Integration-time settings judged on cycle counts miss a 1% ratio row, because the release window
+       adds about 41 ns of exposure at every setting, and a setting decoded directly can change
+       inside a frame.
+     - Open, with the integration-time mode: judge each setting against its effective exposure and
+       register the mode inputs at the start of a frame.
+     - none yet.
+   * - Y3
+     - medium
+     - With a dark channel as reference, each slot's bus precharged from vclamp at its own moment carries
+       a supply step between slots into the difference.
+     - Every slot is now precharged from vpre, one level held for the whole read-out (see X6). The supply
+       bench comes with the dark-reference mode.
+     - none yet.
+   * - Y4
+     - high
+     - A 1 uA sleep row can neither be met nor measured with the bias current drawn through the IP and a
+       running sequencer.
+     - Open, with the power-down mode.
+     - none yet.
+   * - Y5
+     - medium
+     - In a dark-channel mode any light reaching the shielded channel is multiplied by the over-range
+       factor, and ideal bench sources cannot show it.
+     - Open, with the dark-reference mode: a leak source into its pd swept from 1e-5 to 1e-3.
+     - none yet.
+   * - Y6
+     - low
+     - With the clamp capacitors in one shared array, the drawn cds_clamp no longer exists in the macro.
+     - Open, with the macro: the shared array becomes a drawn cell with a configuration of its own.
+     - none yet.

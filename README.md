@@ -67,6 +67,11 @@ every later frame; without that, a dim spot reads its position and power slightl
 A quadrant lit past full scale reads at least its full-scale signal, up to 1000 times full scale,
 and leaves the other three within 0.5% in that frame and the next. The over-range bench holds this
 at every corner (rows overrange_reading, overrange_crosstalk, overrange_recovery, overrange_floor).
+The same bench starts a flash of 1000 times full scale on all four quadrants inside a read-out,
+after the reference slot, and compares the frame being read with the same frame without it (row
+overrange_readout_flash, at most 0.1%). Every slot is precharged from a level held for the whole
+read-out, and the drawn clamp keeps the moving nodes off the hold node and the bus, so the frame
+being read moves by at most 0.030% at the five corners (last CI run).
 
 ## Ports
 
@@ -82,66 +87,78 @@ at every corner (rows overrange_reading, overrange_crosstalk, overrange_recovery
 ## Results
 
 Every figure below comes from the `signoff run` of the last whole CI run (`.ci/run` on a clean
-clone with an empty HOME, 2026-12-24, at commit 0e7f4ba). All five configurations ended SIGNOFF
+clone with an empty HOME, 2026-12-25, at commit 214dbd9). All five configurations ended SIGNOFF
 PASS, and signoff/pending is empty. Every analog block (detector_core, the four clamps, the buffer
 and the bias block) is simulated from its extracted layout (capacitance only) in every chain
 bench, and the kit-cell drivers from their schematics. The wire loads between the blocks are
 estimates in blocks/warpquad.spice. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C),
-ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). doc/datasheet.md gives the same run's figures
-with their minimum, typical and maximum, and the curves and sections of the run before the blocks
-were drawn (b56525c).
+ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and fs_hot (1.62 V, 85 C, the kit's fs, which makes
+the pfet fast and the nfet slow), with high resistors and capacitors at the slow and skewed
+corners and low ones at the fast corner. doc/datasheet.md gives the same run's figures with their
+minimum, typical and maximum.
 
-Magic's extraction counts two capacitances twice, so the extracted conversion gain is below the
-IP's. The first is the n-well area capacitance under each pnp cell (about 0.8 fF a cell, already
-in the pnp model's junction). The second is the met4-over-met3 overlap across every MIM unit, about
-44 fF a unit, already in the cap_mim_m3_1 device. At tt the transistors give 1856 uV/fC on the
-extraction. The gain without the two terms has not been computed yet. The schematic, which
-holds neither term, read about 479 mV at full scale at tt in the runs before the blocks were
-drawn.
+Magic's extraction counts two capacitances twice. The n-well area capacitance under each pnp cell
+(about 0.8 fF a cell, already in the pnp model's junction) loads pd and lowers the extracted
+conversion gain by about 13%. The met4-over-met3 overlap across every MIM unit (about 44 fF a
+unit, already in the cap_mim_m3_1 device) raises Cc and Ch alike, so it raises the read share and
+the gain by about 0.5%. At tt the extracted chain gives 1888 uV/fC, and the model gives 2157 uV/fC
+with both terms removed, 2163 uV/fC without the n-well term alone and 1879 uV/fC without the MIM
+overlap alone (model bench, same run).
 
-| Row (limit) | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| Spot position error, one frame (2% at tt, 5% at every corner) | 1.26% | 1.63% | 1.65% | 1.00% |
-| Linear output swing, 3% point (at least 400 mV at 1.62 V, slow; stretch 500 mV) | 578.4 mV (unjudged) | 536.4 mV | 511.8 mV | not crossed by 1.6 of full scale |
-| Deviation from the best straight line (at most 3% of span) | 0.44% | 0.49% | 0.45% | 0.38% |
-| Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.084 mV | 0.063 mV | | |
-| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.010% | 0.008% | | |
-| Buffer settling to 0.4 mV, rising / falling, level held 1.2 us (at most 200 ns) | 112.2 / 83.7 ns | 108.5 / 94.7 ns | 108.6 / 110.5 ns | 113.7 / 74.3 ns |
-| Dark read noise at the output, estimate from .noise and sampled kT/C (at most 500 uV) | 304.8 uV | 272.6 uV | 331.8 uV | 348.0 uV |
-| Photon shot noise at full scale / total at full scale (printed, unjudged) | 390.7 / 495.5 uV | 392.2 / 477.6 uV | 379.6 / 504.2 uV | 392.6 / 524.6 uV |
-| Power at 1.8 V (at most 0.3 mW): sequencer 0.0151 mW, chain 0.2337 mW | 0.249 mW | | | |
-| Buffer phase margin at 0.15 V / at vclamp (at least 55 degrees) | 78.1 / 77.2 | 81.8 / 81.6 | 79.8 / 79.5 | 76.4 / 72.3 |
-| vclamp follower phase margin (at least 55 degrees) | 119.1 | 123.8 | 121.0 | 116.0 |
-| Model against transistors on conversion gain (at most 5%) | 0.22% | 0.30% | 0.32% | 0.12% |
-| Conversion gain, model / transistors (unjudged) | 1860 / 1856 uV/fC | 1863 / 1858 uV/fC | 1810 / 1804 uV/fC | 1869 / 1867 uV/fC |
-| Dark-signal shift over 5 us (stretch, at most 2 mV at 85 C) | | | 1.13 mV | 1.32 mV |
-| Over-range quadrant at 10 to 1000 times full scale, against its full-scale signal (at least 1) | 1.32 | 1.19 | 1.22 | 1.46 |
-| Largest change of a steady quadrant while another is over range, that frame and the next (at most 0.5%) | 0.18% | 0.21% | 0.27% | 0.24% |
-| Spot position error in the frame after 1000 times full scale (at most 2%) | 0.61% | 0.67% | 0.63% | 0.56% |
-| Lowest pd, column, X or H node of the over-range quadrant (at least 0 mV) | 33.0 mV | 39.4 mV | 39.3 mV | 27.0 mV |
-| Dark level, reference minus quadrant slot with no light (printed, unjudged) | 4.74 mV | 4.17 mV | 6.40 mV | 6.12 mV |
-| Pin with en low against the reference slot (printed, unjudged) | 1.33 mV | 0.47 mV | 1.87 mV | 1.69 mV |
+| Row (limit) | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| Spot position error, one frame (2% at tt, 5% at every corner) | 1.48% | 2.31% | 1.51% | 1.22% | 0.70% |
+| Linear output swing, 3% point (at least 400 mV at 1.62 V, slow; stretch 500 mV) | 578.2 mV (unjudged) | 545.8 mV | 508.7 mV | not crossed by 1.6 of full scale | 508.2 mV (unjudged) |
+| Deviation from the best straight line (at most 3% of span) | 0.45% | 0.52% | 0.50% | 0.44% | 0.47% |
+| Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.094 mV | 0.071 mV | | | |
+| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.0081% | 0.0068% | | | |
+| Buffer settling to 0.4 mV, rising / falling, level held 1.2 us (at most 200 ns) | 115.4 / 90.4 ns | 93.5 / 106.3 ns | 103.8 / 108.2 ns | 118.1 / 109.9 ns | 104.8 / 110.1 ns |
+| Dark read noise at the output, estimate from .noise and sampled kT/C (at most 500 uV) | 419.3 uV | 387.2 uV | 445.4 uV | 464.7 uV | 452.7 uV |
+| Photon shot noise at full scale / total at full scale (printed, unjudged) | 395.7 / 576.5 uV | 396.8 / 554.4 uV | 384.0 / 588.1 uV | 398.2 / 612.0 uV | 384.7 / 594.1 uV |
+| Power at 1.8 V (at most 0.3 mW): sequencer 0.0151 mW, chain 0.2630 mW | 0.278 mW | | | | |
+| Buffer phase margin at 0.15 V / at vclamp (at least 55 degrees) | 66.8 / 66.4 | 72.1 / 72.3 | 69.5 / 68.9 | 62.0 / 60.5 | 70.2 / 69.4 |
+| vclamp follower phase margin (at least 55 degrees) | 112.5 | 123.3 | 118.0 | 109.9 | 116.9 |
+| Model against transistors on conversion gain (at most 5%) | 0.22% | 0.24% | 0.01% | 0.34% | 0.19% |
+| Conversion gain, model / transistors (unjudged) | 1884 / 1888 uV/fC | 1886 / 1890 uV/fC | 1828 / 1828 uV/fC | 1892 / 1898 uV/fC | 1824 / 1821 uV/fC |
+| Gain without Magic's duplicated capacitances, model (unjudged) | 2157 uV/fC | 2156 uV/fC | 2080 uV/fC | 2169 uV/fC | 2075 uV/fC |
+| Dark-signal shift over 5 us (stretch, at most 2 mV at 85 C) | | | 1.12 mV | 1.32 mV | 1.13 mV |
+| Over-range quadrant at 10 to 1000 times full scale, against its full-scale signal (at least 1) | 1.32 | 1.19 | 1.21 | 1.43 | 1.21 |
+| Largest change of a steady quadrant while another is over range, that frame and the next (at most 0.5%) | 0.21% | 0.23% | 0.31% | 0.19% | 0.42% |
+| Spot position error in the frame after 1000 times full scale (at most 2%) | 0.66% | 0.79% | 0.65% | 0.63% | 0.47% |
+| Lowest pd, column, X or H node of the over-range quadrant (at least 0 mV) | 34.8 mV | 40.9 mV | 40.9 mV | 29.2 mV | 90.3 mV |
+| Largest change of a quadrant when a flash of 1000 times full scale starts inside its read-out (at most 0.1%) | 0.026% | 0.021% | 0.024% | 0.025% | 0.030% |
+| Dark level, reference minus quadrant slot with no light (printed, unjudged) | 4.89 mV | 3.73 mV | 6.96 mV | 6.33 mV | 7.83 mV |
+| Pin with en low against the reference slot (printed, unjudged) | 1.92 mV | 0.88 mV | 2.73 mV | 2.41 mV | 2.79 mV |
 
-The settle bench holds each level for 1.2 us and judges the last exit from the 0.4 mV band over
-the whole hold (post/settle.py). The noise bench measures the clamp and bus capacitances that its
-estimate uses with a fixture of clamp and buffer cells. The noise row is the dark read noise, and
-the total at full scale with the photon shot noise is printed beside it, unjudged. The loop bench
-takes the buffer's loop gain from the closed follower cell as H/(1-H). At 0.15 V the pair's
-common-mode gain enters H, so there the figure is an approximation.
+The settle bench hangs the four clamps on the bus, as the chip has, holds each level for 1.2 us
+and judges the last exit from the 0.4 mV band over the whole hold (post/settle.py). The noise
+bench measures the clamp and bus capacitances that its estimate uses with a fixture of clamp and
+buffer cells. The noise row is the dark read noise, and the total at full scale with the photon
+shot noise is printed beside it, unjudged. The loop bench takes the buffer's loop gain from the
+closed follower cell as H/(1-H). At 0.15 V the pair's common-mode gain enters H, so there the
+figure is an approximation.
 
 Each drawn block is also signed off alone, on its extraction, in the same CI run:
 
 | Block (configuration) | Area | Row (limit) | Figure | Planted fault |
 |---|---|---|---|---|
-| detector_core | 8015 um2 | quadrant gain mismatch at the columns, sigma of 40 at 1.62 V (at most 1%) | 0.029% tt, 0.0205% ss_cold | column rails mirrored, caught by lvs |
-| cds_clamp | 25,851 um2 | gain mismatch through four clamps on the bus, sigma of 40 at 1.62 V (at most 1%) | 0.0138% tt, 0.0104% ss_cold | hold capacitor's bottom plate on the column, caught by lvs |
-| output_buffer | 4,195 um2 | phase margin at 0.15 V / at vclamp (at least 55 degrees) | 78.1 / 77.2 tt, 81.8 / 81.7 ss_cold, 79.8 / 79.5 ss_hot, 76.4 / 72.3 ff_hot | Miller capacitor on VSS, caught by buffer_phase_margin |
-| bias | 18,416 um2 | vclamp follower phase margin (at least 55 degrees) | 118.5 tt, 123.2 ss_cold, 120.5 ss_hot, 115.5 ff_hot | none |
+| detector_core | 8,015 um2 | quadrant gain mismatch at the columns, sigma of 40 at 1.62 V (at most 1%) | 0.028% tt, 0.020% ss_cold | column rails mirrored, caught by lvs |
+| cds_clamp | 25,876 um2 | gain mismatch through four clamps on the bus, sigma of 40 at 1.62 V (at most 1%) | 0.0143% tt, 0.0088% ss_cold | hold capacitor's bottom plate on the column, caught by lvs |
+| output_buffer | 4,538 um2 | phase margin at 0.15 V / at vclamp (at least 55 degrees) | 66.8 / 66.4 tt, 72.1 / 72.3 ss_cold, 69.5 / 68.9 ss_hot, 62.0 / 60.5 ff_hot, 70.2 / 69.4 fs_hot | Miller capacitor on VSS, caught by buffer_phase_margin |
+| | | dc loop gain at 0.15 V / at vclamp (at least 60 dB) | 91.9 / 105.3 tt, 99.7 / 89.2 ss_cold, 89.2 / 114.1 ss_hot, 68.9 / 87.8 ff_hot, 64.8 / 80.2 fs_hot | |
+| | | follower error span from 0.15 V to vclamp (at most 1 mV) | 0.003 tt, 0.011 ss_cold, 0.003 ss_hot, 0.020 ff_hot, 0.031 fs_hot mV | |
+| bias | 34,423 um2 | vclamp follower phase margin (at least 55 degrees) | 112.1 tt, 123.0 ss_cold, 117.7 ss_hot, 109.5 ff_hot, 116.8 fs_hot | none |
 
-The model bench also prints the model's deviation from the line (0.45% at tt, the same as on
-transistors), its dark level (4.98 mV against 4.75 mV), its noise from sampled kT/C and shot noise
-(60 uV dark, 344 uV at full scale, an estimate) and its gain-mismatch sigma from the modelled
-sources (0.0048% at tt, about half of the mismatch bench's figure). Its clamp bench hangs the three
+The buffer's first stage is folded: a pfet_01v8_lvt pair drains into nfet sinks that the cascode
+bias holds at 0.09 to 0.13 V, so the pair keeps its room at the bottom of the range at every
+corner. The follower bench prints the pair's and the tail's source-drain voltages at both ends
+of the range: at 0.15 V the pair keeps 241 mV at fs_hot, and at vclamp the tail keeps 382 mV at
+ss_cold (same run), and 329 mV at sf, 1.62 V, -20 C in the crossings.
+
+The model bench also prints the model's deviation from the line (0.48% at tt, against 0.45% on
+transistors), its dark level (5.15 mV against 4.90 mV), its noise from sampled kT/C and shot noise
+(60 uV dark, 348 uV at full scale, an estimate) and its gain-mismatch sigma from the modelled
+sources (0.0049% at tt, against 0.0081% in the mismatch bench). Its clamp bench hangs the three
 other clamps on the bus, as the top does.
 
 The sequencer's rows are judged at no corner of the channel:
@@ -154,20 +171,19 @@ The sequencer's rows are judged at no corner of the channel:
 | Worst setup or hold slack, slow corner (ss, 100 C, 1.60 V), 5% derate (at least 0) | 0.780 ns (hold) |
 | Worst setup or hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate (at least 0) | 0.196 ns (hold) |
 
-`signoff run signoff/detector_core.toml` in the same CI run: SIGNOFF PASS. DRC (Magic and
-KLayout) and LVS are clean on the drawn core (8015 um2), and the quadrant gain mismatch at the
-columns of the extracted core, sigma of 40 samples at 1.62 V (row core_gain_mismatch, at most 1%),
-is 0.029% at tt and 0.020% at ss_cold. All four planted faults were caught:
+Every planted fault was caught in the same run:
 
 | Fault | Caught by |
 |---|---|
-| the Miller capacitor wired to VSS (tests/faults/miller_to_ground.patch) | phase_margin |
-| each quadrant's column rail picked by the wrong mirror in the layout script (tests/faults/column_rail_mirror.patch) | lvs |
+| the Miller capacitor wired to VSS (tests/faults/miller_to_ground.patch) | phase_margin in warpquad, buffer_phase_margin in output_buffer |
+| each quadrant's column rail picked by the wrong mirror in the layout script (tests/faults/column_rail_mirror.patch) | lvs in detector_core |
 | the bus wire load written ten times too large at the top level (tests/faults/bus_load_tenfold.patch) | model_gain |
 | sync decoded from the present count, one cycle late (tests/faults/sync_one_cycle_late.patch) | logic_bench |
+| the hold capacitor's bottom plate on the column (tests/faults/hold_plate_on_column.patch) | lvs in cds_clamp |
 
 The mismatch samples run at tt and ss_cold only, as the specification asks. The crossings of the
-operating range are in doc/crossings.rst, from `make crossings` (outside CI).
+operating range are in doc/crossings.rst, from `make crossings` (outside CI), where every row
+holds at every crossing, the buffer's dc loop gain and follower error span included.
 
 ## Building and testing
 
@@ -193,10 +209,11 @@ Python packages when they are missing, and stops with one line naming a missing 
 With every analog block extracted, one whole-chain frame (8.7 us) costs about 11.5 CPU seconds
 at ss_cold: the frame bench's 67.7 us took 89.6 CPU seconds in one `signoff sim` run there, beside
 a whole CI run on the same 8 cores (10.7 CPU seconds a frame at tt on an otherwise idle machine).
-The last whole CI run (`.ci/run` on a clean clone at 0e7f4ba with an empty HOME,
-8 cores, 2026-12-24) took 23.8 minutes (1427 s), against 13.1 minutes before the blocks were
-drawn. The clamp's 80 mismatch runs on its extraction take about four minutes of that, and the
-chain benches on the extracted blocks the rest of the rise. The power bench, whose kit-cell
+The last whole CI run (`.ci/run` on a clean clone at 214dbd9 with an empty HOME,
+8 cores, 2026-12-25) took 25.4 minutes (1524 s), against 23.8 minutes with four corners and
+13.1 minutes before the blocks were drawn. The whole-chain configuration's spec check took 1128 s
+of that, with fs_hot as its fifth corner. The clamp's 80 mismatch runs on its extraction take
+about four minutes. The power bench, whose kit-cell
 sequencer runs at transistor level, is the longest single run (508 s before the blocks were
 drawn). The OpenROAD flow takes about 90 s on two cores.
 

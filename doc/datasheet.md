@@ -32,7 +32,7 @@ first 30 cycles of frame n+1, while the pixels of frame n+1 are held in reset.
 
 | Cycle | Event |
 |---|---|
-| 0 to 5 | reference slot: pre is on, so the pin shows vclamp through the buffer |
+| 0 to 5 | reference slot: pre is on, so the pin shows the precharge level (vclamp held at t_S) through the buffer |
 | 6 to 29 | read slots Q1 to Q4, each two cycles of pre and four of read_q |
 | 6 | clamp closes, and each X node returns to its reference |
 | 30 | sample closes, and each hold capacitor returns to the reference |
@@ -89,78 +89,82 @@ and a follower fitted to the kit's model), not from a circuit simulation.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run at commit 0e7f4ba (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-24), which ran `signoff run` whole on signoff/warpquad.toml and on the four
+Every figure below comes from the CI run at commit 214dbd9 (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-25), which ran `signoff run` whole on signoff/warpquad.toml and on the four
 configurations of the drawn blocks, and ended SIGNOFF PASS on all five. The tables were printed
 by doc/electrical_table.py from that run's values. Minimum and maximum span the corners of each
-row (tt 1.8 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C). For the
+row (tt 1.8 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C, fs_hot 1.62 V
+85 C with the pfet fast and the nfet slow). For the
 mismatch rows they span the sigma of 40 samples at each of the two corners. Where a bench prints
 two values at a corner (rising and falling edge, output at 0.15 V and at vclamp), both are given.
 
 "Chain, every block extracted" means a whole-chain transistor simulation in which detector_core,
 the four clamps, the buffer and the bias block come from their drawn and extracted layouts
 (capacitance only), and the kit-cell drivers from their schematics, with the wire loads between
-the blocks estimated. The block benches (settle, loop, vref, noise) use the same extractions. No
-figure in these tables comes from the model except the model row. The noise row is the dark read
-noise. At full scale the photon shot noise adds 380 to 393 uV, for a total of 478 to 525 uV
-(noise bench, printed and not judged).
+the blocks estimated. The block benches (settle, loop, follower, vref, noise) use the same
+extractions. No figure in these tables comes from the model except the model row. The noise row
+is the dark read noise. At full scale the photon shot noise adds 384 to 398 uV, for a total of
+554 to 612 uV (noise bench, printed and not judged).
 
 | Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
 |---|---|---|---|---|---|---|---|
-| Linear output swing at 1.62 V, slow, -20 C and 85 C (extracted array) | at least 400 | mV | 511.8 |  | 536.4 | ss_cold, ss_hot | chain, every block extracted |
-| Deviation from the best straight line of output against integrated charge, share of span | at most 3 | % | 0.3752 | 0.4387 | 0.4897 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
-| Quadrant offset after double sampling, before trim, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 3 | mV | 0.06306 | 0.08427 | 0.08427 | tt, ss_cold | chain, every block extracted |
-| Quadrant conversion-gain mismatch, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 1 | % | 0.008422 | 0.009905 | 0.009905 | tt, ss_cold | chain, every block extracted |
-| Buffer settling to 0.1% of a 400 mV step into 2 pF | at most 200 | ns | 74.31 | 112.2 / 83.74 | 113.7 | tt, ss_cold, ss_hot, ff_hot | extracted clamps, buffer and bias |
-| Output noise, estimate from .noise plus sampling kTC | at most 500 | uV | 272.6 | 304.8 | 348 | tt, ss_cold, ss_hot, ff_hot | extracted blocks, .noise estimate |
-| Power at 1.8 V, typical, 27 C | at most 0.3 | mW | 0.2488 | 0.2488 | 0.2488 | tt | chain, every block extracted, kit-cell sequencer |
-| Spot position error of one frame, share of half range, typical corner | at most 2 | % | 1.257 | 1.257 | 1.257 | tt | chain, every block extracted |
-| Spot position error of one frame, share of half range | at most 5 | % | 1.001 | 1.257 | 1.653 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
-| Output buffer phase margin into 2 pF over the clamp output range | at least 55 | deg | 72.32 | 78.05 / 77.23 | 81.81 | tt, ss_cold, ss_hot, ff_hot | extracted buffer |
-| Clamp reference buffer phase margin into its decoupling | at least 55 | deg | 116 | 119.1 | 123.8 | tt, ss_cold, ss_hot, ff_hot | extracted bias with clamp loads |
-| Model against transistors on conversion gain | at most 5 | % | 0.1179 | 0.2229 | 0.318 | tt, ss_cold, ss_hot, ff_hot | model against the chain, every block extracted |
+| Linear output swing at 1.62 V, slow, -20 C and 85 C (extracted array) | at least 400 | mV | 508.7 |  | 545.8 | ss_cold, ss_hot | chain, every block extracted |
+| Deviation from the best straight line of output against integrated charge, share of span | at most 3 | % | 0.4377 | 0.4549 | 0.5224 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
+| Quadrant offset after double sampling, before trim, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 3 | mV | 0.07058 | 0.09447 | 0.09447 | tt, ss_cold | chain, every block extracted |
+| Quadrant conversion-gain mismatch, sigma of 40 mismatch runs at 1.62 V, typical and slow cold (extracted array) | at most 1 | % | 0.006794 | 0.008125 | 0.008125 | tt, ss_cold | chain, every block extracted |
+| Buffer settling to 0.1% of a 400 mV step into 2 pF | at most 200 | ns | 90.39 | 115.4 / 90.39 | 118.1 | tt, ss_cold, ss_hot, ff_hot, fs_hot | extracted clamps, buffer and bias |
+| Output noise, estimate from .noise plus sampling kTC | at most 500 | uV | 387.2 | 419.3 | 464.7 | tt, ss_cold, ss_hot, ff_hot, fs_hot | extracted blocks, .noise estimate |
+| Power at 1.8 V, typical, 27 C | at most 0.3 | mW | 0.2781 | 0.2781 | 0.2781 | tt | chain, every block extracted, kit-cell sequencer |
+| Spot position error of one frame, share of half range, typical corner | at most 2 | % | 1.48 | 1.48 | 1.48 | tt | chain, every block extracted |
+| Spot position error of one frame, share of half range | at most 5 | % | 0.7037 | 1.48 | 2.314 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
+| Output buffer phase margin into 2 pF over the clamp output range | at least 55 | deg | 60.5 | 66.78 / 66.42 | 72.3 | tt, ss_cold, ss_hot, ff_hot, fs_hot | extracted buffer |
+| Clamp reference buffer phase margin into its decoupling | at least 55 | deg | 109.9 | 112.5 | 123.3 | tt, ss_cold, ss_hot, ff_hot, fs_hot | extracted bias with clamp loads |
+| Model against transistors on conversion gain | at most 5 | % | 0.0059 | 0.2203 | 0.3425 | tt, ss_cold, ss_hot, ff_hot, fs_hot | model against the chain, every block extracted |
 | Sequencer self-checking bench, failed checks | at most 0 |  | 0 | 0 | 0 | none (logic) | RTL and kit-cell netlist in Icarus |
 | Sequencer reset test in Icarus, unknown outputs after reset | at most 0 |  | 0 | 0 | 0 | none (logic) | RTL and kit-cell netlist in Icarus |
 | Sequencer through the stock flow, routing and antenna violations | at most 0 |  | 0 | 0 | 0 | the flow's slow and fast Liberty | OpenROAD, routed |
 | Sequencer worst setup or hold slack at the slow corner with 5% derate | at least 0 | ns | 0.7801 | 0.7801 | 0.7801 | the flow's slow and fast Liberty | OpenROAD, routed |
 | Sequencer worst setup or hold slack at the fast corner with 5% derate | at least 0 | ns | 0.1956 | 0.1956 | 0.1956 | the flow's slow and fast Liberty | OpenROAD, routed |
-| Dark-signal shift over 5 us at 85 C | at most 2 (stretch) | mV | 1.13 |  | 1.317 | ss_hot, ff_hot | chain, every block extracted |
-| Linear output swing at 1.62 V, slow, both temperature ends | at least 500 (stretch) | mV | 511.8 |  | 536.4 | ss_cold, ss_hot | chain, every block extracted |
-| Quadrant lit at 10, 100 and 1000 times full scale against its own full-scale signal | at least 1 |  | 1.192 | 1.322 | 1.457 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
-| Largest change of a steady quadrant's signal while another is over range, and in the frame after | at most 0.5 | % | 0.1773 | 0.1773 | 0.2733 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
-| Spot position error in the frame after 1000 times full scale, share of half range | at most 2 | % | 0.56 | 0.6081 | 0.6663 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
-| Lowest photodiode, column, clamp or hold node of the over-range quadrant | at least 0 | mV | 27 | 33 | 39.4 | tt, ss_cold, ss_hot, ff_hot | chain, every block extracted |
+| Dark-signal shift over 5 us at 85 C | at most 2 (stretch) | mV | 1.121 |  | 1.318 | ss_hot, ff_hot, fs_hot | chain, every block extracted |
+| Linear output swing at 1.62 V, slow, both temperature ends | at least 500 (stretch) | mV | 508.7 |  | 545.8 | ss_cold, ss_hot | chain, every block extracted |
+| Quadrant lit at 10, 100 and 1000 times full scale against its own full-scale signal | at least 1 |  | 1.192 | 1.318 | 1.428 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
+| Largest change of a steady quadrant's signal while another is over range, and in the frame after | at most 0.5 | % | 0.1851 | 0.2075 | 0.4236 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
+| Spot position error in the frame after 1000 times full scale, share of half range | at most 2 | % | 0.4738 | 0.6566 | 0.7876 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
+| Lowest photodiode, column, clamp or hold node of the over-range quadrant | at least 0 | mV | 29.2 | 34.8 | 90.3 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
+| Largest change of a quadrant's signal when a flash of 1000 times full scale on every quadrant starts inside its read-out, against the same frame read without it | at most 0.1 | % | 0.0212 | 0.0264 | 0.0297 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
 
 Each drawn block has its own configuration, with one row on that block alone:
 
 | Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
 |---|---|---|---|---|---|---|---|
-| Quadrant conversion-gain mismatch at the columns of the drawn core, sigma of 40 mismatch runs at 1.62 V (extracted array) | at most 1 | % | 0.02047 | 0.02921 | 0.02921 | tt, ss_cold | extracted core with bias and clamp loads |
+| Quadrant conversion-gain mismatch at the columns of the drawn core, sigma of 40 mismatch runs at 1.62 V (extracted array) | at most 1 | % | 0.02012 | 0.02753 | 0.02753 | tt, ss_cold | extracted core with bias and clamp loads |
 
 | Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
 |---|---|---|---|---|---|---|---|
-| Quadrant conversion-gain mismatch through four drawn clamps alone, read on the bus, sigma of 40 mismatch runs at 1.62 V (extracted clamp) | at most 1 | % | 0.01043 | 0.01384 | 0.01384 | tt, ss_cold | four extracted clamps with buffer and bias loads |
+| Quadrant conversion-gain mismatch through four drawn clamps alone, read on the bus, sigma of 40 mismatch runs at 1.62 V (extracted clamp) | at most 1 | % | 0.008784 | 0.01427 | 0.01427 | tt, ss_cold | four extracted clamps with buffer and bias loads |
 
 | Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the drawn buffer as a unity follower into 2 pF, over the clamp output range (extracted buffer) | at least 55 | deg | 72.32 | 78.05 / 77.23 | 81.81 | tt, ss_cold, ss_hot, ff_hot | extracted buffer |
+| Phase margin of the drawn buffer as a unity follower into 2 pF, over the clamp output range (extracted buffer) | at least 55 | deg | 60.5 | 66.78 / 66.41 | 72.3 | tt, ss_cold, ss_hot, ff_hot, fs_hot | extracted buffer |
+| DC loop gain of the buffer as a unity follower into 2 pF, at 0.15 V and at vclamp (extracted buffer) | at least 60 | dB | 64.75 | 91.94 / 105.3 | 114.1 | tt, ss_cold, ss_hot, ff_hot, fs_hot | extracted buffer |
+| Largest minus smallest follower error (out minus in) from 0.15 V to vclamp, dc into 2 pF (extracted buffer) | at most 1 | mV | 0.003 | 0.003 | 0.031 | tt, ss_cold, ss_hot, ff_hot, fs_hot | extracted buffer |
 
 | Row | Limit | Unit | Minimum | Typical (tt) | Maximum | Corners | Simulated |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the drawn bias block's vclamp follower into its decoupling (extracted bias) | at least 55 | deg | 115.5 | 118.5 | 123.2 | tt, ss_cold, ss_hot, ff_hot | extracted bias with clamp loads |
+| Phase margin of the drawn bias block's vclamp follower into its decoupling (extracted bias) | at least 55 | deg | 109.5 | 112.1 | 123 | tt, ss_cold, ss_hot, ff_hot, fs_hot | extracted bias with clamp loads |
 
-Figures judged by no row, from the earlier CI run at commit b56525c, before the clamps, the buffer
-and the bias block were drawn:
+Figures judged by no row, from the same run:
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| Linear swing, 3% point (transfer bench) | 605.6 mV | 569.7 mV | 531.6 mV | not crossed by 1.6 of full scale |
-| Buffer dc loop gain at out = 0.15 V / at vclamp (loop bench) | 51.6 / 69.9 dB | 61.1 / 69.9 dB | 47.8 / 69.8 dB | 27.5 / 69.7 dB |
-| Buffer unity-gain frequency at 0.15 V / at vclamp (loop bench) | 10.0 / 11.6 MHz | 11.5 / 11.8 MHz | 7.9 / 9.6 MHz | 4.8 / 11.4 MHz |
-| Pin with en low against the reference slot (frame bench) | 1.26 mV | 0.53 mV | 1.83 mV | 1.56 mV |
+| Figure | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| Linear swing, 3% point (transfer bench) | 578.2 mV | 545.8 mV | 508.7 mV | not crossed by 1.6 of full scale | 508.2 mV |
+| Buffer unity-gain frequency at 0.15 V / at vclamp (loop bench) | 9.2 / 9.4 MHz | 9.5 / 9.6 MHz | 7.7 / 8.1 MHz | 8.7 / 9.2 MHz | 7.3 / 7.8 MHz |
+| Buffer pair source-drain voltage at 0.15 V, tail at vclamp (follower bench) | 503 / 671 mV | 677 / 382 mV | 468 / 567 mV | 313 / 975 mV | 241 / 754 mV |
+| Dark level, reference minus quadrant slot (frame bench) | 4.89 mV | 3.73 mV | 6.96 mV | 6.33 mV | 7.83 mV |
+| Pin with en low against the reference slot (frame bench) | 1.92 mV | 0.88 mV | 2.73 mV | 2.41 mV | 2.79 mV |
 
-In the run at 0e7f4ba the power at tt splits into 0.0151 mW for the kit-cell sequencer and
-0.2337 mW for the analog chain with its control drivers (power bench). In the run at b56525c the
+In the run at 214dbd9 the power at tt splits into 0.0151 mW for the kit-cell sequencer and
+0.2630 mW for the analog chain with its control drivers (power bench). In the run at b56525c the
 40 mismatch samples themselves span -0.037% to
 +0.024% of gain mismatch at tt (mean -0.015%) and -0.041% to +0.019% at ss_cold (mean -0.008%),
 and -0.23 to +0.17 mV of offset at tt and -0.17 to +0.11 mV at ss_cold (mismatch bench, per-sample
@@ -169,10 +173,9 @@ post logs of the same run).
 ## Curves
 
 The curves are drawn by `make datasheet` (doc/plots.py) from `signoff sim` runs of this project
-on the extracted core and the schematic of the other blocks. The PNGs in doc/figures/ were drawn
-on 2026-12-24 at commit 1960117, whose blocks, layout script and transfer, settle, loop and noise
-benches are those of the CI run at commit b56525c. The transfer bench's figures in that run and
-in the CI run agree to the last printed digit.
+with every analog block extracted. The PNGs in doc/figures/ were drawn on 2026-12-25 from the
+circuits, layouts and benches of the CI run at commit 214dbd9, and the settle run behind them
+gave the same 115.4 / 90.4 ns at tt as that CI run.
 
 ![Transfer](figures/transfer.png)
 
@@ -300,15 +303,15 @@ reasons written in flow/constraint.sdc.
 ## Layout
 
 Every analog block is drawn by one gdstk script in layout/, and each is clean in Magic and KLayout
-DRC and in netgen LVS in the CI run at commit 0e7f4ba. Their extractions (capacitance only) are
+DRC and in netgen LVS in the CI run at commit 214dbd9. Their extractions (capacitance only) are
 simulated in every chain bench.
 
 | Block | Script | Size | Area |
 |---|---|---|---|
 | detector_core | layout/detector_core.py | 106.1 um x 75.6 um | 8015 um2 |
-| cds_clamp (placed four times) | layout/cds_clamp.py | 121.5 um x 212.8 um | 25,851 um2 |
-| output_buffer | layout/output_buffer.py | 67.4 um x 62.3 um | 4195 um2 |
-| bias | layout/bias.py | 143.2 um x 128.7 um | 18,416 um2 |
+| cds_clamp (placed four times) | layout/cds_clamp.py | 121.5 um x 213.0 um | 25,876 um2 |
+| output_buffer | layout/output_buffer.py | 72.9 um x 62.3 um | 4538 um2 |
+| bias | layout/bias.py | 148.2 um x 232.4 um | 34,423 um2 |
 
 ![detector_core](detector_core.png)
 
@@ -340,11 +343,11 @@ therefore below the IP's. The gain without these two terms is not computed yet.
 
 | Figures | Run | Simulated |
 |---|---|---|
-| Electrical tables, layout areas | the CI run at commit 0e7f4ba, 2026-12-24 | as each table says |
+| Electrical tables, layout areas | the CI run at commit 214dbd9, 2026-12-25 | as each table says |
 | Dark level, over range, model, sequencer sections | the CI run at commit b56525c, 2026-12-24, before the clamps, the buffer and the bias block were drawn | as each section says |
 | Pixel headroom table | `python3 -m model.pixel` | analytic pixel model, no circuit simulation |
 | Thresholds of nfet_01v8 and nfet_01v8_lvt | gm/ID tables in design/gmid/ (`make gmid`) | ngspice sweeps of single devices |
-| Transfer curve | `make datasheet`, transfer bench at every corner | chain, extracted core |
-| Settling, loop gain, noise spectra | `make datasheet`, settle, loop and noise benches at tt | schematic |
+| Transfer curve | `make datasheet`, transfer bench at every corner, 2026-12-25 | chain, every block extracted |
+| Settling, loop gain, noise spectra | `make datasheet`, settle, loop and noise benches at tt, 2026-12-25 | extracted blocks |
 | Frame timing | `make datasheet`, sequencer testbench | RTL in Icarus |
 | Layout pictures | `make layout` (the four analog blocks), `make flow` (sequencer) | drawn blocks, routed sequencer |
