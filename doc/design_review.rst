@@ -190,8 +190,8 @@ each failing case, its severity, the fix and the test or run in this project tha
        prints their sum. With the drawn core CI still took about 34 minutes, so the co-simulated
        sequencer in every chain bench now takes a digital clock with a time point before each
        edge, which cuts a chain bench's CPU time about five times.
-     - power bench; the last whole CI run on a clean clone took 23.8 minutes with every block
-       extracted (README);
+     - power bench; the CI run on a clean clone at 214dbd9 took 25.4 minutes with every block
+       extracted and five corners (README);
        tests/test_power.py.
    * - V7
      - low
@@ -218,7 +218,7 @@ Review of the drawn core, the model and the logic
        only that slot, so the settling row could not fail.
      - Each level is held for 1.2 us. post/settle.py takes the final value at the end of the hold
        and the last exit from the 0.4 mV band over the whole hold.
-     - settle bench at every corner in the last CI run, every block extracted (worst 118.1 ns, CI run at 214dbd9);
+     - settle bench at every corner, every block extracted (worst 118.1 ns, CI run at 214dbd9);
        tests/test_settle.py (a tail that settles at 250 ns reads 250 ns and fails the row). The
        settle bench hangs four clamps on the bus, as the chip has.
    * - W2
@@ -233,8 +233,8 @@ Review of the drawn core, the model and the logic
      - The noise bench measures Cc, X, the hold node and the bus with an AC fixture of clamp and
        buffer cells, and the post script prints the photon shot noise at full scale and the total
        beside the dark read noise, unjudged.
-     - noise bench at every corner in the last CI run, every block extracted (dark read noise
-       272.6 to 348.0 uV, total at full scale 477.6 to 524.6 uV, unjudged); tests/test_noise.py.
+     - noise bench at every corner, every block extracted (CI run at 214dbd9: dark read noise
+       387.2 to 464.7 uV, total at full scale 554.4 to 612.0 uV, unjudged); tests/test_noise.py.
    * - W4
      - low
      - The main figure holds only the kit's smaller MIM mismatch coefficient and no pnp junction

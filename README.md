@@ -71,7 +71,7 @@ The same bench starts a flash of 1000 times full scale on all four quadrants ins
 after the reference slot, and compares the frame being read with the same frame without it (row
 overrange_readout_flash, at most 0.1%). Every slot is precharged from a level held for the whole
 read-out, and the drawn clamp keeps the moving nodes off the hold node and the bus, so the frame
-being read moves by at most 0.030% at the five corners (last CI run).
+being read moves by at most 0.030% at the five corners (CI run at 214dbd9).
 
 ## Ports
 
@@ -86,7 +86,7 @@ being read moves by at most 0.030% at the five corners (last CI run).
 
 ## Results
 
-Every figure below comes from the `signoff run` of the last whole CI run (`.ci/run` on a clean
+Every figure below comes from the `signoff run` of the whole CI run (`.ci/run` on a clean
 clone with an empty HOME, 2026-12-25, at commit 214dbd9). All five configurations ended SIGNOFF
 PASS, and signoff/pending is empty. Every analog block (detector_core, the four clamps, the buffer
 and the bias block) is simulated from its extracted layout (capacitance only) in every chain
@@ -209,7 +209,7 @@ Python packages when they are missing, and stops with one line naming a missing 
 With every analog block extracted, one whole-chain frame (8.7 us) costs about 11.5 CPU seconds
 at ss_cold: the frame bench's 67.7 us took 89.6 CPU seconds in one `signoff sim` run there, beside
 a whole CI run on the same 8 cores (10.7 CPU seconds a frame at tt on an otherwise idle machine).
-The last whole CI run (`.ci/run` on a clean clone at 214dbd9 with an empty HOME,
+The whole CI run (`.ci/run` on a clean clone at 214dbd9 with an empty HOME,
 8 cores, 2026-12-25) took 25.4 minutes (1524 s), against 23.8 minutes with four corners and
 13.1 minutes before the blocks were drawn. The whole-chain configuration's spec check took 1128 s
 of that, with fs_hot as its fifth corner. The clamp's 80 mismatch runs on its extraction take
