@@ -212,7 +212,10 @@ a whole CI run on the same 8 cores (10.7 CPU seconds a frame at tt on an otherwi
 The whole CI run (`.ci/run` on a clean clone at 214dbd9 with an empty HOME,
 8 cores, 2026-12-25) took 25.4 minutes (1524 s), against 23.8 minutes with four corners and
 13.1 minutes before the blocks were drawn. The whole-chain configuration's spec check took 1128 s
-of that, with fs_hot as its fifth corner. The clamp's 80 mismatch runs on its extraction take
+of that, with fs_hot as its fifth corner. A second run at b8cf92b, whose changes from 214dbd9 are
+documents only, gave the same values in every configuration but took 30.3 minutes (1817 s), its
+whole-chain spec check 1418 s, on the same machine with no other job of ours running, so the
+time of a run varies by about a fifth. The clamp's 80 mismatch runs on its extraction take
 about four minutes. The power bench, whose kit-cell
 sequencer runs at transistor level, is the longest single run (508 s before the blocks were
 drawn). The OpenROAD flow takes about 90 s on two cores.
