@@ -10,7 +10,7 @@ xtail2 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 
 * input pair, well on the common source
 xin1 fold1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 0.21 uA/um: the tail keeps 0.33 V at vclamp at sf cold
-xin2 fold2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 0.24 V across it at 0.15 V, fs, 85 C; half the old gate area
+xin2 fold2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 0.24 V across it at 0.15 V, fs, 85 C; 21 um2 of gate keeps its charge off the bus
 
 * folding sinks
 xsink1 fold1 sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 13.7 uA, 0.46 uA/um: vdsat 0.06 to 0.09 V under the fold level

@@ -215,6 +215,13 @@ noise split and the slot-to-slot recovery.
   at fs_hot, and at vclamp the tail keeps 384 mV at ss_cold. At the crossings (make crossings,
   every block extracted) the tail keeps 329 mV at sf, 1.62 V, -20 C, about 0.15 V above its
   vdsat, and the noise estimate reaches 483 uV at ss, 1.62 V, 85 C with low passives.
+- In the first drawing of the folded stage the sinks and cascodes were split into 5 um and 2.5 um
+  fingers, which fall in other model bins than the schematic's widths, and the extracted dc loop
+  gain at fs_hot fell by 3 to 5 dB. Metal1 over the fold regions and a long load_bias riser left
+  the ff_hot phase margin at 55.5 degrees. The sink, cascode and pair fingers now keep the bin of
+  their schematic width, the fold regions carry metal1 only at their vias, and the diode-side
+  cascode sits by the load resistor (output_buffer configuration, extracted buffer). The 6 um load
+  fingers still fall in a narrower bin than the 12 um schematic devices, as the script notes.
 - The vpre hold samples its own kT/C at t_S, about 14 uV on 20 pF at 27 C and 16 uV at 85 C, and
   it lands on every signal of the frame. The noise estimate does not hold it; in quadrature it adds
   less than 1 uV.
