@@ -80,6 +80,12 @@ def worst(signals, levels=LEVELS):
     return linearity, None if None in spans else min(spans)
 
 
+def full_scale_span(signals, levels=LEVELS):
+    """Smallest signal over the quadrants at 1.0 of full scale, as quadrant_signals gives them."""
+    index = levels.index(1.0)
+    return min(signal[index] for signal in signals.values())
+
+
 def report():
     signals = quadrant_signals(read_run_log(measure_names()))
     for quadrant, signal in signals.items():
@@ -90,6 +96,7 @@ def report():
                  f"3 % not crossed by {LEVELS[-1]} of full scale ({deviation_pct(LEVELS, signal):.2f} %), no swing figure"))
     linearity, span = worst(signals)
     print_figure("inl_pct", linearity)
+    print_figure("full_scale_mv", 1e3 * full_scale_span(signals), digits=2)
     if span is not None:
         print_figure("swing_mv", 1e3 * span, digits=2)
 

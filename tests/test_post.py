@@ -191,6 +191,36 @@ def test_report_prints_linearity_without_a_crossing(tmp_path, monkeypatch, capsy
     assert "inl_pct = 0.0000" in printed and "swing_mv" not in printed
 
 
+def test_full_scale_span_takes_the_weakest_quadrant_in_either_order():
+    strong = [0.44 * level for level in transfer.LEVELS]
+    weak = [0.38 * level for level in transfer.LEVELS]
+    for order in ((strong, weak), (weak, strong)):
+        assert transfer.full_scale_span(dict(zip((1, 2), order))) == pytest.approx(0.38, abs=1e-12)
+
+
+def test_full_scale_span_is_read_after_the_dark_frame(tmp_path, monkeypatch, capsys):
+    # 10 mV of dark level under a 440 mV full-scale signal
+    lines = []
+    for frame, level in enumerate(transfer.LEVELS, start=1):
+        lines.append(f"level{frame}_ref = 0.67")
+        lines += [f"level{frame}_q{q} = {0.66 - 0.44 * min(level, 1.2)}" for q in transfer.QUADRANTS]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert transfer.main() == 0
+    assert "full_scale_mv = 440.00" in capsys.readouterr().out
+
+
+def test_transfer_without_its_full_scale_frame_fails(tmp_path, monkeypatch):
+    lines = []
+    for frame, level in enumerate(transfer.LEVELS, start=1):
+        lines.append(f"level{frame}_ref = 0.67")
+        lines += [f"level{frame}_q{q} = {0.67 - 0.4 * level}" for q in transfer.QUADRANTS
+                  if not (level == 1.0 and q == 3)]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert transfer.main() == 1
+
+
 def test_transfer_levels_match_the_deck():
     deck = (ROOT / "benches" / "transfer.sp").read_text()
     found = dict(re.findall(r"\blevel(\d+)=([0-9.]+)", deck))
