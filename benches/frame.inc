@@ -19,5 +19,6 @@
 .func light_at(k) {frame_at(k, 10)}
 
 * FULL-SCALE PHOTOCURRENT
-* Fills the linear swing in 5 us at 1.62 V, slow, 85 C
-.param ifs=41.4n
+* 230 fC in 5 us, about 420 mV at 1.62 V, slow, 85 C on the extracted array. Without the n-well
+* term that Magic counts twice the span is about 490 mV, still inside the linear swing.
+.param ifs=46n

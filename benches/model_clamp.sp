@@ -1,6 +1,6 @@
 warpquad model: one double-sampling clamp on its bus, five frames of column steps
 * The column source stands for the pixel follower behind 10 kOhm. In run frames 1 to 5 it falls by
-* 0, 0.09, 0.18, 0.27 and 0.36 VDD from t_R to t_S, at a steady rate from release to the next
+* 0, 0.1, 0.2, 0.3 and 0.4 VDD from t_R to t_S, at a steady rate from release to the next
 * reset, as a lit column does. Each frame is read in the next one through the read gate onto a bus
 * loaded by the output buffer's input and the wire estimate, with the sequencer's cycle numbers.
 * The read shares the hold capacitor with a bus whose load includes the buffer's input, which is not
@@ -8,7 +8,7 @@ warpquad model: one double-sampling clamp on its bus, five frames of column step
 .include $ROOT/benches/frame.inc
 .param edge=1n settle=20n
 .param column_top={0.55*vdd}
-.param step1=0 step2={0.09*vdd} step3={0.18*vdd} step4={0.27*vdd} step5={0.36*vdd}
+.param step1=0 step2={0.1*vdd} step3={0.2*vdd} step4={0.3*vdd} step5={0.4*vdd}
 .param run_cycles={cycle_sample - cycle_reference}
 .param fall_cycles={frame_cycles - cycle_release}
 

@@ -67,6 +67,20 @@ Pixel and columns
 - The first model tests passed with a 6% capacitance error, because pytest.approx adds an
   absolute tolerance of 1e-12 that swallows femtofarads. Every comparison now sets its absolute
   tolerance.
+- Full scale (41.4 nA, 207 fC) read only 379.8 mV at ss_hot and 392.3 mV at ss_cold on the
+  extracted chain, under the 400 mV linear swing that it must fill. It had been set from the
+  schematic's ss_hot gain, and the extracted pd carries Magic's n-well term (50.4 fF a quadrant),
+  which lowers the gain by about 13%. The swing row did not see it, because it takes its 3% point
+  with light up to 1.6 of full scale. The transfer bench now prints the span at full scale (row
+  full_scale_span), and the pixel model sets full scale at 430 mV on the drawn array at ss_hot,
+  which gives 46 nA (230 fC). It reads 419.5 mV at ss_hot and 433.7 mV at ss_cold, with a
+  deviation of at most 0.59% at the five corners (transfer bench, every block extracted). We did
+  not aim at 440 mV, because without the duplicated term the same current already reads
+  507.2 mV at ss_hot, 93% of that run's 543.5 mV swing, with 1.26% deviation (transfer bench on
+  the schematic), and the over-range quadrant already reads only 1.08 of full scale at ss_cold
+  (over-range bench).
+  The model's clamp bench stepped the column by up to 0.36 VDD, short of the new full scale's
+  hold level, so the model refused three corners. Its steps now reach 0.4 VDD.
 - The quadrant capacitance rises from 337 fF to 391 fF as pd falls from 1.0 V to 0.5 V, because
   the column enters the sink's triode region and the follower gate loses its bootstrap. This is
   below the swing, so the model is compared with ngspice from 0.9 V up.

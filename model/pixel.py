@@ -25,6 +25,11 @@ EG = 1.2
 # is taken as fixed.
 EXTRA_CAPACITANCE = 29.5e-15
 
+# Magic's sky130A rules also extract the n-well area under each cell to the substrate
+# (120 aF/um2), which cjc above already holds: 50.4 fF from pd to VSS in one extracted quadrant.
+# Every chain bench simulates that extraction, so its gain is about 13% below the IP's.
+NWELL_CELL_CAPACITANCE = 0.79e-15
+
 # FOLLOWER
 # nfet_01v8_lvt at W 20 L 1 with bulk on VSS, EKV form with body effect.
 # Parameters were fitted to the kit's model over 2.5 to 10 uA, gate 0.8 to 1.98 V
@@ -64,9 +69,10 @@ CYCLE = 50e-9
 RELEASE_TO_REFERENCE = 2 * CYCLE
 INTEGRATION = 100 * CYCLE
 
-# Full scale is set at ss_hot with a 10 mV margin over the specification's
-# 440 mV so that buffer gain and charge injection do not eat the span.
-TARGET_OUTPUT_SPAN = 0.450
+# Full scale is set at ss_hot on the drawn array, 10 mV above the 420 mV aimed at, so that buffer
+# gain and charge injection do not eat the span. The 420 mV leaves 5% over the 400 mV linear
+# swing there, and without the n-well term the same current stays inside the swing.
+TARGET_OUTPUT_SPAN = 0.430
 
 
 @dataclass(frozen=True)
@@ -143,28 +149,30 @@ def junction_capacitance(reverse_bias, temperature=PNP_TNOM):
     return CELLS * zero_bias_capacitance(temperature) / (1.0 + reverse_bias / potential) ** MJC
 
 
-def pd_capacitance(reverse_bias, temperature=PNP_TNOM):
-    return junction_capacitance(reverse_bias, temperature) + EXTRA_CAPACITANCE
+def pd_capacitance(reverse_bias, temperature=PNP_TNOM, drawn=False):
+    """Capacitance of one quadrant's pd, with Magic's n-well term where drawn is set."""
+    extra = EXTRA_CAPACITANCE + (CELLS * NWELL_CELL_CAPACITANCE if drawn else 0.0)
+    return junction_capacitance(reverse_bias, temperature) + extra
 
 
-def pd_charge(top, bottom, temperature=PNP_TNOM, steps=200):
+def pd_charge(top, bottom, temperature=PNP_TNOM, steps=200, drawn=False):
     """Charge drawn from pd while it falls from top to bottom, by the trapezoid rule."""
     top, bottom = _finite("top", top), _finite("bottom", bottom)
     width = (top - bottom) / steps
-    total = 0.5 * (pd_capacitance(top, temperature) + pd_capacitance(bottom, temperature))
-    total += sum(pd_capacitance(bottom + k * width, temperature) for k in range(1, steps))
+    total = 0.5 * (pd_capacitance(top, temperature, drawn) + pd_capacitance(bottom, temperature, drawn))
+    total += sum(pd_capacitance(bottom + k * width, temperature, drawn) for k in range(1, steps))
     return total * width
 
 
-def pd_after(charge, top, temperature=PNP_TNOM):
+def pd_after(charge, top, temperature=PNP_TNOM, drawn=False):
     """pd level after the given charge has been drawn from top."""
     charge, top = _finite("charge", charge), _finite("top", top)
     low, high = 0.0, top
-    if charge > pd_charge(top, low, temperature):
+    if charge > pd_charge(top, low, temperature, drawn=drawn):
         return 0.0
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if pd_charge(top, middle, temperature, steps=60) > charge:
+        if pd_charge(top, middle, temperature, steps=60, drawn=drawn) > charge:
             low = middle
         else:
             high = middle
@@ -255,29 +263,29 @@ class Frame:
         return CLAMP_RATIO * BUS_SHARING * self.column_span
 
 
-def frame(photocurrent, corner_name):
+def frame(photocurrent, corner_name, drawn=False):
     """pd and column at the reference and signal samples for a steady photocurrent."""
     photocurrent = _finite("photocurrent", photocurrent)
     if photocurrent < 0.0:
         raise ValueError(f"photocurrent {photocurrent} A is negative")
     point = corner(corner_name)
     current = photocurrent + dark_current(point.temperature)
-    pd_reference = pd_after(current * RELEASE_TO_REFERENCE, point.supply, point.temperature)
-    pd_signal = pd_after(current * INTEGRATION, pd_reference, point.temperature)
+    pd_reference = pd_after(current * RELEASE_TO_REFERENCE, point.supply, point.temperature, drawn)
+    pd_signal = pd_after(current * INTEGRATION, pd_reference, point.temperature, drawn)
     return Frame(pd_reference, pd_signal,
                  column_level(pd_reference, point.supply, point.temperature, point.process),
                  column_level(pd_signal, point.supply, point.temperature, point.process))
 
 
 def full_scale_current(corner_name="ss_hot", output_span=TARGET_OUTPUT_SPAN):
-    """Photocurrent whose frame gives the wanted output span at the corner."""
+    """Photocurrent whose frame on the drawn array gives the wanted output span at the corner."""
     output_span = _finite("output_span", output_span)
     if not 0.0 < output_span < 1.0:
         raise ValueError(f"output span {output_span} V is outside 0 to 1 V")
     low, high = 0.0, 200e-9
     for _ in range(50):
         middle = 0.5 * (low + high)
-        if frame(middle, corner_name).output_span < output_span:
+        if frame(middle, corner_name, drawn=True).output_span < output_span:
             low = middle
         else:
             high = middle
@@ -286,9 +294,9 @@ def full_scale_current(corner_name="ss_hot", output_span=TARGET_OUTPUT_SPAN):
 
 # CONVERSION GAIN
 
-def conversion_gain_pd(reverse_bias, temperature=PNP_TNOM):
+def conversion_gain_pd(reverse_bias, temperature=PNP_TNOM, drawn=False):
     """Volts per electron at pd."""
-    return ELECTRON / pd_capacitance(reverse_bias, temperature)
+    return ELECTRON / pd_capacitance(reverse_bias, temperature, drawn)
 
 
 def conversion_gain_column(reverse_bias, supply, temperature, process_name):
@@ -324,12 +332,12 @@ class Noise:
         return math.sqrt(self.dark_shot ** 2 + self.clamp ** 2 + self.hold ** 2)
 
 
-def output_noise(photocurrent, corner_name):
+def output_noise(photocurrent, corner_name, drawn=False):
     """Output-referred rms noise terms of one frame, in volts."""
     point = corner(corner_name)
-    result = frame(photocurrent, corner_name)
+    result = frame(photocurrent, corner_name, drawn)
     bias = 0.5 * (result.pd_reference + result.pd_signal)
-    capacitance = pd_capacitance(bias, point.temperature)
+    capacitance = pd_capacitance(bias, point.temperature, drawn)
     to_output = follower_gain(bias, point.supply, point.temperature, point.process) * CLAMP_RATIO * BUS_SHARING
     per_electron = ELECTRON / capacitance * to_output
     return Noise(
@@ -347,9 +355,10 @@ def design_point():
     full_scale = full_scale_current()
     rows = []
     for name, point in CORNERS.items():
-        dark = frame(0.0, name)
-        bright = frame(full_scale, name)
-        noise = output_noise(full_scale, name)
+        dark = frame(0.0, name, drawn=True)
+        bright = frame(full_scale, name, drawn=True)
+        own = frame(full_scale, name)
+        noise = output_noise(full_scale, name, drawn=True)
         middle = 0.5 * (bright.pd_reference + bright.pd_signal)
         rows.append({
             "corner": name,
@@ -358,9 +367,11 @@ def design_point():
             "pd_span": bright.pd_span,
             "column_span": bright.column_span,
             "output_span": bright.output_span,
+            "own_column_bottom": own.column_signal,
+            "own_output_span": own.output_span,
             "gain": follower_gain(middle, point.supply, point.temperature, point.process),
-            "capacitance": pd_capacitance(middle, point.temperature),
-            "uv_per_electron_pd": 1e6 * conversion_gain_pd(middle, point.temperature),
+            "capacitance": pd_capacitance(middle, point.temperature, drawn=True),
+            "uv_per_electron_pd": 1e6 * conversion_gain_pd(middle, point.temperature, drawn=True),
             "dark_current": dark_current(point.temperature),
             "dark_noise": noise.dark_total,
             "photon_noise": noise.photon_shot,
@@ -371,15 +382,17 @@ def design_point():
 def main():
     full_scale, rows = design_point()
     print(f"full-scale photocurrent {full_scale * 1e9:.2f} nA "
-          f"({TARGET_OUTPUT_SPAN * 1e3:.0f} mV output span at ss_hot)")
+          f"({TARGET_OUTPUT_SPAN * 1e3:.0f} mV output span at ss_hot on the drawn array)")
     print(f"junction at 1 V reverse bias, 30 C: {junction_capacitance(1.0) / CELLS * 1e15:.3f} fF a cell")
+    print("drawn array, with Magic's n-well term; 'own' columns without it")
     header = ("corner", "col top V", "col bot V", "pd span mV", "col span mV", "out span mV",
-              "gain", "C_pd fF", "uV/e pd", "dark pA", "dark uV", "photon uV")
+              "own col V", "own out mV", "gain", "C_pd fF", "uV/e pd", "dark pA", "dark uV", "photon uV")
     print(" ".join(f"{title:>11}" for title in header))
     for row in rows:
         print(" ".join(f"{value:>11}" for value in (
             row["corner"], f"{row['column_top']:.3f}", f"{row['column_bottom']:.3f}",
             f"{row['pd_span'] * 1e3:.0f}", f"{row['column_span'] * 1e3:.0f}", f"{row['output_span'] * 1e3:.0f}",
+            f"{row['own_column_bottom']:.3f}", f"{row['own_output_span'] * 1e3:.0f}",
             f"{row['gain']:.3f}", f"{row['capacitance'] * 1e15:.0f}", f"{row['uv_per_electron_pd']:.3f}",
             f"{row['dark_current'] * 1e12:.2f}", f"{row['dark_noise'] * 1e6:.0f}",
             f"{row['photon_noise'] * 1e6:.0f}")))

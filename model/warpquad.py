@@ -3,7 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.pixel import BOLTZMANN, CELLS, CYCLE, ELECTRON, INTEGRATION, RELEASE_TO_REFERENCE, ZERO_CELSIUS
+from model.pixel import (BOLTZMANN, CELLS, CYCLE, ELECTRON, INTEGRATION, NWELL_CELL_CAPACITANCE,
+                         RELEASE_TO_REFERENCE, ZERO_CELSIUS)
 
 QUADRANTS = (1, 2, 3, 4)
 
@@ -17,10 +18,8 @@ MIM_DENSITY = 2e-15                  # F/um2
 # CAPACITANCES THAT MAGIC COUNTS TWICE
 # Magic's sky130A rules extract the n-well area under each pnp cell to the substrate (120 aF/um2)
 # and metal4 over metal3 across each MIM unit (84 aF/um2). The kit's pnp model already holds the
-# first as its junction cjc and the cap_mim_m3_1 device the second. The pd figure is the extracted
-# pd to VSS of one quadrant (50.4 fF) over its cells, the MIM figure the extracted col to X over
-# Cc's six units.
-NWELL_CELL_CAPACITANCE = 0.79e-15
+# first as its junction cjc (the pixel model's n-well figure) and the cap_mim_m3_1 device the
+# second. The MIM figure is the extracted col to X over Cc's six units.
 MIM_UNIT_OVERLAP = 44e-15
 COUPLING_UNITS = 6
 HOLD_UNITS = 1

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from post import noise
-from post.measures import MeasureError
+from post.measures import MeasureError, full_scale_charge
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -263,7 +263,8 @@ def test_main_prints_the_estimate(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     spectrum = (FULL_BAND, np.full_like(FULL_BAND, 1e-9))
     total, _ = noise.estimate_uv(spectrum, spectrum, spectrum, spectrum, 27, CLAMP)
-    photon = 1e6 * noise.photon_shot_rms(FULL_SCALE_C, CLAMP, 1.8, 27, "tt")
+    charge = full_scale_charge((ROOT / "benches/frame.inc").read_text())
+    photon = 1e6 * noise.photon_shot_rms(charge, CLAMP, 1.8, 27, "tt")
     assert f"noise_uv = {total:.2f}" in printed
     assert f"photon_shot_uv = {photon:.2f}" in printed
     assert f"full_scale_noise_uv = {math.hypot(total, photon):.2f}" in printed

@@ -225,10 +225,20 @@ def test_body_effect_raises_threshold():
 
 
 def test_full_scale_current():
+    # 430 mV at ss_hot on the drawn array; the same current spans about 60 mV more without the
+    # n-well term
     full_scale = pixel.full_scale_current()
-    assert full_scale == pytest.approx(41.3e-9, rel=0.02, abs=0)
-    assert pixel.frame(full_scale, "ss_hot").output_span == pytest.approx(0.450, abs=1e-4)
-    assert pixel.frame(full_scale, "ss_cold").column_signal > 0.36
+    assert full_scale == pytest.approx(46.0e-9, rel=0.02, abs=0)
+    assert pixel.frame(full_scale, "ss_hot", drawn=True).output_span == pytest.approx(0.430, abs=1e-4)
+    assert pixel.frame(full_scale, "ss_hot").output_span == pytest.approx(0.491, abs=0.005)
+    assert pixel.frame(full_scale, "ss_cold", drawn=True).column_signal > 0.36
+
+
+def test_drawn_array_adds_the_nwell_term_of_every_cell():
+    # 64 cells of 0.79 fF
+    added = pixel.pd_capacitance(1.0, 27, drawn=True) - pixel.pd_capacitance(1.0, 27)
+    assert added == pytest.approx(50.56e-15, rel=1e-9, abs=0)
+    assert pixel.conversion_gain_pd(1.0, drawn=True) < pixel.conversion_gain_pd(1.0)
 
 
 def test_frame_order():

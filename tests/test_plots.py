@@ -43,7 +43,7 @@ def test_full_scale_charge():
 
 
 def test_full_scale_charge_of_the_benches():
-    assert plots.full_scale_charge_fc((plots.ROOT / "benches" / "frame.inc").read_text()) == pytest.approx(207.0)
+    assert plots.full_scale_charge_fc((plots.ROOT / "benches" / "frame.inc").read_text()) == pytest.approx(230.0)
 
 
 def test_frame_timing_without_full_scale_fails():
