@@ -375,6 +375,17 @@ Open
   down in the frame after, which points at the vpre hold taking the bus share of Q1's slot (see
   Held precharge level) rather than at the buffer. A larger hold would shrink it at 10,000 um2 a
   step.
+- The held precharge level does not always track vclamp. In the mismatch bench at 1.62 V the dark
+  frame's reference slot reads 0.600 to 0.703 V over the 40 samples at ss_cold and 0.601 to
+  0.621 V at tt (`signoff sim` at 22f67b1, every block extracted). In sample 25 at ss_cold vpre
+  starts the first run frame 161 mV above vclamp and closes only 35 mV of that in 70 cycles of
+  tracking (the same sample rerun in plain ngspice with vpre saved). Its track gate is a minimum
+  nfet_01v8 beside a pfet that is off near 0.6 V at 1.62 V, so at ss_cold the nfet has little
+  overdrive at vclamp and a mismatch draw can leave it in weak inversion. The reference slot and
+  every slot's precharge then carry the same offset, which moves from frame to frame, and the lit
+  frame less the dark frame reads 15% low in that sample. No row sees it, because offset and gain
+  mismatch compare the quadrants with each other. The track gate wants the overdrive that the
+  clamp's lvt gates have.
 - The sink's 1% knee is 0.37 to 0.43 V, above the 0.36 V of the budget, because the W = 2 um,
   L = 4 um lower device saturates near 0.25 V.
 - The bias block takes about 29.5 uA from VDD besides the bench current (about 27 uA, plus

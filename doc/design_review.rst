@@ -34,9 +34,11 @@ each failing case, its severity, the fix and the test or run in this project tha
      - high
      - The swing budget carried the pre-reference loss, and 0.25 FS steps made the 3% point jump
        between frames.
-     - Span budgeted after t_R, frames at 0.9 to 1.2 FS, crossing interpolated, full scale
-       (41.4 nA) set from the ss_hot gain.
-     - transfer bench (swing and linearity rows). tests/test_post.py on the transfer fit.
+     - Span budgeted after t_R, frames at 0.9 to 1.2 FS, crossing interpolated. Full scale
+       (46 nA) is set from the extracted array's ss_hot gain; set from the schematic's, it read
+       379.8 mV there.
+     - transfer bench (swing and linearity rows, own row full_scale_span: 419.5 mV at ss_hot in
+       the CI run at 22f67b1). tests/test_post.py on the transfer fit.
    * - R4
      - high
      - A pfet_01v8 input pair follows only up to 0.3 to 0.46 V at 1.62 V, slow, -20 C.
@@ -311,7 +313,7 @@ open here.
      - The README's results, its pending statement and the datasheet's settling row come from one
        CI run, and doc/crossings.rst from one crossings run. fs is named as pfet fast and nfet slow
        everywhere.
-     - the README and the datasheet from the CI run at 214dbd9, doc/crossings.rst from the
+     - the README and the datasheet from the CI run at 22f67b1, doc/crossings.rst from the
        crossings run of 2026-12-25.
    * - X3
      - medium

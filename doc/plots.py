@@ -22,7 +22,7 @@ from post.measures import MeasureError, full_scale_charge, parse_measures  # noq
 from post.transfer import LEVELS, inl_pct, measure_names, quadrant_signals  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNER_STYLE = {"tt": "-", "ss_cold": "--", "ss_hot": "-.", "ff_hot": ":"}
+CORNER_STYLE = {"tt": "-", "ss_cold": "--", "ss_hot": "-.", "ff_hot": ":", "fs_hot": (0, (5, 1, 1, 1, 1, 1))}
 WAVES = {
     "loop": "wrdata loop_bode mag_low phase_low mag_high phase_high",
 }
@@ -103,8 +103,9 @@ def transfer(runs, output):
         linear = np.asarray(LEVELS) <= 1.0 + 1e-9
         slope, intercept = np.polyfit(charge[linear], signal[linear], 1)
         span = signal[linear][-1] - signal[0]
-        top.plot(charge, signal, style, marker=".", color=color, label=corner)
-        bottom.plot(charge, 100 * (signal - (slope * charge + intercept)) / span, style, marker=".", color=color)
+        top.plot(charge, signal, linestyle=style, marker=".", color=color, label=corner)
+        bottom.plot(charge, 100 * (signal - (slope * charge + intercept)) / span, linestyle=style, marker=".",
+                    color=color)
         print(f"transfer {corner}: deviation up to full scale, worst quadrant "
               f"{max(inl_pct(LEVELS, value) for value in signals.values()):.2f} %")
     top.set_ylabel("signal (mV)")

@@ -59,6 +59,14 @@ in the frame after it. While en is low, pre holds the pin at vclamp. The spot po
 x = (S1+S4-S2-S3)/S and y = (S1+S2-S3-S4)/S, with S the sum of the four signals, and S is the
 power monitor. Q1 is upper right, Q2 upper left, Q3 lower left, Q4 lower right.
 
+Full scale is 46 nA a quadrant, 230 fC in 5 us. On the extracted array it spans 419.5 mV at
+ss_hot and 433.7 mV at ss_cold, against the 400 mV linear swing (row full_scale_span), and
+433.1 mV at tt (transfer bench, CI run at 22f67b1). The pixel model sets it at 430 mV on the drawn
+array at ss_hot. Magic counts the pnp's n-well junction twice, so the IP's own span is larger: the
+model gives 2053 uV/fC at ss_hot without the duplicated capacitances, 472 mV at full scale, and
+the schematic chain spans 507.2 mV there with 1.26% deviation, inside its 543.5 mV swing (transfer
+bench on the schematic, `signoff sim` at 22f67b1).
+
 The signal carries a small dark level, the reference slot minus the quadrant slot with no light,
 which the frame bench prints at every corner (dark_level_mv); its figures are in the results
 below. A user removes it by taking one frame with the laser off and subtracting its four signals from
@@ -71,7 +79,7 @@ The same bench starts a flash of 1000 times full scale on all four quadrants ins
 after the reference slot, and compares the frame being read with the same frame without it (row
 overrange_readout_flash, at most 0.1%). Every slot is precharged from a level held for the whole
 read-out, and the drawn clamp keeps the moving nodes off the hold node and the bus, so the frame
-being read moves by at most 0.030% at the five corners (CI run at 214dbd9).
+being read moves by at most 0.031% at the five corners (CI run at 22f67b1).
 
 ## Ports
 
@@ -87,7 +95,7 @@ being read moves by at most 0.030% at the five corners (CI run at 214dbd9).
 ## Results
 
 Every figure below comes from the `signoff run` of the whole CI run (`.ci/run` on a clean
-clone with an empty HOME, 2026-12-25, at commit 214dbd9). All five configurations ended SIGNOFF
+clone with an empty HOME, 2026-12-25, at commit 22f67b1). All five configurations ended SIGNOFF
 PASS, and signoff/pending is empty. Every analog block (detector_core, the four clamps, the buffer
 and the bias block) is simulated from its extracted layout (capacitance only) in every chain
 bench, and the kit-cell drivers from their schematics. The wire loads between the blocks are
@@ -101,34 +109,35 @@ Magic's extraction counts two capacitances twice. The n-well area capacitance un
 (about 0.8 fF a cell, already in the pnp model's junction) loads pd and lowers the extracted
 conversion gain by about 13%. The met4-over-met3 overlap across every MIM unit (about 44 fF a
 unit, already in the cap_mim_m3_1 device) raises Cc and Ch alike, so it raises the read share and
-the gain by about 0.5%. At tt the extracted chain gives 1888 uV/fC, and the model gives 2157 uV/fC
-with both terms removed, 2163 uV/fC without the n-well term alone and 1879 uV/fC without the MIM
+the gain by about 0.5%. At tt the extracted chain gives 1880 uV/fC, and the model gives 2143 uV/fC
+with both terms removed, 2149 uV/fC without the n-well term alone and 1871 uV/fC without the MIM
 overlap alone (model bench, same run).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| Spot position error, one frame (2% at tt, 5% at every corner) | 1.48% | 2.31% | 1.51% | 1.22% | 0.70% |
-| Linear output swing, 3% point (at least 400 mV at 1.62 V, slow; stretch 500 mV) | 578.2 mV (unjudged) | 545.8 mV | 508.7 mV | not crossed by 1.6 of full scale | 508.2 mV (unjudged) |
-| Deviation from the best straight line (at most 3% of span) | 0.45% | 0.52% | 0.50% | 0.44% | 0.47% |
+| Spot position error, one frame (2% at tt, 5% at every corner) | 1.49% | 2.26% | 1.57% | 1.24% | 0.88% |
+| Linear output swing, 3% point (at least 400 mV at 1.62 V, slow; stretch 500 mV) | 577.7 mV (unjudged) | 545.8 mV | 514.7 mV | 627.2 mV (unjudged) | 514.2 mV (unjudged) |
+| Signal at full scale, worst quadrant, dark frame subtracted (at least 400 mV at 1.62 V, slow) | 433.1 mV (unjudged) | 433.7 mV | 419.5 mV | 435.2 mV (unjudged) | 418.7 mV (unjudged) |
+| Deviation from the best straight line, dark to full scale (at most 3% of span) | 0.52% | 0.59% | 0.59% | 0.50% | 0.56% |
 | Quadrant offset, sigma of 40 samples at 1.62 V (at most 3 mV) | 0.094 mV | 0.071 mV | | | |
-| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.0081% | 0.0068% | | | |
+| Conversion-gain mismatch, sigma of 40 samples at 1.62 V (at most 1%) | 0.0077% | 0.0072% | | | |
 | Buffer settling to 0.4 mV, rising / falling, level held 1.2 us (at most 200 ns) | 115.4 / 90.4 ns | 93.5 / 106.3 ns | 103.8 / 108.2 ns | 118.1 / 109.9 ns | 104.8 / 110.1 ns |
 | Dark read noise at the output, estimate from .noise and sampled kT/C (at most 500 uV) | 419.3 uV | 387.2 uV | 445.4 uV | 464.7 uV | 452.7 uV |
-| Photon shot noise at full scale / total at full scale (printed, unjudged) | 395.7 / 576.5 uV | 396.8 / 554.4 uV | 384.0 / 588.1 uV | 398.2 / 612.0 uV | 384.7 / 594.1 uV |
+| Photon shot noise at full scale / total at full scale (printed, unjudged) | 415.0 / 590.0 uV | 416.1 / 568.3 uV | 402.5 / 600.3 uV | 417.7 / 624.9 uV | 403.2 / 606.2 uV |
 | Power at 1.8 V (at most 0.3 mW): sequencer 0.0151 mW, chain 0.2630 mW | 0.278 mW | | | | |
 | Buffer phase margin at 0.15 V / at vclamp (at least 55 degrees) | 66.8 / 66.4 | 72.1 / 72.3 | 69.5 / 68.9 | 62.0 / 60.5 | 70.2 / 69.4 |
 | vclamp follower phase margin (at least 55 degrees) | 112.5 | 123.3 | 118.0 | 109.9 | 116.9 |
-| Model against transistors on conversion gain (at most 5%) | 0.22% | 0.24% | 0.01% | 0.34% | 0.19% |
-| Conversion gain, model / transistors (unjudged) | 1884 / 1888 uV/fC | 1886 / 1890 uV/fC | 1828 / 1828 uV/fC | 1892 / 1898 uV/fC | 1824 / 1821 uV/fC |
-| Gain without Magic's duplicated capacitances, model (unjudged) | 2157 uV/fC | 2156 uV/fC | 2080 uV/fC | 2169 uV/fC | 2075 uV/fC |
+| Model against transistors on conversion gain (at most 5%) | 0.22% | 0.24% | 0.03% | 0.35% | 0.14% |
+| Conversion gain, model / transistors (unjudged) | 1876 / 1880 uV/fC | 1876 / 1880 uV/fC | 1817 / 1818 uV/fC | 1884 / 1891 uV/fC | 1813 / 1811 uV/fC |
+| Gain without Magic's duplicated capacitances, model (unjudged) | 2143 uV/fC | 2131 uV/fC | 2053 uV/fC | 2157 uV/fC | 2049 uV/fC |
 | Dark-signal shift over 5 us (stretch, at most 2 mV at 85 C) | | | 1.12 mV | 1.32 mV | 1.13 mV |
-| Over-range quadrant at 10 to 1000 times full scale, against its full-scale signal (at least 1) | 1.32 | 1.19 | 1.21 | 1.43 | 1.21 |
-| Largest change of a steady quadrant while another is over range, that frame and the next (at most 0.5%) | 0.21% | 0.23% | 0.31% | 0.19% | 0.42% |
-| Spot position error in the frame after 1000 times full scale (at most 2%) | 0.66% | 0.79% | 0.65% | 0.63% | 0.47% |
-| Lowest pd, column, X or H node of the over-range quadrant (at least 0 mV) | 34.8 mV | 40.9 mV | 40.9 mV | 29.2 mV | 90.3 mV |
-| Largest change of a quadrant when a flash of 1000 times full scale starts inside its read-out (at most 0.1%) | 0.026% | 0.021% | 0.024% | 0.025% | 0.030% |
+| Over-range quadrant at 10 to 1000 times full scale, against its full-scale signal (at least 1) | 1.19 | 1.08 | 1.10 | 1.29 | 1.10 |
+| Largest change of a steady quadrant while another is over range, that frame and the next (at most 0.5%) | 0.16% | 0.21% | 0.28% | 0.14% | 0.42% |
+| Spot position error in the frame after 1000 times full scale (at most 2%) | 0.72% | 0.85% | 0.73% | 0.69% | 0.58% |
+| Lowest pd, column, X or H node of the over-range quadrant (at least 0 mV) | 37.1 mV | 43.0 mV | 42.9 mV | 31.7 mV | 92.2 mV |
+| Largest change of a quadrant when a flash of 1000 times full scale starts inside its read-out (at most 0.1%) | 0.025% | 0.020% | 0.019% | 0.023% | 0.031% |
 | Dark level, reference minus quadrant slot with no light (printed, unjudged) | 4.89 mV | 3.73 mV | 6.96 mV | 6.33 mV | 7.83 mV |
-| Pin with en low against the reference slot (printed, unjudged) | 1.92 mV | 0.88 mV | 2.73 mV | 2.41 mV | 2.79 mV |
+| Pin with en low against the reference slot (printed, unjudged) | 1.93 mV | 0.89 mV | 2.74 mV | 2.41 mV | 2.81 mV |
 
 The settle bench hangs the four clamps on the bus, as the chip has, holds each level for 1.2 us
 and judges the last exit from the 0.4 mV band over the whole hold (post/settle.py). The noise
@@ -142,7 +151,7 @@ Each drawn block is also signed off alone, on its extraction, in the same CI run
 
 | Block (configuration) | Area | Row (limit) | Figure | Planted fault |
 |---|---|---|---|---|
-| detector_core | 8,015 um2 | quadrant gain mismatch at the columns, sigma of 40 at 1.62 V (at most 1%) | 0.028% tt, 0.020% ss_cold | column rails mirrored, caught by lvs |
+| detector_core | 8,015 um2 | quadrant gain mismatch at the columns, sigma of 40 at 1.62 V (at most 1%) | 0.025% tt, 0.018% ss_cold | column rails mirrored, caught by lvs |
 | cds_clamp | 25,876 um2 | gain mismatch through four clamps on the bus, sigma of 40 at 1.62 V (at most 1%) | 0.0143% tt, 0.0088% ss_cold | hold capacitor's bottom plate on the column, caught by lvs |
 | output_buffer | 4,538 um2 | phase margin at 0.15 V / at vclamp (at least 55 degrees) | 66.8 / 66.4 tt, 72.1 / 72.3 ss_cold, 69.5 / 68.9 ss_hot, 62.0 / 60.5 ff_hot, 70.2 / 69.4 fs_hot | Miller capacitor on VSS, caught by buffer_phase_margin |
 | | | dc loop gain at 0.15 V / at vclamp (at least 60 dB) | 91.9 / 105.3 tt, 99.7 / 89.2 ss_cold, 89.2 / 114.1 ss_hot, 68.9 / 87.8 ff_hot, 64.8 / 80.2 fs_hot | |
@@ -155,10 +164,10 @@ corner. The follower bench prints the pair's and the tail's source-drain voltage
 of the range: at 0.15 V the pair keeps 241 mV at fs_hot, and at vclamp the tail keeps 382 mV at
 ss_cold (same run), and 329 mV at sf, 1.62 V, -20 C in the crossings.
 
-The model bench also prints the model's deviation from the line (0.48% at tt, against 0.45% on
+The model bench also prints the model's deviation from the line (0.54% at tt, against 0.53% on
 transistors), its dark level (5.15 mV against 4.90 mV), its noise from sampled kT/C and shot noise
-(60 uV dark, 348 uV at full scale, an estimate) and its gain-mismatch sigma from the modelled
-sources (0.0049% at tt, against 0.0081% in the mismatch bench). Its clamp bench hangs the three
+(60 uV dark, 365 uV at full scale, an estimate) and its gain-mismatch sigma from the modelled
+sources (0.0054% at tt, against 0.0077% in the mismatch bench). Its clamp bench hangs the three
 other clamps on the bus, as the top does.
 
 The sequencer's rows are judged at no corner of the channel:
@@ -206,19 +215,15 @@ Python packages when they are missing, and stops with one line naming a missing 
 | `make gmid` | regenerates the gm/ID tables in design/gmid/ from ngspice sweeps |
 | `.ci/run` | installs what CI needs, builds from source, runs `make test` and prints signoff/pending |
 
-With every analog block extracted, one whole-chain frame (8.7 us) costs about 11.5 CPU seconds
-at ss_cold: the frame bench's 67.7 us took 89.6 CPU seconds in one `signoff sim` run there, beside
-a whole CI run on the same 8 cores (10.7 CPU seconds a frame at tt on an otherwise idle machine).
-The whole CI run (`.ci/run` on a clean clone at 214dbd9 with an empty HOME,
-8 cores, 2026-12-25) took 25.4 minutes (1524 s), against 23.8 minutes with four corners and
-13.1 minutes before the blocks were drawn. The whole-chain configuration's spec check took 1128 s
-of that, with fs_hot as its fifth corner. A second run at b8cf92b, whose changes from 214dbd9 are
-documents only, gave the same values in every configuration but took 30.3 minutes (1817 s), its
-whole-chain spec check 1418 s, on the same machine with no other job of ours running, so the
-time of a run varies by about a fifth. The clamp's 80 mismatch runs on its extraction take
-about four minutes. The power bench, whose kit-cell
-sequencer runs at transistor level, is the longest single run (508 s before the blocks were
-drawn). The OpenROAD flow takes about 90 s on two cores.
+With every analog block extracted, one whole-chain frame (8.7 us) costs about 13 CPU seconds at
+ss_cold: the frame bench's 67.7 us took 101.7 s of ngspice's own time there in the CI run at
+22f67b1, beside the rest of that run on the same 8 cores. That run (`.ci/run` on a clean clone
+with an empty HOME, 8 cores, 2026-12-25) took 27.5 minutes (1650 s), of which the whole-chain
+configuration's spec check took 1160 s. Earlier runs took 25.4 minutes at 214dbd9 and
+30.3 minutes at b8cf92b, whose changes from 214dbd9 are documents only, so the time of a run
+varies by about a fifth. The clamp's 80 mismatch runs on its extraction take about four minutes.
+The power bench's kit-cell sequencer deck, which runs at transistor level, is the longest single
+run (793 s in the run at 22f67b1). The OpenROAD flow takes about 90 s on two cores.
 
 ## Layout of the project
 
