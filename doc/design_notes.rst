@@ -360,12 +360,15 @@ Held precharge level
 Open
 ----
 
-- The frame bench's figure is 1.48% at tt (row function_tt, at most 2%), set by the dim spot
+- The frame bench's figure is 1.49% at tt (row function_tt, at most 2%), set by the dim spot
   (0.16, 0.12, 0.04 and 0.08 of full scale), whose y reads 0.385 against 0.400. Its signals after
-  the dark frame is subtracted are 65.4, 49.5, 17.5 and 33.5 mV; scaled to Q1, Q2 reads 0.9%, Q4
-  2.5% and Q3 6.9% above the 4:3:1:2 of its light, so the dimmest quadrants lift the sum more than
-  the differences (frame bench at tt in the CI run at 214dbd9, every block extracted). Its cause,
-  gain that falls with signal or a small offset left after the dark frame, is not separated yet.
+  the dark frame is subtracted are 72.6, 55.0, 19.4 and 37.2 mV; scaled to Q1, Q2 reads 0.9%, Q4
+  2.5% and Q3 6.9% above the 4:3:1:2 of its light (frame bench at tt in the CI run at 22f67b1,
+  every block extracted). A common offset of 1.7 to 1.9 mV in every quadrant accounts for all three
+  ratios. The dim spot is read after a frame at full scale, and the shared reference carries such
+  a lag: at cycle 30 the hold capacitors return the last frame's charge through the closed clamps
+  and feeds into vclamp, whose follower has not recovered when each vcr is frozen at release. We
+  have not measured that offset apart in a run of ours.
 - The dark noise estimate is 387 to 465 uV over the five corners (CI run at 214dbd9) and reaches
   483 uV at ss, 1.62 V, 85 C with low passives in the crossings, against 305 to 348 uV before the
   buffer's first stage was folded and a target of 250 uV. The largest term is the sinks' noise

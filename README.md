@@ -53,11 +53,14 @@ The signal of a quadrant is the reference slot minus its own slot, so the zero l
 come from a dark frame. Every slot's bus is precharged from one level, vpre, which the bias block
 holds on 20 pF from t_S until sample closes at cycle 30 and which follows vclamp at every other
 time. Light on pixels in reset can move vclamp during the read-out through the re-closed clamps,
-but not the level that the slots are read against. After reset or a rising en the sequencer runs a primed interval of 80 cycles
-(4 us) with the pixels in reset, the columns on and clamp and sample closed, and sync stays low
-in the frame after it. While en is low, pre holds the pin at vclamp. The spot position is
-x = (S1+S4-S2-S3)/S and y = (S1+S2-S3-S4)/S, with S the sum of the four signals, and S is the
-power monitor. Q1 is upper right, Q2 upper left, Q3 lower left, Q4 lower right.
+but not the level that the slots of the frame being read are read against. After reset or a rising
+en the sequencer runs a primed interval of 80 cycles (4 us) with the pixels in reset, the columns
+on and clamp and sample closed, and sync stays low in the frame after it. ibias must be present
+before en rises, or before rst_n is released with en high: a frame started before the bias current
+arrives can read wrong although sync marks it valid. While en is low, pre holds the pin at vclamp.
+The spot position is x = (S1+S4-S2-S3)/S and y = (S1+S2-S3-S4)/S, with S the sum of the four
+signals, and S is the power monitor. Q1 is upper right, Q2 upper left, Q3 lower left, Q4 lower
+right.
 
 Full scale is 46 nA a quadrant, 230 fC in 5 us. On the extracted array it spans 419.5 mV at
 ss_hot and 433.7 mV at ss_cold, against the 400 mV linear swing (row full_scale_span), and
@@ -70,11 +73,19 @@ bench on the schematic, `signoff sim` at 22f67b1).
 The signal carries a small dark level, the reference slot minus the quadrant slot with no light,
 which the frame bench prints at every corner (dark_level_mv); its figures are in the results
 below. A user removes it by taking one frame with the laser off and subtracting its four signals from
-every later frame; without that, a dim spot reads its position and power slightly off.
+every later frame. Without that, the frame bench's dim spot reads its position 5.2% off at tt,
+which fails both position-error rows there, and 5.0 to 6.7% off at the other corners, at the 5%
+bound at ss_cold and past it at the hot corners (its slot levels in the CI run at 22f67b1, read
+without the dark frame).
 
-A quadrant lit past full scale reads at least its full-scale signal, up to 1000 times full scale,
-and leaves the other three within 0.5% in that frame and the next. The over-range bench holds this
-at every corner (rows overrange_reading, overrange_crosstalk, overrange_recovery, overrange_floor).
+A quadrant lit past full scale reads at least its full-scale signal, up to 1000 times full scale.
+Where its light changes at cycle 10 of a frame, as the over-range bench applies it, it leaves the
+other three within 0.5% in that frame and the next, and the bench holds this at every corner (rows
+overrange_reading, overrange_crosstalk, overrange_recovery, overrange_floor). Light far past full
+scale that starts or ends later in the reset phase, before release, moves the other quadrants by
+more than 0.5% in that frame or the next, and a flash on every quadrant that ends before release
+shifts the next frame of all four by far more. The lit column's step while the clamps are closed
+pushes charge into vclamp, which every quadrant's reference follows until release.
 The same bench starts a flash of 1000 times full scale on all four quadrants inside a read-out,
 after the reference slot, and compares the frame being read with the same frame without it (row
 overrange_readout_flash, at most 0.1%). Every slot is precharged from a level held for the whole
@@ -115,7 +126,7 @@ overlap alone (model bench, same run).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| Spot position error, one frame (2% at tt, 5% at every corner) | 1.49% | 2.26% | 1.57% | 1.24% | 0.88% |
+| Spot position error, one frame, one dark frame subtracted, spots of the frame bench (2% at tt, 5% at every corner) | 1.49% | 2.26% | 1.57% | 1.24% | 0.88% |
 | Linear output swing, 3% point (at least 400 mV at 1.62 V, slow; stretch 500 mV) | 577.7 mV (unjudged) | 545.8 mV | 514.7 mV | 627.2 mV (unjudged) | 514.2 mV (unjudged) |
 | Signal at full scale, worst quadrant, dark frame subtracted (at least 400 mV at 1.62 V, slow) | 433.1 mV (unjudged) | 433.7 mV | 419.5 mV | 435.2 mV (unjudged) | 418.7 mV (unjudged) |
 | Deviation from the best straight line, dark to full scale (at most 3% of span) | 0.52% | 0.59% | 0.59% | 0.50% | 0.56% |
@@ -139,13 +150,15 @@ overlap alone (model bench, same run).
 | Dark level, reference minus quadrant slot with no light (printed, unjudged) | 4.89 mV | 3.73 mV | 6.96 mV | 6.33 mV | 7.83 mV |
 | Pin with en low against the reference slot (printed, unjudged) | 1.93 mV | 0.89 mV | 2.74 mV | 2.41 mV | 2.81 mV |
 
-The settle bench hangs the four clamps on the bus, as the chip has, holds each level for 1.2 us
-and judges the last exit from the 0.4 mV band over the whole hold (post/settle.py). The noise
-bench measures the clamp and bus capacitances that its estimate uses with a fixture of clamp and
-buffer cells. The noise row is the dark read noise, and the total at full scale with the photon
-shot noise is printed beside it, unjudged. The loop bench takes the buffer's loop gain from the
-closed follower cell as H/(1-H). At 0.15 V the pair's common-mode gain enters H, so there the
-figure is an approximation.
+The position-error rows subtract one dark frame from the frame bench's spots: Q1 to Q4 at 0.8, 0.6,
+0.2 and 0.4 of full scale, and 0.2 of that read after a frame at full scale, with the supply 50 mV
+away from the dark frame's. The settle bench hangs the four clamps on the bus, as the chip has,
+holds each level for 1.2 us and judges the last exit from the 0.4 mV band over the whole hold
+(post/settle.py). The noise bench measures the clamp and bus capacitances that its estimate uses
+with a fixture of clamp and buffer cells. The noise row is the dark read noise, and the total at
+full scale with the photon shot noise is printed beside it, unjudged. The loop bench takes the
+buffer's loop gain from the closed follower cell as H/(1-H). At 0.15 V the pair's common-mode gain
+enters H, so there the figure is an approximation.
 
 Each drawn block is also signed off alone, on its extraction, in the same CI run:
 

@@ -50,7 +50,9 @@ signals and also the power monitor.
 After reset, or when en rises, the sequencer first runs a primed interval of 80 cycles with the
 pixels in reset, the columns on and clamp and sample closed. sync stays low in the frame after it,
 because that frame's slots read only the primed interval. While en is low the pixels stay in reset,
-the columns carry no current, the bias and vclamp stay on, and pre holds the pin at vclamp.
+the columns carry no current, the bias and vclamp stay on, and pre holds the pin at vclamp. ibias
+must be present before en rises, or before rst_n is released with en high. A frame started before
+the bias current arrives can read wrong although sync marks it valid.
 
 The full-scale photocurrent is 46 nA a quadrant, which integrates 230 fC in 5 us. On the extracted
 array it gives 419.5 mV at 1.62 V, slow, 85 C and 433.7 mV at -20 C, against a linear swing of at
@@ -73,8 +75,10 @@ The pfet reset takes pd to the full supply. An nfet reset would stop one thresho
 least 0.65 V at ss_cold (the gm/ID tables give 0.648 V for nfet_01v8 at L = 1 um and no body
 bias, more with pd near 1 V). With pd reset to 0.97 V at 1.62 V, the pixel model
 (model/pixel.py) puts the column top at 0.39 V at ss_cold, against 0.955 V with the pfet, which
-is the knee of the column sink and leaves no swing. The pfet also leaves no image lag, because a
-hard reset does not depend on the last frame's level.
+is the knee of the column sink and leaves no swing. The hard reset leaves the pixel no image lag,
+because it does not depend on the last frame's level. The shared reference carries a small lag,
+though: a frame read after a bright frame reads slightly high in every quadrant, by an offset that
+follows the previous frame's total light.
 
 The lvt follower saves gate-source drop. The gm/ID tables give 0.546 V of threshold for
 nfet_01v8_lvt against 0.648 V for nfet_01v8 at L = 1 um at ss_cold (0.483 V against 0.589 V at
@@ -137,10 +141,14 @@ is the dark read noise. At full scale the photon shot noise adds 402.5 to 417.7 
 | Linear output swing at 1.62 V, slow, both temperature ends | at least 500 (stretch) | mV | 514.7 |  | 545.8 | ss_cold, ss_hot | chain, every block extracted |
 | Output at the full-scale photocurrent, dark frame subtracted, worst quadrant, at 1.62 V, slow, -20 C and 85 C (extracted array) | at least 400 | mV | 419.5 |  | 433.6 | ss_cold, ss_hot | chain, every block extracted |
 | Quadrant lit at 10, 100 and 1000 times full scale against its own full-scale signal | at least 1 |  | 1.08 | 1.193 | 1.292 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
-| Largest change of a steady quadrant's signal while another is over range, and in the frame after | at most 0.5 | % | 0.1443 | 0.1637 | 0.4213 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
+| Largest change of a steady quadrant's signal while another is over range, and in the frame after, with the light changing at cycle 10 of the frame | at most 0.5 | % | 0.1443 | 0.1637 | 0.4213 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
 | Spot position error in the frame after 1000 times full scale, share of half range | at most 2 | % | 0.5774 | 0.7178 | 0.8521 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
 | Lowest photodiode, column, clamp or hold node of the over-range quadrant | at least 0 | mV | 31.7 | 37.1 | 92.2 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
 | Largest change of a quadrant's signal when a flash of 1000 times full scale on every quadrant starts inside its read-out, against the same frame read without it | at most 0.1 | % | 0.0194 | 0.0251 | 0.0312 | tt, ss_cold, ss_hot, ff_hot, fs_hot | chain, every block extracted |
+
+The two rows of spot position error subtract one dark frame from the frame bench's spots: Q1 to Q4
+at 0.8, 0.6, 0.2 and 0.4 of full scale, and 0.2 of that read after a frame at full scale, with the
+supply 50 mV away from the dark frame's.
 
 Each drawn block has its own configuration, with one row on that block alone:
 
@@ -225,15 +233,18 @@ to follow the column, so it reads as signal. The hot corners add the junction le
 over 5 us) and the column floor's lift while the clamp is on.
 
 A user removes it by taking one frame with the laser off and subtracting its four signals from
-every later frame. Without that step a dim spot reads its position and its power slightly off,
-because the dark level is a larger share of a small signal.
+every later frame. Without that step the dark level is a larger share of a small signal: the frame
+bench's dim spot then reads its position 5.2% off at tt, which fails both position-error rows
+there, and 5.0 to 6.7% off at the other corners, at the 5% bound at ss_cold and past it at the hot
+corners (its slot levels in the CI run at 22f67b1, read without the dark frame).
 
 ## Light past full scale
 
-A quadrant lit past full scale reads at least its full-scale signal, up to 1000 times full scale,
-and the other three quadrants stay within 0.5% in that frame and the next. Floors on pd and the
-column keep every node of the lit quadrant above VSS, so no junction is forward biased and no
-switch conducts out of turn. The over-range bench holds this at every corner:
+A quadrant lit past full scale reads at least its full-scale signal, up to 1000 times full scale.
+Where its light changes at cycle 10 of a frame, as the over-range bench applies it, the other three
+quadrants stay within 0.5% in that frame and the next. Floors on pd and the column keep every node
+of the lit quadrant above VSS, so no junction is forward biased and no switch conducts out of
+turn. The over-range bench holds this at every corner:
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -245,6 +256,13 @@ switch conducts out of turn. The over-range bench holds this at every corner:
 
 These are the over-range bench's figures in the CI run at commit 22f67b1, on the chain with every
 block extracted.
+
+Light far past full scale that starts or ends later in the reset phase, before release, moves the
+other quadrants by more than 0.5% in that frame or the next, and a flash on every quadrant that
+ends before release shifts the next frame of all four by far more. While the clamps are closed,
+the lit column's step pushes charge through its clamp and feed into vclamp, which every quadrant's
+reference follows until release. Light during a read-out cannot move the level that the slots of
+the frame being read are read against.
 
 ## Channel model
 
