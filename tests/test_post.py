@@ -179,12 +179,17 @@ def test_no_swing_figure_where_a_quadrant_never_crosses():
         assert inl == pytest.approx(transfer.inl_pct(transfer.LEVELS, clipped))
 
 
-def test_report_prints_linearity_without_a_crossing(tmp_path, monkeypatch, capsys):
+def write_transfer_log(folder, slot, missing=None):
+    """A transfer run log with the reference slot at 0.67 V and every quadrant's slot at slot(level)."""
     lines = []
     for frame, level in enumerate(transfer.LEVELS, start=1):
         lines.append(f"level{frame}_ref = 0.67")
-        lines += [f"level{frame}_q{q} = {0.67 - 0.4 * level}" for q in transfer.QUADRANTS]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+        lines += [f"level{frame}_q{q} = {slot(level)}" for q in transfer.QUADRANTS if (level, q) != missing]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_report_prints_linearity_without_a_crossing(tmp_path, monkeypatch, capsys):
+    write_transfer_log(tmp_path, lambda level: 0.67 - 0.4 * level)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert transfer.main() == 0
     printed = capsys.readouterr().out
@@ -200,23 +205,14 @@ def test_full_scale_span_takes_the_weakest_quadrant_in_either_order():
 
 def test_full_scale_span_is_read_after_the_dark_frame(tmp_path, monkeypatch, capsys):
     # 10 mV of dark level under a 440 mV full-scale signal
-    lines = []
-    for frame, level in enumerate(transfer.LEVELS, start=1):
-        lines.append(f"level{frame}_ref = 0.67")
-        lines += [f"level{frame}_q{q} = {0.66 - 0.44 * min(level, 1.2)}" for q in transfer.QUADRANTS]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    write_transfer_log(tmp_path, lambda level: 0.66 - 0.44 * min(level, 1.2))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert transfer.main() == 0
     assert "full_scale_mv = 440.00" in capsys.readouterr().out
 
 
 def test_transfer_without_its_full_scale_frame_fails(tmp_path, monkeypatch):
-    lines = []
-    for frame, level in enumerate(transfer.LEVELS, start=1):
-        lines.append(f"level{frame}_ref = 0.67")
-        lines += [f"level{frame}_q{q} = {0.67 - 0.4 * level}" for q in transfer.QUADRANTS
-                  if not (level == 1.0 and q == 3)]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    write_transfer_log(tmp_path, lambda level: 0.67 - 0.4 * level, missing=(1.0, 3))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert transfer.main() == 1
 
