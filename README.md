@@ -230,13 +230,15 @@ Python packages when they are missing, and stops with one line naming a missing 
 
 With every analog block extracted, one whole-chain frame (8.7 us) costs about 13 CPU seconds at
 ss_cold: the frame bench's 67.7 us took 101.7 s of ngspice's own time there in the CI run at
-22f67b1, beside the rest of that run on the same 8 cores. That run (`.ci/run` on a clean clone
-with an empty HOME, 8 cores, 2026-12-25) took 27.5 minutes (1650 s), of which the whole-chain
-configuration's spec check took 1160 s. Earlier runs took 25.4 minutes at 214dbd9 and
-30.3 minutes at b8cf92b, whose changes from 214dbd9 are documents only, so the time of a run
-varies by about a fifth. The clamp's 80 mismatch runs on its extraction take about four minutes.
-The power bench's kit-cell sequencer deck, which runs at transistor level, is the longest single
-run (793 s in the run at 22f67b1). The OpenROAD flow takes about 90 s on two cores.
+22f67b1, beside the rest of that run on the same 8 cores. That run (`.ci/run` on a clean clone with
+an empty HOME, 8 cores, 2026-12-25) took 27.5 minutes (1650 s), of which the whole-chain
+configuration's spec check took 1160 s. A second run at 03e4e8c, whose changes from 22f67b1 are
+documents, tests and one row's about line, gave the same values in every configuration but took
+37.6 minutes (2254 s), its whole-chain spec check 1599 s, on the same machine with no other job of
+ours running. Earlier runs took 25.4 minutes at 214dbd9 and 30.3 minutes at b8cf92b, so the time of
+a run varies by up to a half. The clamp's 80 mismatch runs on its extraction take about four
+minutes. The power bench's kit-cell sequencer deck, which runs at transistor level, is the longest
+single run (793 s in the run at 22f67b1). The OpenROAD flow takes about 90 s on two cores.
 
 ## Layout of the project
 
