@@ -73,14 +73,13 @@ Pixel and columns
   which lowers the gain by about 13%. The swing row did not see it, because it takes its 3% point
   with light up to 1.6 of full scale. The transfer bench now prints the span at full scale (row
   full_scale_span), and the pixel model sets full scale at 430 mV on the drawn array at ss_hot,
-  which gives 46 nA (230 fC). It reads 419.5 mV at ss_hot and 433.7 mV at ss_cold, with a
-  deviation of at most 0.59% at the five corners (transfer bench, every block extracted). We did
-  not aim at 440 mV, because without the duplicated term the same current already reads
-  507.2 mV at ss_hot, 93% of that run's 543.5 mV swing, with 1.26% deviation (transfer bench on
-  the schematic), and the over-range quadrant already reads only 1.08 of full scale at ss_cold
-  (over-range bench).
-  The model's clamp bench stepped the column by up to 0.36 VDD, short of the new full scale's
-  hold level, so the model refused three corners. Its steps now reach 0.4 VDD.
+  which gives 46 nA (230 fC). It reads 419.5 mV at ss_hot and 433.7 mV at ss_cold, with a deviation
+  of at most 0.59% at the five corners (transfer bench at 22f67b1, every block extracted). We did
+  not aim at 440 mV, because without the duplicated term the same current already reads 507.2 mV at
+  ss_hot, 93% of that run's 543.5 mV swing, with 1.26% deviation (transfer bench on the schematic
+  at 22f67b1), and the over-range quadrant already reads only 1.08 of full scale at ss_cold
+  (over-range bench). The model's clamp bench stepped the column by up to 0.36 VDD, short of the
+  new full scale's hold level, so the model refused three corners. Its steps now reach 0.4 VDD.
 - The quadrant capacitance rises from 337 fF to 391 fF as pd falls from 1.0 V to 0.5 V, because
   the column enters the sink's triode region and the follower gate loses its bootstrap. This is
   below the swing, so the model is compared with ngspice from 0.9 V up.

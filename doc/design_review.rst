@@ -235,8 +235,8 @@ Review of the drawn core, the model and the logic
      - The noise bench measures Cc, X, the hold node and the bus with an AC fixture of clamp and
        buffer cells, and the post script prints the photon shot noise at full scale and the total
        beside the dark read noise, unjudged.
-     - noise bench at every corner, every block extracted (CI run at 214dbd9: dark read noise
-       387.2 to 464.7 uV, total at full scale 554.4 to 612.0 uV, unjudged); tests/test_noise.py.
+     - noise bench at every corner, every block extracted (CI run at 22f67b1: dark read noise
+       387.2 to 464.7 uV, total at full scale 568.3 to 624.9 uV, unjudged); tests/test_noise.py.
    * - W4
      - low
      - The main figure holds only the kit's smaller MIM mismatch coefficient and no pnp junction
@@ -258,8 +258,8 @@ Review of the drawn core, the model and the logic
        seam. A met1 ground line tied to the shared substrate rings now runs along both seams, and
        the largest coupling between two pd nets is 0.012 fF. The duplicated n-well term is stated
        beside the gain in the README and the datasheet, and the model bench prints the gain without
-       it (2136.8 against 1857.3 uV/fC extracted at tt) and without both duplicated terms (2129.9
-       uV/fC, see X4).
+       it (2148.7 against 1879.9 uV/fC extracted at tt) and without both duplicated terms (2142.9
+       uV/fC, see X4), CI run at 22f67b1.
      - column bench (prints every pd pair's coupling, pd_coupling_max_ff 0.410 fF before and 0.012 fF
        after, `signoff sim` at tt); overrange bench, every block extracted: crosstalk 0.36 to 0.40%
        over the corners before (CI run at cb07e2b) and 0.18 to 0.27% after (CI run at 0e7f4ba);
@@ -331,8 +331,8 @@ open here.
      - The met4-over-met3 overlap that Magic adds beside every MIM unit raises the gain by about
        0.1%, and the n-well area term under the pnp cells lowers it by about 13%. The model bench
        prints the gain without both.
-     - model bench at tt (1857.3 uV/fC extracted, 2129.9 uV/fC without both terms, 2136.8 without
-       the n-well term alone, 1855.0 without the MIM overlap alone).
+     - model bench at tt in the CI run at 22f67b1 (1879.9 uV/fC extracted, 2142.9 uV/fC without
+       both terms, 2148.7 without the n-well term alone, 1870.8 without the MIM overlap alone).
    * - X5
      - medium
      - Four separate clamp arrays take 77% of the area and leave each quadrant's Cc/Ch open to a
@@ -349,7 +349,7 @@ open here.
        of their own with grounded metal beside them, so no coupling from col, X, vcr or vclamp onto
        h or the bus exceeds 0.22 fF.
      - over-range bench, own row overrange_readout_flash (at most 0.1%) at every corner:
-       0.021 to 0.030% in the CI run at 214dbd9.
+       0.019 to 0.031% in the CI run at 22f67b1.
    * - Y2
      - high
      - Integration-time settings judged on cycle counts miss a 1% ratio row, because the release window
